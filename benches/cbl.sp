@@ -1,0 +1,86 @@
+Kairel bitline-capacitance sensitivity: V_SIG with 0 to 200 fF added on BL
+* ==============================================================================
+* cbl.sp  added bitline capacitance sweep
+* ==============================================================================
+
+.include ../cells/kairel_column.spice
+.include kairel_tb_drivers.inc
+.include kairel_tb_cycle.inc
+
+* side of the added cap_cmim; 0 means nothing added
+.param wadd = 0
+
+* ------------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------------
+Vdda   vdda  0 {vdd}
+Vpla   vpla  0 {vpl}
+Vddb   vddb  0 {vdd}
+Vplb   vplb  0 {vpl}
+
+* ------------------------------------------------------------------------------
+* Writes: cell 0 holds "0", cell 1 holds "1"
+* ------------------------------------------------------------------------------
+Vd     d_s    0 PWL(0 0 4.9n 0 5n {vdd} 9.9n {vdd} 10n 0)
+Vwe0   we0_s  0 PULSE(0 {vdd} 1.5n 100p 100p 2n 100u)
+Vwe1   we1_s  0 PULSE(0 {vdd} 6.5n 100p 100p 2n 100u)
+Xd     d      d_s    vddb 0 sg13g2_buf_2
+Xwe0   we0    we0_s  vddb 0 sg13g2_buf_2
+Xwe1   we1    we1_s  vddb 0 sg13g2_buf_2
+
+* ------------------------------------------------------------------------------
+* Reads of cell 0 and cell 1 at a fixed mid-range code (0111), half step in
+* ------------------------------------------------------------------------------
+Vwl0   wl0_s  0 PWL(0 0 50n 0 50.1n {vdd} 95n {vdd} 95.1n 0)
+Vwl1   wl1_s  0 PWL(0 0 100n 0 100.1n {vdd} 145n {vdd} 145.1n 0)
+Xwl0   wl0_s  wl0  vddb vplb 0 kairel_tb_wldrv
+Xwl1   wl1_s  wl1  vddb vplb 0 kairel_tb_wldrv
+Vhi    hi_s   0 {vdd}
+Xhi    hi     hi_s vddb 0 sg13g2_buf_2
+Xlo    lo     0    vddb 0 sg13g2_buf_2
+
+Xcol   ple ose rst sae vref 0 wl0 wl1 0 0 0 0 0 0 d
++      we0 we1 0 0 0 0 0 0 hi hi hi lo lo
++      dout out bl pl vos vdda vpla 0 kairel_column
+Xadd   bl 0 cap_cmim w={wadd} l={wadd}
+
+.control
+save v(out) v(vdda)
+
+* 0, 50, 100, 150 and 200 fF
+let sides = vector(5)
+let sides[1] = 5.72e-6
+let sides[2] = 8.11e-6
+let sides[3] = 9.947e-6
+let sides[4] = 11.494e-6
+let signal = vector(5)
+let k = 0
+while k lt 5
+  let side = sides[k]
+  alterparam wadd = $&side
+  reset
+  tran 100p 150n
+  meas tran zero_out find v(out) at=84n
+  meas tran one_out find v(out) at=134n
+  let signal[k] = 1000*(zero_out - one_out)
+  let k = k + 1
+end
+
+let change = 0
+let k = 1
+while k lt 5
+  let step = 100*abs(signal[k] - signal[0])/signal[0]
+  if step gt change
+    let change = step
+  end
+  let k = k + 1
+end
+
+let vsig_0ff_mv = signal[0]
+let vsig_200ff_mv = signal[4]
+echo "vsig_0ff_mv = $&vsig_0ff_mv"
+echo "vsig_200ff_mv = $&vsig_200ff_mv"
+echo "vsig_change_pct = $&change"
+.endc
+
+.end

@@ -1,0 +1,191 @@
+Kairel column: write 1,0,1,1,0,0, trim search, read back
+* ==============================================================================
+* column.sp  whole-column write, trim and read testbench
+* ==============================================================================
+
+.include ../cells/kairel_column.spice
+.include ../cells/kairel_trim_io.spice
+.include kairel_tb_drivers.inc
+
+* ------------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------------
+* The column has its own VDD and VPL sources so that the energy per read
+* excludes the testbench drivers.
+Vdda   vdda  0 {vdd}
+Vpla   vpla  0 {vpl}
+Vddb   vddb  0 {vdd}
+Vplb   vplb  0 {vpl}
+
+.include kairel_tb_cycle.inc
+
+* ------------------------------------------------------------------------------
+* Wordlines, one cycle each
+* ------------------------------------------------------------------------------
+Vdwl   dwl_s  0 PWL(0 0 50n 0 50.1n {vdd} 245n {vdd} 245.1n 0)
+Vwl0   wl0_s  0 PWL(0 0 250n 0 250.1n {vdd} 295n {vdd} 295.1n 0)
+Vwl1   wl1_s  0 PWL(0 0 300n 0 300.1n {vdd} 345n {vdd} 345.1n 0)
+Vwl2   wl2_s  0 PWL(0 0 350n 0 350.1n {vdd} 395n {vdd} 395.1n 0)
+Vwl3   wl3_s  0 PWL(0 0 400n 0 400.1n {vdd} 445n {vdd} 445.1n 0)
+Vwl4   wl4_s  0 PWL(0 0 450n 0 450.1n {vdd} 495n {vdd} 495.1n 0)
+Vwl5   wl5_s  0 PWL(0 0 500n 0 500.1n {vdd} 545n {vdd} 545.1n 0)
+Xdwl   dwl_s  dwl  vddb vplb 0 kairel_tb_wldrv
+Xwl0   wl0_s  wl0  vddb vplb 0 kairel_tb_wldrv
+Xwl1   wl1_s  wl1  vddb vplb 0 kairel_tb_wldrv
+Xwl2   wl2_s  wl2  vddb vplb 0 kairel_tb_wldrv
+Xwl3   wl3_s  wl3  vddb vplb 0 kairel_tb_wldrv
+Xwl4   wl4_s  wl4  vddb vplb 0 kairel_tb_wldrv
+Xwl5   wl5_s  wl5  vddb vplb 0 kairel_tb_wldrv
+Xwl6   0      wl6  vddb vplb 0 kairel_tb_wldrv
+Xwl7   0      wl7  vddb vplb 0 kairel_tb_wldrv
+
+* ------------------------------------------------------------------------------
+* Writes: 1,0,1,1,0,0 into cells 0 to 5, then 1,0 into cells 6 and 7
+* ------------------------------------------------------------------------------
+Vd     d_s    0 PWL(0 {vdd} 4.9n {vdd} 5n 0 9.9n 0 10n {vdd} 19.9n {vdd}
++                   20n 0 29.9n 0 30n {vdd} 34.9n {vdd} 35n 0)
+Vwe0   we0_s  0 PULSE(0 {vdd} 1.5n 100p 100p 2n 100u)
+Vwe1   we1_s  0 PULSE(0 {vdd} 6.5n 100p 100p 2n 100u)
+Vwe2   we2_s  0 PULSE(0 {vdd} 11.5n 100p 100p 2n 100u)
+Vwe3   we3_s  0 PULSE(0 {vdd} 16.5n 100p 100p 2n 100u)
+Vwe4   we4_s  0 PULSE(0 {vdd} 21.5n 100p 100p 2n 100u)
+Vwe5   we5_s  0 PULSE(0 {vdd} 26.5n 100p 100p 2n 100u)
+Vwe6   we6_s  0 PULSE(0 {vdd} 31.5n 100p 100p 2n 100u)
+Vwe7   we7_s  0 PULSE(0 {vdd} 36.5n 100p 100p 2n 100u)
+Xd     d      d_s    vddb 0 sg13g2_buf_2
+Xwe0   we0    we0_s  vddb 0 sg13g2_buf_2
+Xwe1   we1    we1_s  vddb 0 sg13g2_buf_2
+Xwe2   we2    we2_s  vddb 0 sg13g2_buf_2
+Xwe3   we3    we3_s  vddb 0 sg13g2_buf_2
+Xwe4   we4    we4_s  vddb 0 sg13g2_buf_2
+Xwe5   we5    we5_s  vddb 0 sg13g2_buf_2
+Xwe6   we6    we6_s  vddb 0 sg13g2_buf_2
+Xwe7   we7    we7_s  vddb 0 sg13g2_buf_2
+
+* ------------------------------------------------------------------------------
+* Trim search started in cycle 0
+* ------------------------------------------------------------------------------
+Vstart start_s 0 PWL(0 0 20n 0 20.1n {vdd} 45n {vdd} 45.1n 0)
+Xstart start   start_s vddb 0 sg13g2_buf_2
+Xtrim  clk rstn start dout 0 0 0 0 0 code0 code1 code2 code3 busy done vdda 0
++      kairel_trim_io
+
+* ------------------------------------------------------------------------------
+* Column
+* ------------------------------------------------------------------------------
+Xcol   ple ose rst sae vref dwl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 d
++      we0 we1 we2 we3 we4 we5 we6 we7 code0 code1 code2 code3 busy
++      dout out bl pl vos vdda vpla 0 kairel_column
+
+.control
+save v(out) v(bl) v(pl) v(rst) v(sae) v(dout) v(vref) v(busy) v(done)
++    v(code0) v(code1) v(code2) v(code3) v(xcol.xsa.set) v(xcol.xsa.clear)
++    v(vdda) v(vpla) i(vdda) i(vpla)
+tran 100p 550n
+
+let supply  = v(vdda)[0]
+let plate   = v(vpla)[0]
+let half    = supply/2
+let plhalf  = plate/2
+let decision = abs(v(xcol.xsa.set) - v(xcol.xsa.clear))
+let pattern = 0*vector(6)
+let pattern[0] = 1
+let pattern[2] = 1
+let pattern[3] = 1
+
+* search result
+meas tran c0 find v(code0) at=249n
+meas tran c1 find v(code1) at=249n
+meas tran c2 find v(code2) at=249n
+meas tran c3 find v(code3) at=249n
+meas tran busy_end find v(busy) at=249n
+let code = (c0 gt half) + 2*(c1 gt half) + 4*(c2 gt half) + 8*(c3 gt half)
+
+* reads of cells 0 to 5
+let errors   = 0
+let out_zero = 10
+let out_one  = -10
+let settle   = 0
+let decide   = 0
+let latch    = 0
+let energy   = 0
+let blmin    = 10
+let rstsae   = 100
+let previous = -1
+let k = 0
+while k lt 6
+  let t0 = 250n + 50n*k
+  let t_sae = t0 + 34n
+  let t_late = t0 + 39.5n
+  let t_dout = t0 + 39n
+  let t_end = t0 + 50n
+  let t_bl0 = t0 + 10n
+  let t_bl1 = t0 + 40n
+  let t_sae0 = t0 + 33n
+  meas tran o_sae find v(out) at=$&t_sae
+  meas tran o_late find v(out) at=$&t_late
+  meas tran bit find v(dout) at=$&t_dout
+  meas tran bl_low min v(bl) from=$&t_bl0 to=$&t_bl1
+  meas tran tpl when v(pl)=$&plhalf rise=1 from=$&t0
+  meas tran tsae when v(sae)=$&half rise=1 from=$&t0
+  meas tran trst when v(rst)=$&half rise=1 from=$&t_sae0
+  meas tran tdecide when decision=$&half rise=1 from=$&t_sae0 to=$&t_end
+  meas tran qvdd integ i(vdda) from=$&t0 to=$&t_end
+  meas tran qvpl integ i(vpla) from=$&t0 to=$&t_end
+  let e = -1e12*(supply*qvdd + plate*qvpl)
+  let value = bit gt half
+  if value <> pattern[k]
+    let errors = errors + 1
+  end
+  if pattern[k] eq 1
+    if o_sae gt out_one
+      let out_one = o_sae
+    end
+  else
+    if o_sae lt out_zero
+      let out_zero = o_sae
+    end
+  end
+  if abs(o_late - o_sae) gt settle
+    let settle = abs(o_late - o_sae)
+  end
+  if tdecide - tpl gt decide
+    let decide = tdecide - tpl
+  end
+  if value <> previous
+    if previous ge 0
+      meas tran tq when v(dout)=$&half cross=1 from=$&t_sae0 to=$&t_end
+      if tq - tdecide gt latch
+        let latch = tq - tdecide
+      end
+    end
+  end
+  let previous = value
+  if e gt energy
+    let energy = e
+  end
+  if bl_low lt blmin
+    let blmin = bl_low
+  end
+  if trst - tsae lt rstsae
+    let rstsae = trst - tsae
+  end
+  let k = k + 1
+end
+
+let vsig     = 1000*(out_zero - out_one)
+let t_read   = 1e9*(decide + latch)
+let settle   = 1000*settle
+let blmin    = 1000*blmin
+let rstsae   = 1e9*rstsae
+echo "code = $&code"
+echo "errors = $&errors"
+echo "vsig_mv = $&vsig"
+echo "t_read_ns = $&t_read"
+echo "energy_pj = $&energy"
+echo "rst_minus_sae_ns = $&rstsae"
+echo "settle_mv = $&settle"
+echo "bl_min_mv = $&blmin"
+.endc
+
+.end

@@ -1,0 +1,34 @@
+* ==============================================================================
+* kairel_tb_cycle.inc  read-cycle controls, reference and logic clock
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Read cycle, 50 ns, from 50 ns on
+* ------------------------------------------------------------------------------
+* Cycle 0 (0 to 50 ns) is left for writes with RST high. Edges are those of
+* the sources. The block pins follow through the kit buffers.
+Vrst   rst_s   0 PULSE({vdd} 0 60n 100p 100p 30n 50n)
+Vose   ose_s   0 PULSE(0 {vdd} 52n 100p 100p 10n 50n)
+Vple   ple_s   0 PULSE(0 {vdd} 65n 100p 100p 27n 50n)
+Vsae   sae_s   0 PULSE(0 {vdd} 84n 100p 100p 13n 50n)
+Xrst   rst     rst_s   vddb 0 sg13g2_buf_2
+Xose   ose     ose_s   vddb 0 sg13g2_buf_2
+Xple   ple     ple_s   vddb 0 sg13g2_buf_2
+Xsae   sae     sae_s   vddb 0 sg13g2_buf_2
+
+* ------------------------------------------------------------------------------
+* Reference through its source resistance
+* ------------------------------------------------------------------------------
+Vref   vref_s  0 {0.45*vdd}
+Rref   vref_s  vref 2k
+Xcref  vref    0 cap_cmim w=8u l=8u
+
+* ------------------------------------------------------------------------------
+* Trim logic clock and reset
+* ------------------------------------------------------------------------------
+* CLK rises 4 ns after the strobe, once DOUT is held, and the code then has
+* 14 ns to settle before the next VOS pulse.
+Vclk   clk_s   0 PULSE(0 {vdd} 38n 100p 100p 5n 50n)
+Vrstn  rstn_s  0 PWL(0 0 10n 0 10.1n {vdd})
+Xclk   clk     clk_s   vddb 0 sg13g2_buf_2
+Xrstn  rstn    rstn_s  vddb 0 sg13g2_buf_2

@@ -1,0 +1,91 @@
+Kairel preamplifier loop: phase margin by Tian probe at OUT
+* ==============================================================================
+* loop.sp  integrator loop stability testbench
+* ==============================================================================
+
+.include ../cells/kairel_preamp.spice
+.include ../cells/kairel_bitline.spice
+.include ../cells/kairel_dummy.spice
+.include ../cells/kairel_pldrv.spice
+.include ../cells/kairel_sa.spice
+.include kairel_tb_drivers.inc
+
+* ------------------------------------------------------------------------------
+* Supplies and static controls
+* ------------------------------------------------------------------------------
+Vdda   vdda  0 {vdd}
+Vddb   vddb  0 {vdd}
+Vplb   vplb  0 {vpl}
+Vhi    hi_s  0 {vdd}
+Xhi    hi    hi_s vddb 0 sg13g2_buf_2
+Xlo    lo    0    vddb 0 sg13g2_buf_2
+Xwl    hi_s  wl   vddb vplb 0 kairel_tb_wldrv
+Vref   vref_s 0 {0.45*vdd}
+Rref   vref_s vref 2k
+
+* ------------------------------------------------------------------------------
+* Loop with every C_OS element in and a "1" cell on BL
+* ------------------------------------------------------------------------------
+* Cell 0 holds a "1": WE0 and D stay high, so the operating point writes it.
+* The inductor is the testbench's DC path for the floating inverter input,
+* a short at DC and open at every analysed frequency. It ties the input to
+* OUT, which puts the operating point at the trip point as a reset would.
+.subckt kairel_tb_loop OUT FB HI LO WL VREF VDDA VDDB VPLB wadd=0
+Xpre   bl OUT FB LO HI HI HI HI LO vos VDDA VPLB 0 kairel_preamp
+Xbl    bl pl WL LO LO LO LO LO LO LO HI HI LO LO LO LO LO LO LO VDDB VPLB 0 kairel_bitline
+Xdum   bl pl LO 0 kairel_dummy
+Xdrv   LO LO pl vos VDDB VPLB 0 kairel_pldrv
+Xadd   bl 0 cap_cmim w={wadd} l={wadd}
+Xsa    OUT VREF LO dout VDDB 0 kairel_sa
+Xdl    dout_n dout VDDB 0 sg13g2_inv_1
+Ldc    OUT xpre.g 1g
+.ends kairel_tb_loop
+
+* ------------------------------------------------------------------------------
+* Tian probes: voltage and current injection, 200 fF added and nothing added
+* ------------------------------------------------------------------------------
+* Each injection runs in its own copy, so one AC analysis gives both.
+Xv200  outv200 fbv200 hi lo wl vref vdda vddb vplb kairel_tb_loop wadd=11.5u
+Vv200  fbv200  outv200 DC 0 AC 1
+Xi200  outi200 fbi200 hi lo wl vref vdda vddb vplb kairel_tb_loop wadd=11.5u
+Vi200  fbi200  outi200 DC 0 AC 0
+Ii200  0       outi200 DC 0 AC 1
+Xv0    outv0   fbv0   hi lo wl vref vdda vddb vplb kairel_tb_loop wadd=0
+Vv0    fbv0    outv0  DC 0 AC 1
+Xi0    outi0   fbi0   hi lo wl vref vdda vddb vplb kairel_tb_loop wadd=0
+Vi0    fbi0    outi0  DC 0 AC 0
+Ii0    0       outi0  DC 0 AC 1
+
+.control
+save v(outv200) v(fbv200) i(vi200) v(outv0) v(fbv0) i(vi0)
+ac dec 40 100k 20g
+
+let tv = -v(outv200)/v(fbv200)
+let ti = -(1 + i(vi200))/i(vi200)
+let gain200 = (tv*ti - 1)/(tv + ti + 2)
+let tv = -v(outv0)/v(fbv0)
+let ti = -(1 + i(vi0))/i(vi0)
+let gain0 = (tv*ti - 1)/(tv + ti + 2)
+
+let db200 = db(gain200)
+let phase200 = 180/pi*cph(gain200)
+let db0 = db(gain0)
+let phase0 = 180/pi*cph(gain0)
+meas ac ugf200 when db200=0 fall=1
+meas ac lag200 find phase200 at=ugf200
+meas ac ugf0 when db0=0 fall=1
+meas ac lag0 find phase0 at=ugf0
+meas ac dc_gain_db find db200 at=100k
+
+let pm_deg = 180 + lag200
+let pm_bare_deg = 180 + lag0
+let ugf_mhz = ugf200/1e6
+let ugf_bare_mhz = ugf0/1e6
+echo "pm_deg = $&pm_deg"
+echo "pm_bare_deg = $&pm_bare_deg"
+echo "ugf_mhz = $&ugf_mhz"
+echo "ugf_bare_mhz = $&ugf_bare_mhz"
+echo "loop_gain_db = $&dc_gain_db"
+.endc
+
+.end

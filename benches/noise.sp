@@ -1,0 +1,58 @@
+Kairel preamplifier reset noise, an estimate from .noise
+* ==============================================================================
+* noise.sp  reset and hold noise estimate at OUT
+* ==============================================================================
+
+.include ../cells/kairel_preamp.spice
+.include ../cells/kairel_bitline.spice
+.include ../cells/kairel_dummy.spice
+.include ../cells/kairel_pldrv.spice
+.include ../cells/kairel_sa.spice
+.include kairel_tb_drivers.inc
+
+* ------------------------------------------------------------------------------
+* Supplies and static controls
+* ------------------------------------------------------------------------------
+Vdda   vdda  0 {vdd}
+Vddb   vddb  0 {vdd}
+Vplb   vplb  0 {vpl}
+Vhi    hi_s  0 {vdd}
+Xhi    hi    hi_s vddb 0 sg13g2_buf_2
+Xlo    lo    0    vddb 0 sg13g2_buf_2
+Xwl    hi_s  wl   vddb vplb 0 kairel_tb_wldrv
+Vref   vref_s 0 DC {0.45*vdd} AC 1
+Rref   vref_s vref 2k
+
+* ------------------------------------------------------------------------------
+* One preamplifier held in reset, one in hold with the loop closed
+* ------------------------------------------------------------------------------
+Xrs    bl1 out1 out1 hi hi hi hi lo lo vos1 vdda vplb 0 kairel_preamp
+Xbl1   bl1 pl1 wl lo lo lo lo lo lo lo hi hi lo lo lo lo lo lo lo vddb vplb 0 kairel_bitline
+Xdum1  bl1 pl1 lo 0 kairel_dummy
+Xdrv1  lo lo pl1 vos1 vddb vplb 0 kairel_pldrv
+Xsa1   out1 vref lo dout1 vddb 0 kairel_sa
+
+Xhd    bl2 out2 out2 lo hi hi hi lo lo vos2 vdda vplb 0 kairel_preamp
+Xbl2   bl2 pl2 wl lo lo lo lo lo lo lo hi hi lo lo lo lo lo lo lo vddb vplb 0 kairel_bitline
+Xdum2  bl2 pl2 lo 0 kairel_dummy
+Xdrv2  lo lo pl2 vos2 vddb vplb 0 kairel_pldrv
+Xsa2   out2 vref lo dout2 vddb 0 kairel_sa
+
+.control
+* ngspice has no periodic noise analysis, so the sampled reset noise is
+* estimated as the total noise at OUT in reset, and the noise added during
+* the read as the total in hold. Both are integrated to 10 GHz.
+noise v(out1) vref dec 20 1k 10g
+let reset_uv = 1e6*onoise_total
+set reset_value = "$&reset_uv"
+noise v(out2) vref dec 20 1k 10g
+let hold_uv = 1e6*onoise_total
+let reset_uv = $reset_value
+let noise_uv = sqrt(reset_uv^2 + hold_uv^2)
+echo "noise_reset_uv = $&reset_uv"
+echo "noise_hold_uv = $&hold_uv"
+echo "noise_uv = $&noise_uv"
+echo "estimate = 1"
+.endc
+
+.end

@@ -1,0 +1,105 @@
+Kairel start-up: supplies from zero in either order, then write and read
+* ==============================================================================
+* startup.sp  power-up testbench
+* ==============================================================================
+
+.include ../cells/kairel_column.spice
+.include kairel_tb_drivers.inc
+
+* supply ramp starts; the first run brings VPL up 1 us ahead of VDD
+.param vdd_on = 1u
+.param vpl_on = 0
+
+* ------------------------------------------------------------------------------
+* Supplies, 100 ns ramps. Testbench drivers share them.
+* ------------------------------------------------------------------------------
+Vdda   vdda  0 PWL(0 0 {vdd_on} 0 {vdd_on+100n} {vdd})
+Vpla   vpla  0 PWL(0 0 {vpl_on} 0 {vpl_on+100n} {vpl})
+
+* ------------------------------------------------------------------------------
+* Controls: idle until 1.2 us, then one write cycle and two read cycles
+* ------------------------------------------------------------------------------
+Vrst   rst_s  0 PWL(0 0 1.1u 0 1.1001u {vdd} 1.26u {vdd} 1.2601u 0 1.29u 0
++                   1.2901u {vdd} 1.31u {vdd} 1.3101u 0 1.34u 0 1.3401u {vdd})
+Vose   ose_s  0 PULSE(0 {vdd} 1.252u 100p 100p 10n 50n 2)
+Vple   ple_s  0 PULSE(0 {vdd} 1.265u 100p 100p 27n 50n 2)
+Vsae   sae_s  0 PULSE(0 {vdd} 1.284u 100p 100p 13n 50n 2)
+Vd     d_s    0 PWL(0 0 1.205u 0 1.2051u {vdd} 1.215u {vdd} 1.2151u 0)
+Vwe0   we0_s  0 PULSE(0 {vdd} 1.2015u 100p 100p 2n 1)
+Vwe1   we1_s  0 PULSE(0 {vdd} 1.2065u 100p 100p 2n 1)
+Vwl0   wl0_s  0 PULSE(0 {vdd} 1.25u 100p 100p 45n 1)
+Vwl1   wl1_s  0 PULSE(0 {vdd} 1.30u 100p 100p 45n 1)
+Vhi    hi_s   0 PWL(0 0 {vdd_on} 0 {vdd_on+100n} {vdd})
+Xrst   rst    rst_s  vdda 0 sg13g2_buf_2
+Xose   ose    ose_s  vdda 0 sg13g2_buf_2
+Xple   ple    ple_s  vdda 0 sg13g2_buf_2
+Xsae   sae    sae_s  vdda 0 sg13g2_buf_2
+Xd     d      d_s    vdda 0 sg13g2_buf_2
+Xwe0   we0    we0_s  vdda 0 sg13g2_buf_2
+Xwe1   we1    we1_s  vdda 0 sg13g2_buf_2
+Xhi    hi     hi_s   vdda 0 sg13g2_buf_2
+Xlo    lo     0      vdda 0 sg13g2_buf_2
+Xwl0   wl0_s  wl0    vdda vpla 0 kairel_tb_wldrv
+Xwl1   wl1_s  wl1    vdda vpla 0 kairel_tb_wldrv
+
+Vref   vref_s 0 PWL(0 0 {vdd_on} 0 {vdd_on+100n} {0.45*vdd})
+Rref   vref_s vref 2k
+
+* ------------------------------------------------------------------------------
+* Two columns, their shifters preset opposite ways; cell 0 "1", cell 1 "0"
+* ------------------------------------------------------------------------------
+Xup    ple ose rst sae vref 0 wl0 wl1 0 0 0 0 0 0 d
++      we0 we1 0 0 0 0 0 0 hi hi hi lo lo
++      dout_up out_up bl_up pl_up vos_up vdda vpla 0 kairel_column
+Xdown  ple ose rst sae vref 0 wl0 wl1 0 0 0 0 0 0 d
++      we0 we1 0 0 0 0 0 0 hi hi hi lo lo
++      dout_down out_down bl_down pl_down vos_down vdda vpla 0 kairel_column
+
+.ic v(xup.xdrv.pl_level)=0.4   v(xup.xdrv.pl_level_bar)=0
++   v(xup.xdrv.os_level)=0.4   v(xup.xdrv.os_level_bar)=0
++   v(xdown.xdrv.pl_level)=0   v(xdown.xdrv.pl_level_bar)=0.4
++   v(xdown.xdrv.os_level)=0   v(xdown.xdrv.os_level_bar)=0.4
+
+.control
+save v(pl_up) v(pl_down) v(vos_up) v(vos_down) v(dout_up) v(dout_down) v(vdda)
+
+let errors = 0
+let pl_peak = 0
+let vos_peak = 0
+let run = 0
+while run lt 2
+  tran 200p 1.35u
+  let half = v(vdda)[length(v(vdda)) - 1]/2
+  meas tran pl1 max v(pl_up) from=0 to=1.2u
+  meas tran pl2 max v(pl_down) from=0 to=1.2u
+  meas tran os1 max v(vos_up) from=0 to=1.2u
+  meas tran os2 max v(vos_down) from=0 to=1.2u
+  meas tran one_up find v(dout_up) at=1.289u
+  meas tran one_down find v(dout_down) at=1.289u
+  meas tran zero_up find v(dout_up) at=1.339u
+  meas tran zero_down find v(dout_down) at=1.339u
+  let errors = errors + (one_up lt half) + (one_down lt half) + (zero_up gt half) + (zero_down gt half)
+  foreach peak $&pl1 $&pl2
+    if $peak gt pl_peak
+      let pl_peak = $peak
+    end
+  end
+  foreach peak $&os1 $&os2
+    if $peak gt vos_peak
+      let vos_peak = $peak
+    end
+  end
+  let run = run + 1
+  alterparam vdd_on = 0
+  alterparam vpl_on = 1u
+  reset
+end
+
+let pl_peak_mv = 1000*pl_peak
+let vos_peak_mv = 1000*vos_peak
+echo "errors = $&errors"
+echo "pl_peak_mv = $&pl_peak_mv"
+echo "vos_peak_mv = $&vos_peak_mv"
+.endc
+
+.end

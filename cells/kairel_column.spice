@@ -1,0 +1,26 @@
+* ==============================================================================
+* kairel_column.spice  one Kairel read column, blocks and wire loads
+* ==============================================================================
+
+.subckt kairel_column PLE OSE RST SAE VREF DWL
++ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 D WE0 WE1 WE2 WE3 WE4 WE5 WE6 WE7
++ CODE0 CODE1 CODE2 CODE3 BUSY DOUT OUT BL PL VOS VDD VPL VSS
+
+* ------------------------------------------------------------------------------
+* Blocks
+* ------------------------------------------------------------------------------
+Xdrv  PLE OSE PL VOS VDD VPL VSS kairel_pldrv
+Xbl   BL PL WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 D WE0 WE1 WE2 WE3 WE4 WE5 WE6 WE7
++     VDD VPL VSS kairel_bitline
+Xdum  BL PL DWL VSS kairel_dummy
+Xpre  BL OUT OUT RST CODE0 CODE1 CODE2 CODE3 BUSY VOS VDD VPL VSS kairel_preamp
+Xsa   OUT VREF SAE DOUT VDD VSS kairel_sa
+
+* ------------------------------------------------------------------------------
+* Wire loads between blocks
+* ------------------------------------------------------------------------------
+XwBL  BL  VSS cparasitic c=6f
+XwPL  PL  VSS cparasitic c=25f
+XwVOS VOS VSS cparasitic c=12f
+XwOUT OUT VSS cparasitic c=4f
+.ends kairel_column

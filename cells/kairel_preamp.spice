@@ -1,0 +1,101 @@
+* ==============================================================================
+* kairel_preamp.spice  charge-integration preamplifier with C_OS trim array
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* 1.2 V to VPL level shifter, complementary outputs
+* ------------------------------------------------------------------------------
+.subckt kairel_preamp_shifter IN S SB VDD VPL VSS
+* input complement
+Xinp INB IN  VDD VDD sg13_lv_pmos w=0.84u l=0.13u as=0.2856p ad=0.2856p ps=2.36u pd=2.36u
+Xinn INB IN  VSS VSS sg13_lv_nmos w=0.42u l=0.13u as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
+
+* pull-downs win over the long p loads at sf_cold, 1.08 V gate
+Xpdn SB  IN  VSS VSS sg13_hv_nmos w=2.0u  l=0.45u as=0.80p   ad=0.80p   ps=4.8u  pd=4.8u
+Xpdc S   INB VSS VSS sg13_hv_nmos w=2.0u  l=0.45u as=0.80p   ad=0.80p   ps=4.8u  pd=4.8u
+* cross-coupled loads, long to stay weak
+Xldn SB  S   VPL VPL sg13_hv_pmos w=0.5u  l=0.9u  as=0.20p   ad=0.20p   ps=1.8u  pd=1.8u
+Xldc S   SB  VPL VPL sg13_hv_pmos w=0.5u  l=0.9u  as=0.20p   ad=0.20p   ps=1.8u  pd=1.8u
+.ends kairel_preamp_shifter
+
+* ------------------------------------------------------------------------------
+* Far-plate switch: F follows VOS when S is high, else held at VSS
+* ------------------------------------------------------------------------------
+.subckt kairel_preamp_plate F VOS S SB VPL VSS
+* transmission gate, full swing both ways; 30 fF at most behind it
+Xtgn VOS S   F   VSS sg13_hv_nmos w=0.6u  l=0.45u as=0.24p   ad=0.24p   ps=2.0u  pd=2.0u
+Xtgp VOS SB  F   VPL sg13_hv_pmos w=1.2u  l=0.45u as=0.48p   ad=0.48p   ps=3.2u  pd=3.2u
+* plate to ground when off
+Xoff F   SB  VSS VSS sg13_hv_nmos w=0.6u  l=0.45u as=0.24p   ad=0.24p   ps=2.0u  pd=2.0u
+.ends kairel_preamp_plate
+
+* ------------------------------------------------------------------------------
+* Preamplifier
+* ------------------------------------------------------------------------------
+.subckt kairel_preamp BL OUT FB RST CODE0 CODE1 CODE2 CODE3 BUSY VOS VDD VPL VSS
+
+* reset complement
+XrsP RSTB RST VDD VDD sg13_lv_pmos w=0.84u l=0.13u as=0.2856p ad=0.2856p ps=2.36u pd=2.36u
+XrsN RSTB RST VSS VSS sg13_lv_nmos w=0.42u l=0.13u as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
+
+* inverter amplifier, L = 0.5u for gain; about 40 uA at slow_cold trip
+XampP OUT G   VDD VDD sg13_lv_pmos w=6.0u  l=0.5u  as=2.04p   ad=2.04p   ps=12.68u pd=12.68u
+XampN OUT G   VSS VSS sg13_lv_nmos w=2.2u  l=0.5u  as=0.748p  ad=0.748p  ps=5.08u  pd=5.08u
+
+* auto-zero switch, both halves since G sits mid-rail at 1.08 V
+XazN  G   RST  OUT VSS sg13_lv_nmos w=1.0u  l=0.13u as=0.34p   ad=0.34p   ps=2.68u  pd=2.68u
+XazP  G   RSTB OUT VDD sg13_lv_pmos w=1.0u  l=0.13u as=0.34p   ad=0.34p   ps=2.68u  pd=2.68u
+
+* bitline reset, takes the C_OS charge at the VOS rise
+XblN  BL  RST  VSS VSS sg13_lv_nmos w=2.0u  l=0.13u as=0.68p   ad=0.68p   ps=4.68u  pd=4.68u
+
+* coupling and feedback capacitors. C_F has its own pin FB, wired to OUT
+* in the column, so the loop testbench can break the loop there.
+XCc   G   BL   cap_cmim w=23.04u l=23.04u
+XCf   BL  FB   cap_cmim w=19.95u l=19.95u
+
+* ------------------------------------------------------------------------------
+* Injection array C_OS
+* ------------------------------------------------------------------------------
+
+* base C_OS0, always in: 67 fF centres the code at typ with VREF = 0.45 VDD
+XCos0 BL  VOS  cap_cmim w=6.63u l=6.63u
+
+* code shifters and plate switches
+Xsh0  CODE0 S0 SB0 VDD VPL VSS kairel_preamp_shifter
+Xsh1  CODE1 S1 SB1 VDD VPL VSS kairel_preamp_shifter
+Xsh2  CODE2 S2 SB2 VDD VPL VSS kairel_preamp_shifter
+Xsh3  CODE3 S3 SB3 VDD VPL VSS kairel_preamp_shifter
+Xpl0  F0  VOS S0 SB0 VPL VSS kairel_preamp_plate
+Xpl1  F1  VOS S1 SB1 VPL VSS kairel_preamp_plate
+Xpl2  F2  VOS S2 SB2 VPL VSS kairel_preamp_plate
+Xpl3  F3  VOS S3 SB3 VPL VSS kairel_preamp_plate
+
+* binary bits from 3.8 fF units
+XCu0a BL  F0   cap_cmim w=1.54u l=1.54u
+XCu1a BL  F1   cap_cmim w=1.54u l=1.54u
+XCu1b BL  F1   cap_cmim w=1.54u l=1.54u
+XCu2a BL  F2   cap_cmim w=1.54u l=1.54u
+XCu2b BL  F2   cap_cmim w=1.54u l=1.54u
+XCu2c BL  F2   cap_cmim w=1.54u l=1.54u
+XCu2d BL  F2   cap_cmim w=1.54u l=1.54u
+XCu3a BL  F3   cap_cmim w=1.54u l=1.54u
+XCu3b BL  F3   cap_cmim w=1.54u l=1.54u
+XCu3c BL  F3   cap_cmim w=1.54u l=1.54u
+XCu3d BL  F3   cap_cmim w=1.54u l=1.54u
+XCu3e BL  F3   cap_cmim w=1.54u l=1.54u
+XCu3f BL  F3   cap_cmim w=1.54u l=1.54u
+XCu3g BL  F3   cap_cmim w=1.54u l=1.54u
+XCu3h BL  F3   cap_cmim w=1.54u l=1.54u
+
+* half step, two units in series; in circuit only while BUSY is low.
+* The shifter outputs are swapped for that sense.
+XshH  BUSY SBH SH VDD VPL VSS kairel_preamp_shifter
+XplH  FH  VOS SH SBH VPL VSS kairel_preamp_plate
+XCha  BL  HM   cap_cmim w=1.54u l=1.54u
+XChb  HM  FH   cap_cmim w=1.54u l=1.54u
+* The series node needs a DC path, so an off device bleeds it to VSS.
+* Its leakage moves HM by microvolts within a cycle.
+XhmN  HM  VSS  VSS VSS sg13_hv_nmos w=0.3u  l=0.45u as=0.12p   ad=0.12p   ps=1.4u  pd=1.4u
+
+.ends kairel_preamp
