@@ -7,7 +7,7 @@ CONFIG  := signoff/kairel.toml
 
 include rtl/rtl.mk
 
-.PHONY: all typ trim test
+.PHONY: all typ trim test clean
 
 all: rtl
 
@@ -30,3 +30,6 @@ test: rtl rtl-test
 	done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
+
+clean:
+	rm -rf build

@@ -19,9 +19,11 @@ Xsae   sae     sae_s   vddb 0 sg13g2_buf_2
 * ------------------------------------------------------------------------------
 * Reference through its source resistance
 * ------------------------------------------------------------------------------
+* The 330 fF matches the impedance that the latch kickback sees on OUT, so
+* the kickback stays common mode.
 Vref   vref_s  0 {0.45*vdd}
 Rref   vref_s  vref 2k
-Xcref  vref    0 cap_cmim w=8u l=8u
+Xcref  vref    0 cap_cmim w=14.8u l=14.8u
 
 * ------------------------------------------------------------------------------
 * Trim logic clock and reset

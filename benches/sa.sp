@@ -31,7 +31,8 @@ Cout     out        0          300f
 * Reference
 * ------------------------------------------------------------------------------
 * VREF gets the same source as OUT because the kickback is mostly common mode.
-* With 3 kOhm and 100 fF here the offset moves by over 10 mV.
+* A 3 kOhm, 100 fF source here moves the offset by 9 mV at slow_cold and by more
+* than 12 mV at typ.
 Vref     ref_src    0          {0.45*vdd}
 Rref     ref_src    vref       2k
 Cref     vref       0          300f

@@ -24,7 +24,7 @@ Vrst   rst_s  0 PWL(0 0 1.1u 0 1.1001u {vdd} 1.26u {vdd} 1.2601u 0 1.29u 0
 Vose   ose_s  0 PULSE(0 {vdd} 1.252u 100p 100p 10n 50n 2)
 Vple   ple_s  0 PULSE(0 {vdd} 1.265u 100p 100p 27n 50n 2)
 Vsae   sae_s  0 PULSE(0 {vdd} 1.284u 100p 100p 13n 50n 2)
-Vd     d_s    0 PWL(0 0 1.205u 0 1.2051u {vdd} 1.215u {vdd} 1.2151u 0)
+Vd     d_s    0 PWL(0 0 1.2u 0 1.2001u {vdd} 1.205u {vdd} 1.2051u 0)
 Vwe0   we0_s  0 PULSE(0 {vdd} 1.2015u 100p 100p 2n 1)
 Vwe1   we1_s  0 PULSE(0 {vdd} 1.2065u 100p 100p 2n 1)
 Vwl0   wl0_s  0 PULSE(0 {vdd} 1.25u 100p 100p 45n 1)
@@ -66,6 +66,10 @@ save v(pl_up) v(pl_down) v(vos_up) v(vos_down) v(dout_up) v(dout_down) v(vdda)
 let errors = 0
 let pl_peak = 0
 let vos_peak = 0
+let vpl_first_pl_mv = 0
+let vpl_first_vos_mv = 0
+let vdd_first_pl_mv = 0
+let vdd_first_vos_mv = 0
 let run = 0
 while run lt 2
   tran 200p 1.35u
@@ -79,15 +83,20 @@ while run lt 2
   meas tran zero_up find v(dout_up) at=1.339u
   meas tran zero_down find v(dout_down) at=1.339u
   let errors = errors + (one_up lt half) + (one_down lt half) + (zero_up gt half) + (zero_down gt half)
-  foreach peak $&pl1 $&pl2
-    if $peak gt pl_peak
-      let pl_peak = $peak
-    end
+  let pl_peak = pl1
+  if pl2 gt pl1
+    let pl_peak = pl2
   end
-  foreach peak $&os1 $&os2
-    if $peak gt vos_peak
-      let vos_peak = $peak
-    end
+  let vos_peak = os1
+  if os2 gt os1
+    let vos_peak = os2
+  end
+  if run eq 0
+    let vpl_first_pl_mv = 1000*pl_peak
+    let vpl_first_vos_mv = 1000*vos_peak
+  else
+    let vdd_first_pl_mv = 1000*pl_peak
+    let vdd_first_vos_mv = 1000*vos_peak
   end
   let run = run + 1
   alterparam vdd_on = 0
@@ -95,11 +104,14 @@ while run lt 2
   reset
 end
 
-let pl_peak_mv = 1000*pl_peak
-let vos_peak_mv = 1000*vos_peak
+* R8 bounds the peaks with VPL first and VDD absent. With VDD first, VPL is
+* absent and PL and VOS float, so those peaks are coupling and are printed
+* apart.
 echo "errors = $&errors"
-echo "pl_peak_mv = $&pl_peak_mv"
-echo "vos_peak_mv = $&vos_peak_mv"
+echo "pl_peak_mv = $&vpl_first_pl_mv"
+echo "vos_peak_mv = $&vpl_first_vos_mv"
+echo "vdd_first_pl_peak_mv = $&vdd_first_pl_mv"
+echo "vdd_first_vos_peak_mv = $&vdd_first_vos_mv"
 .endc
 
 .end

@@ -34,17 +34,17 @@ Xoff F   SB  VSS VSS sg13_hv_nmos w=0.6u  l=0.45u as=0.24p   ad=0.24p   ps=2.0u 
 * ------------------------------------------------------------------------------
 .subckt kairel_preamp BL OUT FB RST CODE0 CODE1 CODE2 CODE3 BUSY VOS VDD VPL VSS
 
-* reset complement
-XrsP RSTB RST VDD VDD sg13_lv_pmos w=0.84u l=0.13u as=0.2856p ad=0.2856p ps=2.36u pd=2.36u
-XrsN RSTB RST VSS VSS sg13_lv_nmos w=0.42u l=0.13u as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
+* reset gate at VPL
+XshR  RST RSTH RSTHB VDD VPL VSS kairel_preamp_shifter
 
 * inverter amplifier, L = 0.5u for gain; about 40 uA at slow_cold trip
 XampP OUT G   VDD VDD sg13_lv_pmos w=6.0u  l=0.5u  as=2.04p   ad=2.04p   ps=12.68u pd=12.68u
 XampN OUT G   VSS VSS sg13_lv_nmos w=2.2u  l=0.5u  as=0.748p  ad=0.748p  ps=5.08u  pd=5.08u
 
-* auto-zero switch, both halves since G sits mid-rail at 1.08 V
-XazN  G   RST  OUT VSS sg13_lv_nmos w=1.0u  l=0.13u as=0.34p   ad=0.34p   ps=2.68u  pd=2.68u
-XazP  G   RSTB OUT VDD sg13_lv_pmos w=1.0u  l=0.13u as=0.34p   ad=0.34p   ps=2.68u  pd=2.68u
+* Auto-zero switch. An lv pair is in subthreshold at mid-rail at slow_cold
+* and left OUT 0.1 V from the input after 20 ns, so an hv NMOS with its gate
+* at VPL is used.
+XazN  G   RSTH OUT VSS sg13_hv_nmos w=1.0u  l=0.45u as=0.40p   ad=0.40p   ps=2.8u   pd=2.8u
 
 * bitline reset, takes the C_OS charge at the VOS rise
 XblN  BL  RST  VSS VSS sg13_lv_nmos w=2.0u  l=0.13u as=0.68p   ad=0.68p   ps=4.68u  pd=4.68u

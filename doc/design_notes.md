@@ -1,0 +1,68 @@
+# Kairel Design Notes
+
+Each entry is a failure met while the first transistor-level column was built, with its cause and its fix.
+Figures name the bench and corner that gave them. Every figure here comes from the schematic.
+
+## 1 Preamplifier
+
+**Half-step series node had no DC path.** The half-step element is two 3.8 fF units in series. Their
+common node touched only capacitors, so the operating point failed with a singular matrix and fell back
+to a transient operating point. An off sg13_hv NMOS (0.3/0.45 um, gate and source at VSS) now bleeds the
+node to VSS. Its leakage moves the node by microvolts within a cycle, and the node never goes below
+about -0.1 V in a read.
+
+**BL dips at the VOS fall.** The inverter cannot source the 150 uA that a 2 ns VOS fall asks of C_F, so
+OUT first follows BL down through C_F and then slews up. BL reaches -249 mV at typ (column bench,
+bl_min_mv), at the -0.25 V bound of the architecture. The read is correct because the charge returns to
+C_F before the strobe (settle_mv 0.4 at typ). A stronger inverter or a slower VOS fall would lift BL. Both
+cost energy or read time and are left for the corner work.
+
+**The loop could not be broken at OUT.** C_F's output plate and the inverter output were one net inside
+the block, so no testbench could place a Tian probe in the loop. C_F's output plate now has its own pin,
+FB, which the column wires to OUT. The circuit is unchanged.
+
+## 2 Testbenches
+
+**Chord gain read low near the reset point.** The preamplifier bench drives OUT with a slow charge ramp.
+The ramp current through C_F offsets the inverter input by about 4 mV, so chord gains referred to the
+static reset point were wrong by a factor of up to 20 near V_RST. The reference point is now taken on the
+same ramp, where the offset cancels.
+
+**The loop bench had no operating point at the trip point.** With RST low the reset switch is off, and
+the junction leakage of its diffusions set the inverter input at 0.58 V with OUT at 0.09 V (typ), where
+the loop gain is below one. The loop bench now ties the inverter input to OUT with a 1 GH inductor, the
+testbench's DC path, which is open at every analysed frequency.
+
+**Latch kickback shifted the trimmed midpoint.** With VREF driven through 2 kOhm and 97 fF, the kickback
+on VREF was larger than on OUT, so the latch tripped about 15 mV above VREF and the trim followed it
+(trim bench, typ, mid_err_mv 10 to 23 mV over 40 mismatch samples). The reference now has 330 fF behind
+its 2 kOhm, close to the impedance that the kickback sees on OUT.
+
+**Co-simulated logic allows one transient a run.** A second `tran` in the same ngspice run, with or
+without `reset`, leaves the d_cosim outputs stuck at 0. Decks that hold the trim logic therefore run one
+transient, and the cbl bench, which sweeps with `alterparam`, drives a fixed code instead. The logic
+also needs RSTN held low at the start of the run, because the co-simulation does not reset itself.
+
+## 3 Plate-line driver
+
+**The VDD-absent detector was too slow.** With only its long PMOS load, the detector output stayed near
+0 V until VPL reached about 2.6 V, and PL and VOS followed VPL up to 2.8 V. A 152 fF cap_cmim from VPL
+to the detector output now makes it follow the VPL ramp from the start.
+
+**The hold was lost at low VPL.** A single NMOS hold on each shifter lost below its threshold, and PL
+peaked at 1.1 V at sf_cold with the shifter preset high. The chain is now taken from the held node, a
+series PMOS cuts the shifter pull-up while VDD is missing, and PMOS holds act on the first and third
+stages. The peak fell to 85 mV (scratch hold run, sf_cold).
+
+**The VDD-good node was pulled up during the ramp.** The gates of the hold PMOS devices coupled it to VPL.
+A 38 fF capacitor to VSS holds it.
+
+## 4 Sense amplifier
+
+**Too slow at slow_cold.** The first sizing decided in 1.49 ns at slow_cold (sa bench), at the 1.5 ns
+budget. The input pair was weak at 1.08 V and -20 C, and the cross pair loaded the set and clear nodes.
+The pair went to 6/0.4 um and the cross pair to 1.4/0.7 um, and the decision now takes 1.08 ns.
+
+**The previous decision shifts the offset by up to 0.5 mV.** At fast_hot a strobe 0.05 mV above the
+reference still decides 0 right after a 1. The cause is not isolated. The shift is within the offset
+budget and is listed here so that the mismatch run is read with it in mind.
