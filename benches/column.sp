@@ -112,6 +112,7 @@ let energy   = 0
 let blmin    = 10
 let rstsae   = 100
 let previous = -1
+let read = 0
 let k = 0
 while k lt 6
   let t0 = 250n + 50n*k
@@ -134,6 +135,7 @@ while k lt 6
   meas tran qvpl integ i(vpla) from=$&t0 to=$&t_end
   let e = -1e12*(supply*qvdd + plate*qvpl)
   let value = bit gt half
+  let read = 10*read + value
   if value <> pattern[k]
     let errors = errors + 1
   end
@@ -179,6 +181,7 @@ let settle   = 1000*settle
 let blmin    = 1000*blmin
 let rstsae   = 1e9*rstsae
 echo "code = $&code"
+echo "read = $&read"
 echo "errors = $&errors"
 echo "vsig_mv = $&vsig"
 echo "t_read_ns = $&t_read"
