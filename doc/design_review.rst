@@ -36,13 +36,14 @@ on the schematic. The runs are ``signoff sim signoff/kairel.toml BENCH --corner 
      - serious
      - L = 0.5 um, C_C = 800 fF, C_F = 600 fF, chord gain per output level
      - preamp bench (gain table, cin_ff, beta); column vsig_mv; model bench
-     - partly met: V_SIG 450 mV at slow_cold; the model bench is not built
+     - partly met: V_SIG 443 to 538 mV over the corners, 450 mV at slow_cold; the model bench is not
+       built
    * - R4
      - slow_cold: the inverter is in weak inversion at its trip point
      - serious
      - inverter sized at slow_cold for a loop UGF of at least 50 MHz
      - loop bench ugf_mhz; preamp bench itrip_ua
-     - met at typ (UGF 286 MHz, trip current 77 uA); other corners in the sign-off run
+     - met: loop UGF 130 MHz at slow_cold with 200 fF added, 278 MHz at typ; trip current 77 uA at typ
    * - R5
      - sf at 1.32 V with a 3.0 V plate: the code span missed the reset-point spread
      - serious
@@ -67,13 +68,13 @@ on the schematic. The runs are ``signoff sim signoff/kairel.toml BENCH --corner 
      - minor
      - VDD-absent detector holds PL and VOS low
      - startup bench pl_peak_mv, vos_peak_mv, errors
-     - met at typ (236 mV and 93 mV, no error)
+     - met at the five corners: PL at most 262 mV and VOS at most 106 mV, no read error
    * - R9
      - the access and switch resistances make the bare loop the worst case for phase margin
      - note
      - none; the locked row stays at the largest load and the bare margin is printed
      - loop bench pm_deg, pm_bare_deg
-     - printed: 68 deg with 200 fF added and 40 deg bare at typ
+     - printed: 62 to 77 deg with 200 fF added, but 34 to 61 deg bare, the least at fs_hot
 
 2 Changes after the review
 ==========================

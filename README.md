@@ -34,20 +34,26 @@ wire loads. The trim logic is `rtl/kairel_trim.sv`, co-simulated in ngspice thro
 
 ## 2 Results
 
-The figures below come from the schematic (no layout is drawn yet), from the run `signoff sim
-signoff/kairel.toml column --corner C` for each corner C, with the trim search acting in the run. The
-limits are those of the specification.
+The figures below come from the schematic, since no layout is drawn yet. They were made by the
+sign-off run `signoff run signoff/kairel.toml`, whose column, trim, cbl, loop and startup benches ran at
+each corner with the trim search acting in the run. The limits are those of the specification.
 
 | Figure | typ | slow_cold | fast_hot | sf_cold | fs_hot | Limit |
 |---|---|---|---|---|---|---|
-| Read errors, pattern 1,0,1,1,0,0 | 0 | 0 | RESULTS | | | 0 |
-| V_SIG (mV) | 492 | 450 | | | | at least 400 |
-| Read time (ns) | 18.5 | 18.9 | | | | at most 25 |
-| Energy per read (pJ) | 12.0 | | | | | at most 16 (typ) |
-| Trim code | 6 | 6 | | | | |
+| Read errors, pattern 1,0,1,1,0,0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| V_SIG (mV) | 492 | 450 | 521 | 538 | 443 | at least 400 |
+| Read time, PL edge to latched data (ns) | 18.5 | 18.9 | 18.3 | 18.8 | 18.3 | at most 25 |
+| Energy per read (pJ) | 12.0 | 9.1 | 15.9 | 13.1 | 9.5 | at most 16 at typ |
+| Trim code | 6 | 6 | 5 | 5 | 7 | |
+| Midpoint error after trim (mV) | 11.5 | 2.2 | 23.8 | 10.1 | 11.0 | at most 30 |
+| V_SIG change, 0 to 200 fF added (%) | 1.19 | 1.03 | 1.51 | 1.13 | 1.30 | at most 8 |
+| Phase margin, 200 fF added (deg) | 73.3 | 73.9 | 62.0 | 77.1 | 62.5 | at least 55 |
+| Start-up read errors | 0 | 0 | 0 | 0 | 0 | 0 |
 
-The sign-off run judges every row at every corner. What is not met yet, and every part not built yet,
-is listed in `signoff/pending`, which `make test` prints.
+The stretch rows are not met: V_SIG is at least 443 mV against 550 mV, and the read time is at most
+18.9 ns against 15 ns. The read margin over 40 mismatch samples at slow_cold was 218 to 227 mV in the
+39 samples that ran. The sign-off run judges every row at every corner. What is not met yet, and every
+part not built yet, is listed in `signoff/pending`, which `make test` prints.
 
 ## 3 Use
 

@@ -17,6 +17,17 @@ bl_min_mv), at the -0.25 V bound of the architecture. The read is correct becaus
 C_F before the strobe (settle_mv 0.4 at typ). A stronger inverter or a slower VOS fall would lift BL. Both
 cost energy or read time and are left for the corner work.
 
+**The auto-zero switch did not close at slow_cold.** The first reset switch was an lv transmission gate.
+At 1.08 V and -20 C both halves sit in subthreshold with the inverter input at 0.48 V, and after the 20 ns
+reset OUT still stood 0.1 V from the input. The reset point then carried the previous read, and the
+outputs of equal cells spread by 0.2 V (column bench, slow_cold). The switch is now an sg13_hv NMOS whose
+gate is driven to VPL by its own level shifter, and V_SIG at slow_cold went from 245 to 450 mV.
+
+**The bare loop has little phase margin.** With nothing added on BL the phase margin is 34 deg at fs_hot
+and 36 deg at fast_hot (loop bench), against 62 deg with 200 fF added, as R9 predicted. The locked row is
+met. A load on OUT or less inverter current would help the bare loop but slow the slewing after the VOS
+fall, so the choice is left for the corner work.
+
 **The loop could not be broken at OUT.** C_F's output plate and the inverter output were one net inside
 the block, so no testbench could place a Tian probe in the loop. C_F's output plate now has its own pin,
 FB, which the column wires to OUT. The circuit is unchanged.
@@ -37,6 +48,11 @@ testbench's DC path, which is open at every analysed frequency.
 on VREF was larger than on OUT, so the latch tripped about 15 mV above VREF and the trim followed it
 (trim bench, typ, mid_err_mv 10 to 23 mV over 40 mismatch samples). The reference now has 330 fF behind
 its 2 kOhm, close to the impedance that the kickback sees on OUT.
+
+**One mismatch sample found no operating point.** At slow_cold, sample 33 of the trim bench failed every
+operating-point method, and the run gave no figure. The cell storage nodes and the half-step node are
+held only by junction and subthreshold leakage. The sign-off configuration now sets rshunt to 1 TOhm from
+every node to ground, with which the same sample converges. Its current is under 1 pA.
 
 **Co-simulated logic allows one transient a run.** A second `tran` in the same ngspice run, with or
 without `reset`, leaves the d_cosim outputs stuck at 0. Decks that hold the trim logic therefore run one
