@@ -17,7 +17,7 @@ $(RTL_VVP): $(RTL_SOURCES)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s kairel_trim_cosim -o $@ $(RTL_SOURCES)
 
-$(RTL_TEST): rtl/kairel_trim.sv tests/kairel_trim_test.sv
+$(RTL_TEST): rtl/kairel_trim.sv tb/kairel_trim_test.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s kairel_trim_test -o $@ $^
 
