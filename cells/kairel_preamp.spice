@@ -7,15 +7,15 @@
 * ------------------------------------------------------------------------------
 .subckt kairel_preamp_shifter IN S SB VDD VPL VSS
 * input complement
-Xinp INB IN  VDD VDD sg13_lv_pmos w=0.84u l=0.13u as=0.2856p ad=0.2856p ps=2.36u pd=2.36u
-Xinn INB IN  VSS VSS sg13_lv_nmos w=0.42u l=0.13u as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
+Xinp INB IN  VDD VDD sg13_lv_pmos w=0.84u l=0.13u as=0.2856p ad=0.2856p ps=2.36u pd=2.36u  $ one hv gate load
+Xinn INB IN  VSS VSS sg13_lv_nmos w=0.42u l=0.13u as=0.1428p ad=0.1428p ps=1.52u pd=1.52u  $ half the p
 
 * pull-downs win over the long p loads at sf_cold, 1.08 V gate
-Xpdn SB  IN  VSS VSS sg13_hv_nmos w=2.0u  l=0.45u as=0.80p   ad=0.80p   ps=4.8u  pd=4.8u
-Xpdc S   INB VSS VSS sg13_hv_nmos w=2.0u  l=0.45u as=0.80p   ad=0.80p   ps=4.8u  pd=4.8u
+Xpdn SB  IN  VSS VSS sg13_hv_nmos w=2.0u  l=0.45u as=0.80p   ad=0.80p   ps=4.8u  pd=4.8u  $ 4x the load at sf_cold
+Xpdc S   INB VSS VSS sg13_hv_nmos w=2.0u  l=0.45u as=0.80p   ad=0.80p   ps=4.8u  pd=4.8u  $ as its pair
 * cross-coupled loads, long to stay weak
-Xldn SB  S   VPL VPL sg13_hv_pmos w=0.5u  l=0.9u  as=0.20p   ad=0.20p   ps=1.8u  pd=1.8u
-Xldc S   SB  VPL VPL sg13_hv_pmos w=0.5u  l=0.9u  as=0.20p   ad=0.20p   ps=1.8u  pd=1.8u
+Xldn SB  S   VPL VPL sg13_hv_pmos w=0.5u  l=0.9u  as=0.20p   ad=0.20p   ps=1.8u  pd=1.8u  $ weak, flips within 2 ns
+Xldc S   SB  VPL VPL sg13_hv_pmos w=0.5u  l=0.9u  as=0.20p   ad=0.20p   ps=1.8u  pd=1.8u  $ as its pair
 .ends kairel_preamp_shifter
 
 * ------------------------------------------------------------------------------
@@ -23,10 +23,10 @@ Xldc S   SB  VPL VPL sg13_hv_pmos w=0.5u  l=0.9u  as=0.20p   ad=0.20p   ps=1.8u 
 * ------------------------------------------------------------------------------
 .subckt kairel_preamp_plate F VOS S SB VPL VSS
 * transmission gate, full swing both ways; 30 fF at most behind it
-Xtgn VOS S   F   VSS sg13_hv_nmos w=0.6u  l=0.45u as=0.24p   ad=0.24p   ps=2.0u  pd=2.0u
-Xtgp VOS SB  F   VPL sg13_hv_pmos w=1.2u  l=0.45u as=0.48p   ad=0.48p   ps=3.2u  pd=3.2u
+Xtgn VOS S   F   VSS sg13_hv_nmos w=0.6u  l=0.45u as=0.24p   ad=0.24p   ps=2.0u  pd=2.0u  $ passes the low end of VOS
+Xtgp VOS SB  F   VPL sg13_hv_pmos w=1.2u  l=0.45u as=0.48p   ad=0.48p   ps=3.2u  pd=3.2u  $ under 5 kOhm, 0.15 ns into 30 fF
 * plate to ground when off
-Xoff F   SB  VSS VSS sg13_hv_nmos w=0.6u  l=0.45u as=0.24p   ad=0.24p   ps=2.0u  pd=2.0u
+Xoff F   SB  VSS VSS sg13_hv_nmos w=0.6u  l=0.45u as=0.24p   ad=0.24p   ps=2.0u  pd=2.0u  $ holds an idle plate
 .ends kairel_preamp_plate
 
 * ------------------------------------------------------------------------------
@@ -37,29 +37,29 @@ Xoff F   SB  VSS VSS sg13_hv_nmos w=0.6u  l=0.45u as=0.24p   ad=0.24p   ps=2.0u 
 * reset gate at VPL
 XshR  RST RSTH RSTHB VDD VPL VSS kairel_preamp_shifter
 
-* inverter amplifier, L = 0.5u for gain; about 40 uA at slow_cold trip
-XampP OUT G   VDD VDD sg13_lv_pmos w=6.0u  l=0.5u  as=2.04p   ad=2.04p   ps=12.68u pd=12.68u
-XampN OUT G   VSS VSS sg13_lv_nmos w=2.2u  l=0.5u  as=0.748p  ad=0.748p  ps=5.08u  pd=5.08u
+* inverter amplifier
+XampP OUT G   VDD VDD sg13_lv_pmos w=6.0u  l=0.5u  as=2.04p   ad=2.04p   ps=12.68u pd=12.68u  $ 77 uA at typ trip, UGF 130 MHz at slow_cold
+XampN OUT G   VSS VSS sg13_lv_nmos w=2.2u  l=0.5u  as=0.748p  ad=0.748p  ps=5.08u  pd=5.08u  $ trip point near 0.45 VDD
 
 * Auto-zero switch. An lv pair is in subthreshold at mid-rail at slow_cold
 * and left OUT 0.1 V from the input after 20 ns, so an hv NMOS with its gate
 * at VPL is used.
-XazN  G   RSTH OUT VSS sg13_hv_nmos w=1.0u  l=0.45u as=0.40p   ad=0.40p   ps=2.8u   pd=2.8u
+XazN  G   RSTH OUT VSS sg13_hv_nmos w=1.0u  l=0.45u as=0.40p   ad=0.40p   ps=2.8u   pd=2.8u  $ settles G in 20 ns at slow_cold
 
 * bitline reset, takes the C_OS charge at the VOS rise
-XblN  BL  RST  VSS VSS sg13_lv_nmos w=2.0u  l=0.13u as=0.68p   ad=0.68p   ps=4.68u  pd=4.68u
+XblN  BL  RST  VSS VSS sg13_lv_nmos w=2.0u  l=0.13u as=0.68p   ad=0.68p   ps=4.68u  pd=4.68u  $ about 1 kOhm, 0.3 pC in 2 ns
 
 * coupling and feedback capacitors. C_F has its own pin FB, wired to OUT
 * in the column, so the loop testbench can break the loop there.
-XCc   G   BL   cap_cmim w=23.04u l=23.04u
-XCf   BL  FB   cap_cmim w=19.95u l=19.95u
+XCc   G   BL   cap_cmim w=23.04u l=23.04u  $ 800 fF, 10x C_in
+XCf   BL  FB   cap_cmim w=19.95u l=19.95u  $ 600 fF, V_SIG = 96 fF x VPL / C_F
 
 * ------------------------------------------------------------------------------
 * Injection array C_OS
 * ------------------------------------------------------------------------------
 
-* base C_OS0, always in: 67 fF centres the code at typ with VREF = 0.45 VDD
-XCos0 BL  VOS  cap_cmim w=6.63u l=6.63u
+* base C_OS0, always in; 67 fF centres the code at typ with VREF = 0.45 VDD
+XCos0 BL  VOS  cap_cmim w=6.63u l=6.63u  $ 67 fF
 
 * code shifters and plate switches
 Xsh0  CODE0 S0 SB0 VDD VPL VSS kairel_preamp_shifter
@@ -72,7 +72,7 @@ Xpl2  F2  VOS S2 SB2 VPL VSS kairel_preamp_plate
 Xpl3  F3  VOS S3 SB3 VPL VSS kairel_preamp_plate
 
 * binary bits from 3.8 fF units
-XCu0a BL  F0   cap_cmim w=1.54u l=1.54u
+XCu0a BL  F0   cap_cmim w=1.54u l=1.54u  $ 3.8 fF unit, 21 mV a code at typ
 XCu1a BL  F1   cap_cmim w=1.54u l=1.54u
 XCu1b BL  F1   cap_cmim w=1.54u l=1.54u
 XCu2a BL  F2   cap_cmim w=1.54u l=1.54u
@@ -96,6 +96,6 @@ XCha  BL  HM   cap_cmim w=1.54u l=1.54u
 XChb  HM  FH   cap_cmim w=1.54u l=1.54u
 * The series node needs a DC path, so an off device bleeds it to VSS.
 * Its leakage moves HM by microvolts within a cycle.
-XhmN  HM  VSS  VSS VSS sg13_hv_nmos w=0.3u  l=0.45u as=0.12p   ad=0.12p   ps=1.4u  pd=1.4u
+XhmN  HM  VSS  VSS VSS sg13_hv_nmos w=0.3u  l=0.45u as=0.12p   ad=0.12p   ps=1.4u  pd=1.4u  $ off, smallest
 
 .ends kairel_preamp
