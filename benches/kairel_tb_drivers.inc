@@ -9,12 +9,12 @@
 Xinv  INB   IN    VDD VSS sg13g2_inv_1
 
 * shifter
-XpdN  LB    IN    VSS VSS sg13_hv_nmos w=2.0u l=0.45u as=0.80p ad=0.80p ps=4.8u pd=4.8u
+XpdN  LB    IN    VSS VSS sg13_hv_nmos w=2.0u l=0.45u as=0.80p ad=0.80p ps=4.8u pd=4.8u  $ wins at sf_cold
 XpdC  LT    INB   VSS VSS sg13_hv_nmos w=2.0u l=0.45u as=0.80p ad=0.80p ps=4.8u pd=4.8u
-XldN  LB    LT    VPL VPL sg13_hv_pmos w=0.5u l=0.9u  as=0.20p ad=0.20p ps=1.8u pd=1.8u
+XldN  LB    LT    VPL VPL sg13_hv_pmos w=0.5u l=0.9u  as=0.20p ad=0.20p ps=1.8u pd=1.8u  $ weak load
 XldC  LT    LB    VPL VPL sg13_hv_pmos w=0.5u l=0.9u  as=0.20p ad=0.20p ps=1.8u pd=1.8u
 
 * output inverter from the shifter's low side
-XoutP OUT   LB    VPL VPL sg13_hv_pmos w=3.0u l=0.45u as=1.20p ad=1.20p ps=6.8u pd=6.8u
+XoutP OUT   LB    VPL VPL sg13_hv_pmos w=3.0u l=0.45u as=1.20p ad=1.20p ps=6.8u pd=6.8u  $ one access gate and wire in 1 ns
 XoutN OUT   LB    VSS VSS sg13_hv_nmos w=1.5u l=0.45u as=0.60p ad=0.60p ps=3.8u pd=3.8u
 .ends kairel_tb_wldrv
