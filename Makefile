@@ -19,7 +19,7 @@ all: rtl
 typ: rtl
 	@$(SIGNOFF) sim $(CONFIG) column --corner typ --out build/typ > build/typ.log 2>&1; \
 	status=$$?; log=build/typ/spec/column/typ/run.log; \
-	grep -E '^(read|errors|vsig_mv|t_read_ns|code) = ' $$log 2>/dev/null || { cat build/typ.log; exit 1; }; \
+	grep -E '^(bits read:|(errors|vsig_mv|t_read_ns|code) = )' $$log 2>/dev/null || { cat build/typ.log; exit 1; }; \
 	exit $$status
 
 trim: rtl

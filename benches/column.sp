@@ -113,6 +113,7 @@ let blmin    = 10
 let rstsae   = 100
 let previous = -1
 let read = 0
+let bits = 0*vector(6)
 let k = 0
 while k lt 6
   let t0 = 250n + 50n*k
@@ -136,6 +137,7 @@ while k lt 6
   let e = -1e12*(supply*qvdd + plate*qvpl)
   let value = bit gt half
   let read = 10*read + value
+  let bits[k] = value
   if value <> pattern[k]
     let errors = errors + 1
   end
@@ -182,6 +184,7 @@ let blmin    = 1000*blmin
 let rstsae   = 1e9*rstsae
 echo "code = $&code"
 echo "read = $&read"
+echo bits read: $&bits
 echo "errors = $&errors"
 echo "vsig_mv = $&vsig"
 echo "t_read_ns = $&t_read"
