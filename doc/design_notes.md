@@ -74,9 +74,8 @@ stages. The peak fell to 85 mV (scratch hold run, sf_cold).
 A 38 fF capacitor to VSS holds it.
 
 **VOS floats while VPL is absent.** With VDD first and VPL still at 0 V, nothing drives VOS, and it
-couples up to 424 mV at slow_cold (startup bench, vdd_first_vos_peak_mv) as the preamplifier output rises
-through C_F and C_OS0. The PMOS junctions to the unpowered well clamp it there. The reads after the VPL
-ramp are correct at every corner, so nothing was changed.
+rises to 424 mV at slow_cold during the VDD ramp (startup bench, vdd_first_vos_peak_mv). The coupling path
+was not traced. The reads after the VPL ramp are correct at every corner, so nothing was changed.
 
 ## 4 Sense amplifier
 
