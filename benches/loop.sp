@@ -26,18 +26,13 @@ Rref   vref_s vref 2k
 * ------------------------------------------------------------------------------
 * Loop with every C_OS element in and a "1" cell on BL
 * ------------------------------------------------------------------------------
-* Cell 0 holds a "1": WE0 and D stay high, so the operating point writes it.
 * The inductor is the testbench's DC path for the floating inverter input,
 * a short at DC and open at every analysed frequency. It ties the input to
 * OUT, which puts the operating point at the trip point as a reset would.
 .subckt kairel_tb_loop OUT FB HI LO WL VREF VDDA VDDB VPLB wadd=0
 Xpre   bl OUT FB LO HI HI HI HI LO vos VDDA VPLB 0 kairel_preamp
-Xbl    bl pl WL LO LO LO LO LO LO LO HI HI LO LO LO LO LO LO LO VDDB VPLB 0 kairel_bitline
-Xdum   bl pl LO 0 kairel_dummy
-Xdrv   LO LO pl vos VDDB VPLB 0 kairel_pldrv
+Xnb    bl OUT vos HI LO WL VREF VDDB VPLB kairel_tb_neighbours
 Xadd   bl 0 cap_cmim w={wadd} l={wadd}
-Xsa    OUT VREF LO dout VDDB 0 kairel_sa
-Xdl    dout_n dout VDDB 0 sg13g2_inv_1
 Ldc    OUT xpre.g 1g
 .ends kairel_tb_loop
 

@@ -27,16 +27,10 @@ Rref   vref_s vref 2k
 * One preamplifier held in reset, one in hold with the loop closed
 * ------------------------------------------------------------------------------
 Xrs    bl1 out1 out1 hi hi hi hi lo lo vos1 vdda vplb 0 kairel_preamp
-Xbl1   bl1 pl1 wl lo lo lo lo lo lo lo hi hi lo lo lo lo lo lo lo vddb vplb 0 kairel_bitline
-Xdum1  bl1 pl1 lo 0 kairel_dummy
-Xdrv1  lo lo pl1 vos1 vddb vplb 0 kairel_pldrv
-Xsa1   out1 vref lo dout1 vddb 0 kairel_sa
+Xnb1   bl1 out1 vos1 hi lo wl vref vddb vplb kairel_tb_neighbours
 
 Xhd    bl2 out2 out2 lo hi hi hi lo lo vos2 vdda vplb 0 kairel_preamp
-Xbl2   bl2 pl2 wl lo lo lo lo lo lo lo hi hi lo lo lo lo lo lo lo vddb vplb 0 kairel_bitline
-Xdum2  bl2 pl2 lo 0 kairel_dummy
-Xdrv2  lo lo pl2 vos2 vddb vplb 0 kairel_pldrv
-Xsa2   out2 vref lo dout2 vddb 0 kairel_sa
+Xnb2   bl2 out2 vos2 hi lo wl vref vddb vplb kairel_tb_neighbours
 
 .control
 * ngspice has no periodic noise analysis, so the sampled reset noise is

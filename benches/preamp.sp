@@ -26,7 +26,7 @@ Xrst   rst    rst_s vddb 0 sg13g2_buf_2
 Xhi    hi     hi_s  vddb 0 sg13g2_buf_2
 Xlo    lo     0     vddb 0 sg13g2_buf_2
 
-* wordline 0 on, so cell 0 ("1") loads the bitline
+* wordline 0 on, so cell 0 loads the bitline
 Xwl    hi_s   wl   vddb vplb 0 kairel_tb_wldrv
 
 * ------------------------------------------------------------------------------
@@ -38,13 +38,9 @@ Vinj   inj_s  0 PWL(0 0 20n 0 110n {-1.4*vdd} 330n {1.2*vdd})
 Rinj   inj_s  inj 1k
 Xcinj  inj    bl  cap_cmim w=11.5u l=11.5u
 Xpre   bl out out rst hi hi hi hi lo vos vdda vplb 0 kairel_preamp
-Xbl    bl pl wl lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo vddb vplb 0 kairel_bitline
-Xdum   bl pl lo 0 kairel_dummy
-Xdrv   lo lo pl vos vddb vplb 0 kairel_pldrv
-Xsa    out vref lo dout vddb 0 kairel_sa
+Xnb    bl out vos hi lo wl vref vddb vplb kairel_tb_neighbours
 Vref   vref_s 0 {0.45*vdd}
 Rref   vref_s vref 2k
-Xdl    dout_n dout vddb 0 sg13g2_inv_1
 
 * ------------------------------------------------------------------------------
 * Open loop at FB for the feedback factor
@@ -53,11 +49,7 @@ Xdl    dout_n dout vddb 0 sg13g2_inv_1
 * operating point sits at the trip point with no source of the testbench's.
 Vfb    fb2    0 DC 0 AC 1
 Xpre2  bl2 out2 fb2 lo hi hi hi hi lo vos2 vdda vplb 0 kairel_preamp
-Xbl2   bl2 pl2 wl lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo vddb vplb 0 kairel_bitline
-Xdum2  bl2 pl2 lo 0 kairel_dummy
-Xdrv2  lo lo pl2 vos2 vddb vplb 0 kairel_pldrv
-Xsa2   out2 vref lo dout2 vddb 0 kairel_sa
-Xdl2   dout2_n dout2 vddb 0 sg13g2_inv_1
+Xnb2   bl2 out2 vos2 hi lo wl vref vddb vplb kairel_tb_neighbours
 
 .control
 save v(out) v(xpre.g) v(bl) v(vdda) i(vamp) v(xpre2.g) v(bl2)

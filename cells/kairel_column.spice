@@ -19,8 +19,8 @@ Xsa   OUT VREF SAE DOUT VDD VSS kairel_sa
 * ------------------------------------------------------------------------------
 * Wire loads between blocks
 * ------------------------------------------------------------------------------
-XwBL  BL  VSS cparasitic c=6f
-XwPL  PL  VSS cparasitic c=25f
-XwVOS VOS VSS cparasitic c=12f
-XwOUT OUT VSS cparasitic c=4f
+XwBL  BL  VSS cparasitic c=6f   $ est. 40 um from the cells to the preamplifier
+XwPL  PL  VSS cparasitic c=25f  $ est. 150 um wide plate line along the column
+XwVOS VOS VSS cparasitic c=12f  $ est. 80 um from the driver to the C_OS array
+XwOUT OUT VSS cparasitic c=4f   $ est. 25 um to the latch
 .ends kairel_column

@@ -11,10 +11,10 @@ Xinp INB IN  VDD VDD sg13_lv_pmos w=0.84u l=0.13u as=0.2856p ad=0.2856p ps=2.36u
 Xinn INB IN  VSS VSS sg13_lv_nmos w=0.42u l=0.13u as=0.1428p ad=0.1428p ps=1.52u pd=1.52u  $ half the p
 
 * pull-downs win over the long p loads at sf_cold, 1.08 V gate
-Xpdn SB  IN  VSS VSS sg13_hv_nmos w=2.0u  l=0.45u as=0.80p   ad=0.80p   ps=4.8u  pd=4.8u  $ 4x the load at sf_cold
+Xpdn SB  IN  VSS VSS sg13_hv_nmos w=2.0u  l=0.45u as=0.80p   ad=0.80p   ps=4.8u  pd=4.8u  $ wins over the long load at sf_cold
 Xpdc S   INB VSS VSS sg13_hv_nmos w=2.0u  l=0.45u as=0.80p   ad=0.80p   ps=4.8u  pd=4.8u  $ as its pair
 * cross-coupled loads, long to stay weak
-Xldn SB  S   VPL VPL sg13_hv_pmos w=0.5u  l=0.9u  as=0.20p   ad=0.20p   ps=1.8u  pd=1.8u  $ weak, flips within 2 ns
+Xldn SB  S   VPL VPL sg13_hv_pmos w=0.5u  l=0.9u  as=0.20p   ad=0.20p   ps=1.8u  pd=1.8u  $ long, so the pull-down wins
 Xldc S   SB  VPL VPL sg13_hv_pmos w=0.5u  l=0.9u  as=0.20p   ad=0.20p   ps=1.8u  pd=1.8u  $ as its pair
 .ends kairel_preamp_shifter
 
@@ -24,7 +24,7 @@ Xldc S   SB  VPL VPL sg13_hv_pmos w=0.5u  l=0.9u  as=0.20p   ad=0.20p   ps=1.8u 
 .subckt kairel_preamp_plate F VOS S SB VPL VSS
 * transmission gate, full swing both ways; 30 fF at most behind it
 Xtgn VOS S   F   VSS sg13_hv_nmos w=0.6u  l=0.45u as=0.24p   ad=0.24p   ps=2.0u  pd=2.0u  $ passes the low end of VOS
-Xtgp VOS SB  F   VPL sg13_hv_pmos w=1.2u  l=0.45u as=0.48p   ad=0.48p   ps=3.2u  pd=3.2u  $ under 5 kOhm, 0.15 ns into 30 fF
+Xtgp VOS SB  F   VPL sg13_hv_pmos w=1.2u  l=0.45u as=0.48p   ad=0.48p   ps=3.2u  pd=3.2u  $ est. under 5 kOhm into 30 fF
 * plate to ground when off
 Xoff F   SB  VSS VSS sg13_hv_nmos w=0.6u  l=0.45u as=0.24p   ad=0.24p   ps=2.0u  pd=2.0u  $ holds an idle plate
 .ends kairel_preamp_plate
@@ -38,7 +38,7 @@ Xoff F   SB  VSS VSS sg13_hv_nmos w=0.6u  l=0.45u as=0.24p   ad=0.24p   ps=2.0u 
 XshR  RST RSTH RSTHB VDD VPL VSS kairel_preamp_shifter
 
 * inverter amplifier
-XampP OUT G   VDD VDD sg13_lv_pmos w=6.0u  l=0.5u  as=2.04p   ad=2.04p   ps=12.68u pd=12.68u  $ 77 uA at typ trip, UGF 130 MHz at slow_cold
+XampP OUT G   VDD VDD sg13_lv_pmos w=6.0u  l=0.5u  as=2.04p   ad=2.04p   ps=12.68u pd=12.68u  $ 79 uA at typ trip, loop UGF 130 MHz at slow_cold
 XampN OUT G   VSS VSS sg13_lv_nmos w=2.2u  l=0.5u  as=0.748p  ad=0.748p  ps=5.08u  pd=5.08u  $ trip point near 0.45 VDD
 
 * Auto-zero switch. An lv pair is in subthreshold at mid-rail at slow_cold
@@ -47,7 +47,7 @@ XampN OUT G   VSS VSS sg13_lv_nmos w=2.2u  l=0.5u  as=0.748p  ad=0.748p  ps=5.08
 XazN  G   RSTH OUT VSS sg13_hv_nmos w=1.0u  l=0.45u as=0.40p   ad=0.40p   ps=2.8u   pd=2.8u  $ settles G in 20 ns at slow_cold
 
 * bitline reset, takes the C_OS charge at the VOS rise
-XblN  BL  RST  VSS VSS sg13_lv_nmos w=2.0u  l=0.13u as=0.68p   ad=0.68p   ps=4.68u  pd=4.68u  $ about 1 kOhm, 0.3 pC in 2 ns
+XblN  BL  RST  VSS VSS sg13_lv_nmos w=2.0u  l=0.13u as=0.68p   ad=0.68p   ps=4.68u  pd=4.68u  $ est. 1 kOhm, sinks the VOS charge
 
 * coupling and feedback capacitors. C_F has its own pin FB, wired to OUT
 * in the column, so the loop testbench can break the loop there.

@@ -24,7 +24,7 @@ on the schematic. The runs are ``signoff sim signoff/kairel.toml BENCH --corner 
      - serious
      - RST rises at 40 ns, SAE at 15 ns + 19 ns; one strobe time for every corner
      - column bench: rst_minus_sae_ns, settle_mv, t_read_ns
-     - met at the five corners (6.1 ns, settle within 2.1 mV, read 18.3 to 18.9 ns)
+     - met at the five corners (6.1 ns, settle within 1.3 mV, read 18.3 to 18.9 ns)
    * - R2
      - sf_cold or fast_hot: the SAR truncates, so the midpoint lands up to a full step low
      - serious
@@ -43,7 +43,7 @@ on the schematic. The runs are ``signoff sim signoff/kairel.toml BENCH --corner 
      - serious
      - inverter sized at slow_cold for a loop UGF of at least 50 MHz
      - loop bench ugf_mhz; preamp bench itrip_ua
-     - met: loop UGF 130 MHz at slow_cold with 200 fF added, 278 MHz at typ; trip current 77 uA at typ
+     - met: loop UGF 130 MHz at slow_cold with 200 fF added, 278 MHz at typ; trip current 79 uA at typ (preamp bench)
    * - R5
      - sf at 1.32 V with a 3.0 V plate: the code span missed the reset-point spread
      - serious
@@ -55,7 +55,7 @@ on the schematic. The runs are ``signoff sim signoff/kairel.toml BENCH --corner 
      - minor
      - PL chain sized for 500 fF in 1.5 ns at fs_hot
      - pldrv bench pl_rise_ns, pl_load_ff; column energy_pj
-     - met: 1.10 ns and 464 fF at fs_hot; 12.0 pJ at typ
+     - met: 1.10 ns and 464 fF at fs_hot (pldrv bench); 12.0 pJ at typ (column bench)
    * - R7
      - sf_cold: a "1" ended below the linear range with VREF at 0.35 VDD
      - minor

@@ -8,13 +8,13 @@ Figures name the bench and corner that gave them. Every figure here comes from t
 **Half-step series node had no DC path.** The half-step element is two 3.8 fF units in series. Their
 common node touched only capacitors, so the operating point failed with a singular matrix and fell back
 to a transient operating point. An off sg13_hv NMOS (0.3/0.45 um, gate and source at VSS) now bleeds the
-node to VSS. Its leakage moves the node by microvolts within a cycle, and the node never goes below
-about -0.1 V in a read.
+node to VSS. Its leakage is estimated to move the node by microvolts within a cycle.
 
-**BL dips at the VOS fall.** The inverter cannot source the 150 uA that a 2 ns VOS fall asks of C_F, so
-OUT first follows BL down through C_F and then slews up. BL reaches -249 mV at typ (column bench,
-bl_min_mv), at the -0.25 V bound of the architecture. The read is correct because the charge returns to
-C_F before the strobe (settle_mv 0.4 at typ). A stronger inverter or a slower VOS fall would lift BL. Both
+**BL dips at the VOS fall.** A 2 ns VOS fall asks about 150 uA of the inverter (an estimate), more than
+it gives, so OUT first follows BL down through C_F and then slews up. BL reaches -250 mV at typ,
+-294 mV at slow_cold and -325 mV at sf_cold (sign-off run, column bench, bl_min_mv), against the -0.25 V
+bound of the architecture. The read is correct because the charge returns to C_F before the strobe
+(settle_mv at most 1.3 at any corner). A stronger inverter or a slower VOS fall would lift BL. Both
 cost energy or read time and are left for the corner work.
 
 **The auto-zero switch did not close at slow_cold.** The first reset switch was an lv transmission gate.
@@ -34,9 +34,9 @@ FB, which the column wires to OUT. The circuit is unchanged.
 
 ## 2 Testbenches
 
-**Chord gain read low near the reset point.** The preamplifier bench drives OUT with a slow charge ramp.
+**Chord gains were wrong near the reset point.** The preamplifier bench drives OUT with a slow charge ramp.
 The ramp current through C_F offsets the inverter input by about 4 mV, so chord gains referred to the
-static reset point were wrong by a factor of up to 20 near V_RST. The reference point is now taken on the
+static reset point were wrong by a factor of more than 20 at 700 mV (preamp bench, typ). The reference point is now taken on the
 same ramp, where the offset cancels.
 
 **The loop bench had no operating point at the trip point.** With RST low the reset switch is off, and
