@@ -77,8 +77,14 @@ while k lt 5
 end
 
 let vsig_0ff_mv = signal[0]
+let vsig_50ff_mv = signal[1]
+let vsig_100ff_mv = signal[2]
+let vsig_150ff_mv = signal[3]
 let vsig_200ff_mv = signal[4]
 echo "vsig_0ff_mv = $&vsig_0ff_mv"
+echo "vsig_50ff_mv = $&vsig_50ff_mv"
+echo "vsig_100ff_mv = $&vsig_100ff_mv"
+echo "vsig_150ff_mv = $&vsig_150ff_mv"
 echo "vsig_200ff_mv = $&vsig_200ff_mv"
 echo "vsig_change_pct = $&change"
 .endc

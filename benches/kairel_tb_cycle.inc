@@ -21,7 +21,8 @@ Xsae   sae     sae_s   vddb 0 sg13g2_buf_2
 * ------------------------------------------------------------------------------
 * The 330 fF matches the impedance that the latch kickback sees on OUT, so
 * the kickback stays common mode.
-Vref   vref_s  0 {0.45*vdd}
+.param vref_shift = 0
+Vref   vref_s  0 {0.45*vdd + vref_shift}
 Rref   vref_s  vref 2k
 Xcref  vref    0 cap_cmim w=14.8u l=14.8u
 
