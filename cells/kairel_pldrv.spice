@@ -83,9 +83,10 @@ XMos3_p     os_stage3  os_stage2  VPL  VPL  sg13_hv_pmos  w=2u    l=0.45u  as=0.
 XMos3_n     os_stage3  os_stage2  VSS  VSS  sg13_hv_nmos  w=1.5u  l=0.45u  as=0.6p  ad=0.6p  ps=3.8u  pd=3.8u  $ fast fall turns the last p on
 XMos3_hold  os_stage3  vdd_good   VPL  VPL  sg13_hv_pmos  w=2u    l=0.45u  as=0.8p  ad=0.8p  ps=4.8u  pd=4.8u  $ beats the 1.5u n it overrides
 
-* The last pull-down is kept narrow and long on purpose. It sets the VOS fall
-* near 2 ns, slow enough for the preamplifier loop to follow.
+* The last pull-down is kept narrow and long on purpose. It stretches the VOS
+* fall to 3 to 5 ns so that the preamplifier can follow it, and BL stays above
+* -0.25 V at sf_cold.
 XMos4_p  VOS  os_stage3  VPL  VPL  sg13_hv_pmos  w=3u    l=0.45u  as=1.2p   ad=1.2p   ps=6.8u  pd=6.8u  $ 150 fF in about 1 ns
-XMos4_n  VOS  os_stage3  VSS  VSS  sg13_hv_nmos  w=0.6u  l=0.6u   as=0.24p  ad=0.24p  ps=2u    pd=2u    $ about 4 kOhm, 2 ns fall into 150 fF
+XMos4_n  VOS  os_stage3  VSS  VSS  sg13_hv_nmos  w=0.6u  l=1.2u   as=0.24p  ad=0.24p  ps=2u    pd=2u    $ 2.9 ns fall at sf_cold, 4.8 ns at fs_hot
 
 .ends kairel_pldrv
