@@ -45,14 +45,17 @@ Rref   vref_s vref 2k
 * ------------------------------------------------------------------------------
 * Open loop at FB for the feedback factor
 * ------------------------------------------------------------------------------
-* The off reset switch is the only DC path to the inverter input, so the
-* operating point sits at the trip point with no source of the testbench's.
+* With RST low nothing holds the inverter input, which leakage pulls off the
+* trip point, and cin_ff then misses the Miller part. The 1 GOhm from OUT
+* holds the input near the trip point and is open at 1 MHz beside C_in. The
+* loop testbench's inductor stopped this deck's transient (timestep too small).
 Vfb    fb2    0 DC 0 AC 1
 Xpre2  bl2 out2 fb2 lo hi hi hi hi lo vos2 vdda vplb 0 kairel_preamp
 Xnb2   bl2 out2 vos2 hi lo wl vref vddb vplb kairel_tb_neighbours
+Rdc2   out2   xpre2.g 1g
 
 .control
-save v(out) v(xpre.g) v(bl) v(vdda) i(vamp) v(xpre2.g) v(bl2)
+save v(out) v(xpre.g) v(bl) v(vdda) i(vamp) v(xpre2.g) v(bl2) v(out2)
 tran 50p 330n
 
 let supply = v(vdda)[0]
@@ -93,6 +96,10 @@ echo "itrip_ua = $&itrip_ua"
 
 * feedback factor and input capacitance at 1 MHz
 op
+let open_out_mv = 1000*v(out2)
+let open_in_mv = 1000*v(xpre2.g)
+echo "open_out_mv = $&open_out_mv"
+echo "open_in_mv = $&open_in_mv"
 ac dec 5 1meg 1meg
 let beta = mag(v(xpre2.g))
 let cin_ff = 800*(mag(v(bl2))/mag(v(xpre2.g)) - 1)
