@@ -10,12 +10,15 @@ common node touched only capacitors, so the operating point failed with a singul
 to a transient operating point. An off sg13_hv NMOS (0.3/0.45 um, gate and source at VSS) now bleeds the
 node to VSS. Its leakage is estimated to move the node by microvolts within a cycle.
 
-**BL dips at the VOS fall.** A 2 ns VOS fall asks about 150 uA of the inverter (an estimate), more than
-it gives, so OUT first follows BL down through C_F and then slews up. BL reaches -250 mV at typ,
--294 mV at slow_cold and -325 mV at sf_cold (sign-off run, column bench, bl_min_mv), against the -0.25 V
-bound of the architecture. The read is correct because the charge returns to C_F before the strobe
-(settle_mv at most 1.3 at any corner). A stronger inverter or a slower VOS fall would lift BL. Both
-cost energy or read time and are left for the corner work.
+**BL dips at the VOS fall.** A 2 ns VOS fall asks more current of the inverter than it gives, so OUT
+first follows BL down through C_F and then slews up. BL reached -325 mV at sf_cold and -294 mV at
+slow_cold (first sign-off run, column bench, bl_min_mv), against the -0.25 V bound of the architecture.
+The charge returned to C_F before the strobe, so the reads were correct. The last VOS pull-down went from
+0.6/0.6 um to 0.6/1.2 um, which stretches the fall to 2.9 ns at sf_cold and 4.8 ns at fs_hot (pldrv
+bench, 10 to 90 %). With the compensation capacitor below, BL now stays at -218 mV at sf_cold and
+-200 mV at slow_cold (column bench, schematic, runs before the bitline write was redesigned). At fs_hot
+the tail of the fall overlaps the PL edge at 15 ns. Both charges end on C_F well before the strobe, so
+only the path of the output changes.
 
 **The auto-zero switch did not close at slow_cold.** The first reset switch was an lv transmission gate.
 At 1.08 V and -20 C both halves sit in subthreshold with the inverter input at 0.48 V, and after the 20 ns
@@ -23,10 +26,15 @@ reset OUT still stood 0.1 V from the input. The reset point then carried the pre
 outputs of equal cells spread by 0.2 V (column bench, slow_cold). The switch is now an sg13_hv NMOS whose
 gate is driven to VPL by its own level shifter, and V_SIG at slow_cold went from 245 to 450 mV.
 
-**The bare loop has little phase margin.** With nothing added on BL the phase margin is 34 deg at fs_hot
-and 36 deg at fast_hot (loop bench), against 62 deg with 200 fF added, as R9 predicted. The locked row is
-met. A load on OUT or less inverter current would help the bare loop but slow the slewing after the VOS
-fall, so the choice is left for the corner work.
+**The bare loop rang.** With nothing added on BL the phase margin was 34 deg at fs_hot and 36 deg at
+fast_hot (loop bench), against 62 deg with 200 fF added. The access and switch resistances add a zero
+below their pole, so the lightest load is the worst case. A load at OUT or less inverter current would
+have slowed the answer to the VOS fall and deepened the BL dip. A fixed 130 fF cap_cmim from BL to VSS
+inside the core lowers beta and the crossover instead. The bare margin is now at least 63 deg at every
+corner (63.5 at fs_hot, 63.6 at fast_hot) and 75 deg or more with 200 fF added. V_SIG at fs_hot fell
+from 443 to 440 mV (column bench). Widths of 8.1, 9.3, 10.5 and 11.5 um were run, and 9.3 um was kept as
+the smallest with about 8 deg to spare at the corners. At the crossings ff at 1.08 V and ff at -20 C the
+bare margin is 65 and 73 deg (loop bench, schematic).
 
 **The loop could not be broken at OUT.** C_F's output plate and the inverter output were one net inside
 the block, so no testbench could place a Tian probe in the loop. C_F's output plate now has its own pin,
@@ -43,6 +51,13 @@ same ramp, where the offset cancels.
 the junction leakage of its diffusions set the inverter input at 0.58 V with OUT at 0.09 V (typ), where
 the loop gain is below one. The loop bench now ties the inverter input to OUT with a 1 GH inductor, the
 testbench's DC path, which is open at every analysed frequency.
+
+**The open-loop copy of the preamplifier deck sat off its trip point.** With FB driven and RST low,
+junction leakage set the inverter input at 0.574 V and OUT at 0.105 V (typ), so cin_ff (55 fF) and beta
+(0.56) missed the Miller part. A 1 GOhm from OUT to the input now holds it within 8 mV of OUT (526 and
+534 mV at typ) and is open beside C_in at 1 MHz. The loop deck's 1 GH inductor was tried first and
+stopped this deck's transient with a timestep too small on the reset shifter. With the Miller part and
+the compensation capacitor, cin_ff is 183 fF and beta 0.40 at typ (preamp bench, schematic).
 
 **Latch kickback shifted the trimmed midpoint.** With VREF driven through 2 kOhm and 97 fF, the kickback
 on VREF was larger than on OUT, so the latch tripped about 15 mV above VREF and the trim followed it
