@@ -44,6 +44,24 @@ Xcol   ple ose rst sae vref 0 wl0 wl1 0 0 0 0 0 0 d
 +      dout out bl pl vos vdda vpla 0 kairel_column
 Xadd   bl 0 cap_cmim w={wadd} l={wadd}
 
+* ------------------------------------------------------------------------------
+* Stated start
+* ------------------------------------------------------------------------------
+* Cells 0 and 1 start opposite to their data, so that both writes must flip
+* them. Unwritten cells hold "1", whose storage node follows PL furthest. The
+* hold latch starts at DOUT = 1, opposite to the first cell read. The shifters
+* of the wordline drivers, the plate driver, the code inputs and the cells are
+* decided by their inputs. Each run of the sweep starts from this state again.
+.ic v(xcol.xbl.xcell0.q)={vpl} v(xcol.xbl.xcell0.q_bar)=0
++   v(xcol.xbl.xcell1.q)=0     v(xcol.xbl.xcell1.q_bar)={vpl}
++   v(xcol.xbl.xcell2.q)={vpl} v(xcol.xbl.xcell2.q_bar)=0
++   v(xcol.xbl.xcell3.q)={vpl} v(xcol.xbl.xcell3.q_bar)=0
++   v(xcol.xbl.xcell4.q)={vpl} v(xcol.xbl.xcell4.q_bar)=0
++   v(xcol.xbl.xcell5.q)={vpl} v(xcol.xbl.xcell5.q_bar)=0
++   v(xcol.xbl.xcell6.q)={vpl} v(xcol.xbl.xcell6.q_bar)=0
++   v(xcol.xbl.xcell7.q)={vpl} v(xcol.xbl.xcell7.q_bar)=0
++   v(xcol.xsa.hold)={vdd}     v(xcol.xsa.hold_n)=0
+
 .control
 save v(out) v(vdda)
 

@@ -77,10 +77,29 @@ Xcol   ple ose rst sae vref dwl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 d
 +      we0 we1 we2 we3 we4 we5 we6 we7 code0 code1 code2 code3 busy
 +      dout out bl pl vos vdda vpla 0 kairel_column
 
+* ------------------------------------------------------------------------------
+* Stated start
+* ------------------------------------------------------------------------------
+* Each cell latch starts opposite to its datum, so that every write must flip
+* it. The hold latch starts at DOUT = 1, opposite to the first decision of the
+* search (codes below 8). The shifters of the wordline drivers, the plate
+* driver and the cells are decided by their inputs.
+.ic v(xcol.xbl.xcell0.q)=0     v(xcol.xbl.xcell0.q_bar)={vpl}
++   v(xcol.xbl.xcell1.q)={vpl} v(xcol.xbl.xcell1.q_bar)=0
++   v(xcol.xbl.xcell2.q)=0     v(xcol.xbl.xcell2.q_bar)={vpl}
++   v(xcol.xbl.xcell3.q)=0     v(xcol.xbl.xcell3.q_bar)={vpl}
++   v(xcol.xbl.xcell4.q)={vpl} v(xcol.xbl.xcell4.q_bar)=0
++   v(xcol.xbl.xcell5.q)={vpl} v(xcol.xbl.xcell5.q_bar)=0
++   v(xcol.xbl.xcell6.q)=0     v(xcol.xbl.xcell6.q_bar)={vpl}
++   v(xcol.xbl.xcell7.q)={vpl} v(xcol.xbl.xcell7.q_bar)=0
++   v(xcol.xsa.hold)={vdd}     v(xcol.xsa.hold_n)=0
+
 .control
 save v(out) v(bl) v(pl) v(rst) v(sae) v(dout) v(vref) v(busy) v(done)
 +    v(code0) v(code1) v(code2) v(code3) v(xcol.xsa.set) v(xcol.xsa.clear)
 +    v(vdda) v(vpla) i(vdda) i(vpla)
++    v(xcol.xbl.xcell0.q) v(xcol.xbl.xcell1.q) v(xcol.xbl.xcell2.q) v(xcol.xbl.xcell3.q)
++    v(xcol.xbl.xcell4.q) v(xcol.xbl.xcell5.q) v(xcol.xbl.xcell6.q) v(xcol.xbl.xcell7.q)
 tran 100p 550n
 
 let supply  = v(vdda)[0]
@@ -92,6 +111,59 @@ let pattern = 0*vector(6)
 let pattern[0] = 1
 let pattern[2] = 1
 let pattern[3] = 1
+
+* latch states as each WE rises and at the end of the write cycle
+let written = 0*vector(8)
+let written[0] = 1
+let written[2] = 1
+let written[3] = 1
+let written[6] = 1
+let before = vector(8)
+let stored = vector(8)
+meas tran p0 find v(xcol.xbl.xcell0.q) at=1.4n
+meas tran p1 find v(xcol.xbl.xcell1.q) at=6.4n
+meas tran p2 find v(xcol.xbl.xcell2.q) at=11.4n
+meas tran p3 find v(xcol.xbl.xcell3.q) at=16.4n
+meas tran p4 find v(xcol.xbl.xcell4.q) at=21.4n
+meas tran p5 find v(xcol.xbl.xcell5.q) at=26.4n
+meas tran p6 find v(xcol.xbl.xcell6.q) at=31.4n
+meas tran p7 find v(xcol.xbl.xcell7.q) at=36.4n
+let before[0] = p0 gt plhalf
+let before[1] = p1 gt plhalf
+let before[2] = p2 gt plhalf
+let before[3] = p3 gt plhalf
+let before[4] = p4 gt plhalf
+let before[5] = p5 gt plhalf
+let before[6] = p6 gt plhalf
+let before[7] = p7 gt plhalf
+meas tran q0 find v(xcol.xbl.xcell0.q) at=48n
+meas tran q1 find v(xcol.xbl.xcell1.q) at=48n
+meas tran q2 find v(xcol.xbl.xcell2.q) at=48n
+meas tran q3 find v(xcol.xbl.xcell3.q) at=48n
+meas tran q4 find v(xcol.xbl.xcell4.q) at=48n
+meas tran q5 find v(xcol.xbl.xcell5.q) at=48n
+meas tran q6 find v(xcol.xbl.xcell6.q) at=48n
+meas tran q7 find v(xcol.xbl.xcell7.q) at=48n
+let stored[0] = q0 gt plhalf
+let stored[1] = q1 gt plhalf
+let stored[2] = q2 gt plhalf
+let stored[3] = q3 gt plhalf
+let stored[4] = q4 gt plhalf
+let stored[5] = q5 gt plhalf
+let stored[6] = q6 gt plhalf
+let stored[7] = q7 gt plhalf
+let write_errors = 0
+let unflipped_writes = 0
+let k = 0
+while k lt 8
+  if stored[k] <> written[k]
+    let write_errors = write_errors + 1
+  end
+  if before[k] eq written[k]
+    let unflipped_writes = unflipped_writes + 1
+  end
+  let k = k + 1
+end
 
 * search result
 meas tran c0 find v(code0) at=249n
@@ -185,6 +257,8 @@ let rstsae   = 1e9*rstsae
 echo "code = $&code"
 echo "read = $&read"
 echo bits read: $&bits
+echo "write_errors = $&write_errors"
+echo "unflipped_writes = $&unflipped_writes"
 echo "errors = $&errors"
 echo "vsig_mv = $&vsig"
 echo "t_read_ns = $&t_read"

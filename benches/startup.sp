@@ -46,7 +46,7 @@ Vref   vref_s 0 PWL(0 0 {vdd_on} 0 {vdd_on+100n} {0.45*vdd})
 Rref   vref_s vref 2k
 
 * ------------------------------------------------------------------------------
-* Two columns, their shifters preset opposite ways; cell 0 "1", cell 1 "0"
+* Two columns, their shifters tilted opposite ways; cell 0 "1", cell 1 "0"
 * ------------------------------------------------------------------------------
 Xup    ple ose rst sae vref 0 wl0 wl1 0 0 0 0 0 0 d
 +      we0 we1 0 0 0 0 0 0 hi hi hi lo lo
@@ -55,15 +55,43 @@ Xdown  ple ose rst sae vref 0 wl0 wl1 0 0 0 0 0 0 d
 +      we0 we1 0 0 0 0 0 0 hi hi hi lo lo
 +      dout_down out_down bl_down pl_down vos_down vdda vpla 0 kairel_column
 
-.ic v(xup.xdrv.pl_level)=0.4   v(xup.xdrv.pl_level_bar)=0
-+   v(xup.xdrv.os_level)=0.4   v(xup.xdrv.os_level_bar)=0
-+   v(xdown.xdrv.pl_level)=0   v(xdown.xdrv.pl_level_bar)=0.4
-+   v(xdown.xdrv.os_level)=0   v(xdown.xdrv.os_level_bar)=0.4
+* Both supplies start at 0 V, so every node starts at 0 V and the ramps decide
+* the bistable nodes. A stated start here is a 0.4 V tilt on one side of each
+* latch. The driver and data shifters lean opposite ways in the two columns.
+* In both, the write enables lean off, each cell latch leans to the complement
+* of its first datum ("1" where none is written), and the hold latch leans to
+* DOUT = 0, opposite to the first read. The preamplifier's shifters are left to
+* their inputs, which are defined once VDD is up. VOS is held low until then.
+.ic v(xup.xdrv.pl_level)=0.4                v(xup.xdrv.pl_level_bar)=0
++   v(xup.xdrv.os_level)=0.4                v(xup.xdrv.os_level_bar)=0
++   v(xup.xbl.data_level)=0.4               v(xup.xsa.hold_n)=0.4
++   v(xup.xbl.xcell0.q_bar)=0.4             v(xup.xbl.xcell1.q)=0.4
++   v(xup.xbl.xcell2.q)=0.4                 v(xup.xbl.xcell3.q)=0.4
++   v(xup.xbl.xcell4.q)=0.4                 v(xup.xbl.xcell5.q)=0.4
++   v(xup.xbl.xcell6.q)=0.4                 v(xup.xbl.xcell7.q)=0.4
++   v(xup.xbl.xcell0.we_level_bar)=0.4      v(xup.xbl.xcell1.we_level_bar)=0.4
++   v(xup.xbl.xcell2.we_level_bar)=0.4      v(xup.xbl.xcell3.we_level_bar)=0.4
++   v(xup.xbl.xcell4.we_level_bar)=0.4      v(xup.xbl.xcell5.we_level_bar)=0.4
++   v(xup.xbl.xcell6.we_level_bar)=0.4      v(xup.xbl.xcell7.we_level_bar)=0.4
++   v(xdown.xdrv.pl_level)=0                v(xdown.xdrv.pl_level_bar)=0.4
++   v(xdown.xdrv.os_level)=0                v(xdown.xdrv.os_level_bar)=0.4
++   v(xdown.xbl.data_level_bar)=0.4         v(xdown.xsa.hold_n)=0.4
++   v(xdown.xbl.xcell0.q_bar)=0.4           v(xdown.xbl.xcell1.q)=0.4
++   v(xdown.xbl.xcell2.q)=0.4               v(xdown.xbl.xcell3.q)=0.4
++   v(xdown.xbl.xcell4.q)=0.4               v(xdown.xbl.xcell5.q)=0.4
++   v(xdown.xbl.xcell6.q)=0.4               v(xdown.xbl.xcell7.q)=0.4
++   v(xdown.xbl.xcell0.we_level_bar)=0.4    v(xdown.xbl.xcell1.we_level_bar)=0.4
++   v(xdown.xbl.xcell2.we_level_bar)=0.4    v(xdown.xbl.xcell3.we_level_bar)=0.4
++   v(xdown.xbl.xcell4.we_level_bar)=0.4    v(xdown.xbl.xcell5.we_level_bar)=0.4
++   v(xdown.xbl.xcell6.we_level_bar)=0.4    v(xdown.xbl.xcell7.we_level_bar)=0.4
 
 .control
-save v(pl_up) v(pl_down) v(vos_up) v(vos_down) v(dout_up) v(dout_down) v(vdda)
+save v(pl_up) v(pl_down) v(vos_up) v(vos_down) v(dout_up) v(dout_down) v(vdda) v(vpla)
++    v(xup.xbl.xcell0.q) v(xup.xbl.xcell1.q) v(xdown.xbl.xcell0.q) v(xdown.xbl.xcell1.q)
 
 let errors = 0
+let write_errors = 0
+let unflipped_writes = 0
 let pl_peak = 0
 let vos_peak = 0
 let vpl_first_pl_mv = 0
@@ -83,6 +111,21 @@ while run lt 2
   meas tran zero_up find v(dout_up) at=1.339u
   meas tran zero_down find v(dout_down) at=1.339u
   let errors = errors + (one_up lt half) + (one_down lt half) + (zero_up gt half) + (zero_down gt half)
+
+  * cell 0 is written "1" and cell 1 "0"; each must flip
+  let plhalf = v(vpla)[length(v(vpla)) - 1]/2
+  meas tran up0_before find v(xup.xbl.xcell0.q) at=1.2014u
+  meas tran up1_before find v(xup.xbl.xcell1.q) at=1.2064u
+  meas tran down0_before find v(xdown.xbl.xcell0.q) at=1.2014u
+  meas tran down1_before find v(xdown.xbl.xcell1.q) at=1.2064u
+  meas tran up0_after find v(xup.xbl.xcell0.q) at=1.248u
+  meas tran up1_after find v(xup.xbl.xcell1.q) at=1.248u
+  meas tran down0_after find v(xdown.xbl.xcell0.q) at=1.248u
+  meas tran down1_after find v(xdown.xbl.xcell1.q) at=1.248u
+  let unflipped_writes = unflipped_writes + (up0_before gt plhalf) + (down0_before gt plhalf)
+  let unflipped_writes = unflipped_writes + (up1_before lt plhalf) + (down1_before lt plhalf)
+  let write_errors = write_errors + (up0_after lt plhalf) + (down0_after lt plhalf)
+  let write_errors = write_errors + (up1_after gt plhalf) + (down1_after gt plhalf)
   let pl_peak = pl1
   if pl2 gt pl1
     let pl_peak = pl2
@@ -107,6 +150,8 @@ end
 * R8 bounds the peaks with VPL first and VDD absent. With VDD first, VPL is
 * absent and PL and VOS float, so those peaks are coupling and are printed
 * apart.
+echo "write_errors = $&write_errors"
+echo "unflipped_writes = $&unflipped_writes"
 echo "errors = $&errors"
 echo "pl_peak_mv = $&vpl_first_pl_mv"
 echo "vos_peak_mv = $&vpl_first_vos_mv"

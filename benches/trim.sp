@@ -51,11 +51,31 @@ Xcol   ple ose rst sae vref dwl wl0 wl1 0 0 0 0 0 0 d
 +      we0 we1 0 0 0 0 0 0 code0 code1 code2 code3 busy
 +      dout out bl pl vos vdda vpla 0 kairel_column
 
+* ------------------------------------------------------------------------------
+* Stated start
+* ------------------------------------------------------------------------------
+* Cells 0 and 1 start opposite to their data, so that both writes must flip
+* them. Unwritten cells hold "1", whose storage node follows PL furthest. The
+* hold latch starts at DOUT = 1, opposite to the first decision of the search
+* (codes below 8) and to the first cell read. The shifters of the wordline
+* drivers, the plate driver and the cells are decided by their inputs.
+.ic v(xcol.xbl.xcell0.q)={vpl} v(xcol.xbl.xcell0.q_bar)=0
++   v(xcol.xbl.xcell1.q)=0     v(xcol.xbl.xcell1.q_bar)={vpl}
++   v(xcol.xbl.xcell2.q)={vpl} v(xcol.xbl.xcell2.q_bar)=0
++   v(xcol.xbl.xcell3.q)={vpl} v(xcol.xbl.xcell3.q_bar)=0
++   v(xcol.xbl.xcell4.q)={vpl} v(xcol.xbl.xcell4.q_bar)=0
++   v(xcol.xbl.xcell5.q)={vpl} v(xcol.xbl.xcell5.q_bar)=0
++   v(xcol.xbl.xcell6.q)={vpl} v(xcol.xbl.xcell6.q_bar)=0
++   v(xcol.xbl.xcell7.q)={vpl} v(xcol.xbl.xcell7.q_bar)=0
++   v(xcol.xsa.hold)={vdd}     v(xcol.xsa.hold_n)=0
+
 .control
-save v(out) v(vref) v(code0) v(code1) v(code2) v(code3) v(busy) v(vdda)
+save v(out) v(vref) v(code0) v(code1) v(code2) v(code3) v(busy) v(vdda) v(vpla)
++    v(xcol.xbl.xcell0.q) v(xcol.xbl.xcell0.q_bar) v(xcol.xbl.xcell1.q) v(xcol.xbl.xcell1.q_bar)
 tran 100p 350n
 
 let half = v(vdda)[0]/2
+let plhalf = v(vpla)[0]/2
 meas tran c0 find v(code0) at=249n
 meas tran c1 find v(code1) at=249n
 meas tran c2 find v(code2) at=249n
@@ -69,6 +89,20 @@ meas tran ref_zero find v(vref) at=284n
 meas tran ref_one find v(vref) at=334n
 let reference = (ref_zero + ref_one)/2
 let mid_err_mv = 1000*abs((zero_out + one_out)/2 - reference)
+let mid_signed_mv = 1000*((zero_out + one_out)/2 - reference)
+
+* A lost write reads as the wrong level, so count it apart from the margin.
+meas tran zero_q find v(xcol.xbl.xcell0.q) at=284n
+meas tran zero_q_bar find v(xcol.xbl.xcell0.q_bar) at=284n
+meas tran one_q find v(xcol.xbl.xcell1.q) at=334n
+meas tran one_q_bar find v(xcol.xbl.xcell1.q_bar) at=334n
+let write_errors = 0
+if zero_q ge plhalf or zero_q_bar le plhalf
+  let write_errors = write_errors + 1
+end
+if one_q le plhalf or one_q_bar ge plhalf
+  let write_errors = write_errors + 1
+end
 let margin_mv = 1000*(zero_out - ref_zero)
 if 1000*(ref_one - one_out) lt margin_mv
   let margin_mv = 1000*(ref_one - one_out)
@@ -76,6 +110,8 @@ end
 
 echo "code = $&code"
 echo "mid_err_mv = $&mid_err_mv"
+echo "mid_signed_mv = $&mid_signed_mv"
+echo "write_errors = $&write_errors"
 echo "margin_mv = $&margin_mv"
 .endc
 
