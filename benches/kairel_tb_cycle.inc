@@ -32,6 +32,8 @@ Xcref  vref    0 cap_cmim w=14.8u l=14.8u
 * CLK rises 4 ns after the strobe, once DOUT is held, and the code then has
 * 14 ns to settle before the next VOS pulse.
 Vclk   clk_s   0 PULSE(0 {vdd} 38n 100p 100p 5n 50n)
-Vrstn  rstn_s  0 PWL(0 0 10n 0 10.1n {vdd})
+* RSTN starts high and falls at 1 ns. The co-simulated logic resets on that
+* edge, so the code pins are stated from the start of the first cycle.
+Vrstn  rstn_s  0 PWL(0 {vdd} 1n {vdd} 1.1n 0 10n 0 10.1n {vdd})
 Xclk   clk     clk_s   vddb 0 sg13g2_buf_2
 Xrstn  rstn    rstn_s  vddb 0 sg13g2_buf_2

@@ -22,11 +22,12 @@ XoutN OUT   LB    VSS VSS sg13_hv_nmos w=1.5u l=0.45u as=0.60p ad=0.60p ps=3.8u 
 * ------------------------------------------------------------------------------
 * Preamplifier neighbours for the block testbenches
 * ------------------------------------------------------------------------------
-* Cell 0 is selected and held written to "1" (WE0 and D high), PL and VOS are
-* driven low by the plate-line driver, and the latch loads OUT with its
-* strobe low and DOUT driving one gate.
+* Cell 0 is selected. Every cell is held written to "1" (D and each WE high),
+* so no cell latch is left to its operating point. PL and VOS are driven low
+* by the plate-line driver, and the latch loads OUT with its strobe low and
+* DOUT driving one gate. The decks state the hold latch's start.
 .subckt kairel_tb_neighbours BL OUT VOS HI LO WL VREF VDD VPL
-Xbl    BL pl WL LO LO LO LO LO LO LO HI HI LO LO LO LO LO LO LO VDD VPL 0 kairel_bitline
+Xbl    BL pl WL LO LO LO LO LO LO LO HI HI HI HI HI HI HI HI HI VDD VPL 0 kairel_bitline
 Xdum   BL pl LO 0 kairel_dummy
 Xdrv   LO LO pl VOS VDD VPL 0 kairel_pldrv
 Xsa    OUT VREF LO dout VDD 0 kairel_sa

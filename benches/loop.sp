@@ -16,12 +16,7 @@ Kairel preamplifier loop: phase margin by Tian probe at OUT
 Vdda   vdda  0 {vdd}
 Vddb   vddb  0 {vdd}
 Vplb   vplb  0 {vpl}
-Vhi    hi_s  0 {vdd}
-Xhi    hi    hi_s vddb 0 sg13g2_buf_2
-Xlo    lo    0    vddb 0 sg13g2_buf_2
-Xwl    hi_s  wl   vddb vplb 0 kairel_tb_wldrv
 Vref   vref_s 0 {0.45*vdd}
-Rref   vref_s vref 2k
 
 * ------------------------------------------------------------------------------
 * Loop with every C_OS element in and a "1" cell on BL
@@ -29,9 +24,16 @@ Rref   vref_s vref 2k
 * The inductor is the testbench's DC path for the floating inverter input,
 * a short at DC and open at every analysed frequency. It ties the input to
 * OUT, which puts the operating point at the trip point as a reset would.
-.subckt kairel_tb_loop OUT FB HI LO WL VREF VDDA VDDB VPLB wadd=0
-Xpre   bl OUT FB LO HI HI HI HI LO vos VDDA VPLB 0 kairel_preamp
-Xnb    bl OUT vos HI LO WL VREF VDDB VPLB kairel_tb_neighbours
+* Each copy has its own control drivers and reference resistor. The core
+* couples BL and FB to RST, CODE and BUSY by a few fF, and shared drivers
+* would carry one copy's injection into the others.
+.subckt kairel_tb_loop OUT FB VREFS VDDA VDDB VPLB wadd=0
+Xhi    hi     VDDB VDDB 0 sg13g2_buf_2
+Xlo    lo     0    VDDB 0 sg13g2_buf_2
+Xwl    VDDB   wl   VDDB VPLB 0 kairel_tb_wldrv
+Rref   VREFS  vref 2k
+Xpre   bl OUT FB lo hi hi hi hi lo vos VDDA VPLB 0 kairel_preamp
+Xnb    bl OUT vos hi lo wl vref VDDB VPLB kairel_tb_neighbours
 Xadd   bl 0 cap_cmim w={wadd} l={wadd}
 Ldc    OUT xpre.g 1g
 .ends kairel_tb_loop
@@ -40,16 +42,22 @@ Ldc    OUT xpre.g 1g
 * Tian probes: voltage and current injection, 200 fF added and nothing added
 * ------------------------------------------------------------------------------
 * Each injection runs in its own copy, so one AC analysis gives both.
-Xv200  outv200 fbv200 hi lo wl vref vdda vddb vplb kairel_tb_loop wadd=11.5u
+Xv200  outv200 fbv200 vref_s vdda vddb vplb kairel_tb_loop wadd=11.5u
 Vv200  fbv200  outv200 DC 0 AC 1
-Xi200  outi200 fbi200 hi lo wl vref vdda vddb vplb kairel_tb_loop wadd=11.5u
+Xi200  outi200 fbi200 vref_s vdda vddb vplb kairel_tb_loop wadd=11.5u
 Vi200  fbi200  outi200 DC 0 AC 0
 Ii200  0       outi200 DC 0 AC 1
-Xv0    outv0   fbv0   hi lo wl vref vdda vddb vplb kairel_tb_loop wadd=0
+Xv0    outv0   fbv0   vref_s vdda vddb vplb kairel_tb_loop wadd=0
 Vv0    fbv0    outv0  DC 0 AC 1
-Xi0    outi0   fbi0   hi lo wl vref vdda vddb vplb kairel_tb_loop wadd=0
+Xi0    outi0   fbi0   vref_s vdda vddb vplb kairel_tb_loop wadd=0
 Vi0    fbi0    outi0  DC 0 AC 0
 Ii0    0       outi0  DC 0 AC 1
+
+* The hold latches behind the strobe start at DOUT = 0.
+.nodeset v(xv200.xnb.xsa.hold)=0 v(xv200.xnb.xsa.hold_n)={vdd}
++        v(xi200.xnb.xsa.hold)=0 v(xi200.xnb.xsa.hold_n)={vdd}
++        v(xv0.xnb.xsa.hold)=0   v(xv0.xnb.xsa.hold_n)={vdd}
++        v(xi0.xnb.xsa.hold)=0   v(xi0.xnb.xsa.hold_n)={vdd}
 
 .control
 save v(outv200) v(fbv200) i(vi200) v(outv0) v(fbv0) i(vi0)

@@ -32,6 +32,10 @@ Xnb1   bl1 out1 vos1 hi lo wl vref vddb vplb kairel_tb_neighbours
 Xhd    bl2 out2 out2 lo hi hi hi lo lo vos2 vdda vplb 0 kairel_preamp
 Xnb2   bl2 out2 vos2 hi lo wl vref vddb vplb kairel_tb_neighbours
 
+* The hold latches behind the strobe start at DOUT = 0.
+.nodeset v(xnb1.xsa.hold)=0 v(xnb1.xsa.hold_n)={vdd}
++        v(xnb2.xsa.hold)=0 v(xnb2.xsa.hold_n)={vdd}
+
 .control
 * ngspice has no periodic noise analysis, so the sampled reset noise is
 * estimated as the total noise at OUT in reset, and the noise added during

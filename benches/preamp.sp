@@ -54,6 +54,10 @@ Xpre2  bl2 out2 fb2 lo hi hi hi hi lo vos2 vdda vplb 0 kairel_preamp
 Xnb2   bl2 out2 vos2 hi lo wl vref vddb vplb kairel_tb_neighbours
 Rdc2   out2   xpre2.g 1g
 
+* The hold latches behind the strobe start at DOUT = 0.
+.nodeset v(xnb.xsa.hold)=0  v(xnb.xsa.hold_n)={vdd}
++        v(xnb2.xsa.hold)=0 v(xnb2.xsa.hold_n)={vdd}
+
 .control
 save v(out) v(xpre.g) v(bl) v(vdda) i(vamp) v(xpre2.g) v(bl2) v(out2)
 tran 50p 330n
