@@ -1,7 +1,8 @@
 # Kairel Design Notes
 
-Each entry is a failure met while the first transistor-level column was built, with its cause and its fix.
-Figures name the bench and corner that gave them. Every figure here comes from the schematic.
+Each entry is a failure met while the column was built and its core drawn, with its cause and its fix.
+Figures name the bench and corner that gave them, and come from the schematic unless they say that the
+extracted core was simulated.
 
 ## 1 Preamplifier
 
@@ -26,15 +27,13 @@ reset OUT still stood 0.1 V from the input. The reset point then carried the pre
 outputs of equal cells spread by 0.2 V (column bench, slow_cold). The switch is now an sg13_hv NMOS whose
 gate is driven to VPL by its own level shifter, and V_SIG at slow_cold went from 245 to 450 mV.
 
-**The bare loop rang.** With nothing added on BL the phase margin was 34 deg at fs_hot and 36 deg at
-fast_hot (loop bench), against 62 deg with 200 fF added. The access and switch resistances add a zero
-below their pole, so the lightest load is the worst case. A load at OUT or less inverter current would
-have slowed the answer to the VOS fall and deepened the BL dip. A fixed 130 fF cap_cmim from BL to VSS
-inside the core lowers beta and the crossover instead. The bare margin is now at least 63 deg at every
-corner (63.5 at fs_hot, 63.6 at fast_hot) and 75 deg or more with 200 fF added. V_SIG at fs_hot fell
-from 443 to 440 mV (column bench). Widths of 8.1, 9.3, 10.5 and 11.5 um were run, and 9.3 um was kept as
-the smallest with about 8 deg to spare at the corners. At the crossings ff at 1.08 V and ff at -20 C the
-bare margin is 65 and 73 deg (loop bench, schematic).
+**The bare loop seemed to ring.** The first loop bench gave 34 deg of phase margin at fs_hot and 36 deg
+at fast_hot with nothing added on BL. A fixed 130 fF cap_cmim from BL to VSS was placed in the core to
+lower beta and the crossover (widths of 8.1 to 11.5 um were run), which raised the printed bare margin to
+63 deg. The failing case later proved to be the bench's own (see section 2, the Tian copies). With the
+bench mended, the bare margin is above 100 deg at every corner, and it was 122 deg at fs_hot without the
+capacitor (loop bench, schematic). The capacitor stays in the drawn core because it also lifts BL at the
+VOS fall, by 34 mV at sf_cold, at a cost of about 4 mV of V_SIG at fs_hot (column bench, schematic).
 
 **The loop could not be broken at OUT.** C_F's output plate and the inverter output were one net inside
 the block, so no testbench could place a Tian probe in the loop. C_F's output plate now has its own pin,
@@ -58,6 +57,16 @@ junction leakage set the inverter input at 0.574 V and OUT at 0.105 V (typ), so 
 534 mV at typ) and is open beside C_in at 1 MHz. The loop deck's 1 GH inductor was tried first and
 stopped this deck's transient with a timestep too small on the reset shifter. With the Miller part and
 the compensation capacitor, cin_ff is 183 fF and beta 0.40 at typ (preamp bench, schematic).
+
+**The Tian copies of the loop bench talked to each other.** The four copies (voltage and current
+injection, with and without 200 fF) shared their RST, CODE, BUSY and wordline drivers and the reference
+resistor. The current-injection copies are driven with 1 A, so their nodes swing by kilovolts in the AC
+analysis, and a few fF of coupling into a shared driver output reached the other copies. Every loop figure
+of the first column was read from that mix. The extracted core made it plain: its couplings from BL and FB
+to RST, CODE0 and BUSY (1.3 to 2.6 fF each) took the margin at 200 fF from 81 to 56 deg at typ, and the
+same couplings taken to VSS gave 86 deg. Each copy now has its own drivers and reference resistor, and the
+margin is 99 to 104 deg with 200 fF added and 102 to 107 deg bare over the five corners (loop bench,
+extracted core).
 
 **Latch kickback shifted the trimmed midpoint.** With VREF driven through 2 kOhm and 97 fF, the kickback
 on VREF was larger than on OUT, so the latch tripped about 15 mV above VREF and the trim followed it
@@ -92,7 +101,24 @@ A 38 fF capacitor to VSS holds it.
 rises to 424 mV at slow_cold during the VDD ramp (startup bench, vdd_first_vos_peak_mv). The coupling path
 was not traced. The reads after the VPL ramp are correct at every corner, so nothing was changed.
 
-## 4 Sense amplifier
+## 4 Bitline
+
+**A cell write was lost at sf_cold.** A cell held at "1" and written "0" with the 2 ns WE pulse ended the
+pulse at q = 0.81 V and q_bar = 0.10 V and fell back to "1", and the other direction failed the same way.
+The write stacks were hv NMOS with a 1.08 V gate, which gives about 33 uA/um at sf_cold against about
+480 uA/um with a 3.6 V gate (operating points of one cell, scratch runs), and the opposite node rose only
+through the 0.4/3 um latch PMOS. The column bench did not show it, because its operating point left every
+cell latch near mid-rail and the first write then set it. Each cell now shifts WE to VPL, and two
+1/0.45 um write gates drive both latch nodes from a data line pair at VPL, shared by the bitline. The latch
+PMOS went to 0.5/1 um, which holds q better through the PL fall. With WE cut to 1.4 ns the cell flips
+0.44 ns after WE rises at sf_cold and 0.46 ns at slow_cold. The original cell gives write_errors = 4 at
+sf_cold on the bitline bench, all four with the short WE. Every deck that writes now presets each cell
+latch to the complement of its first datum.
+
+**The bitline bench miscounted at first.** ngspice's vector(8) holds 0 to 7, not zeros, so the first
+counts were wrong. The counters now start from 0*vector(8).
+
+## 5 Sense amplifier
 
 **Too slow at slow_cold.** The first sizing decided in 1.49 ns at slow_cold (sa bench), at the 1.5 ns
 budget. The input pair was weak at 1.08 V and -20 C, and the cross pair loaded the set and clear nodes.
@@ -101,3 +127,34 @@ The pair went to 6/0.4 um and the cross pair to 1.4/0.7 um, and the decision now
 **The previous decision shifts the offset by up to 0.5 mV.** At fast_hot a strobe 0.05 mV above the
 reference still decides 0 right after a 1. The cause is not isolated. The shift is within the offset
 budget and is listed here so that the mismatch run is read with it in mind.
+
+## 6 Drawn core
+
+**The generator rounded the unit capacitor up.** Magic's cap_cmim generator has a 2 um minimum, so the
+1.54 um unit came out at 2 um. The script passes a 1.14 um minimum, which the KLayout deck allows (MIM.a
+1.14 um, MIM.f 1.3 um2).
+
+**Small pads and vias broke the deck.** The generator's Metal2 via pads broke area and spacing rules, and
+narrow devices broke Via1 spacing and Metal1 area. The script draws its own stubs and cuts (viagate 0),
+and label points are snapped to the 5 nm grid, because half-grid centres left 5 nm slivers.
+
+**The first floorplan was too large.** The first clean cut was 4,148 um2 against 3,000 um2. C_F and C_C
+now lie over the level-shifter strip, and C_OS0 and the compensation capacitor over the plate-switch
+strip, which gives 2,602 um2. The inverter sits in a 5 um gap between C_F and C_C, so that neither G nor
+OUT runs under a plate.
+
+**LVS found three slips while the floorplan moved.** The compensation capacitor's bottom plate floated,
+C_F's top plate was off BL after the caps moved, and a label on the wrong well tap shorted VDD to VPL. A
+Via4 riser, a pad of C_F's own and labels on known taps mended them.
+
+**The half-step node carried too much stray capacitance.** With the bleed device in the plate strip, HM
+carried 11.6 fF to other nets. The device now sits under the near unit, and a Metal4 and Metal2 stack
+under the far unit adds 2.24 fF from HM to FH, which brings the half step to 1.99 fF against 2.07 fF
+(extracted, couplings report).
+
+**Plates over the shifters couple BL and FB to the control pins.** C_C's bottom plate (BL) and C_F's
+(FB) lie over the shifter strip, so the extraction gives 1.3 to 2.6 fF from BL and FB to RST, CODE0 to
+CODE3 and BUSY. These pins are driven by buffers, so the couplings act as a small load. They exposed the
+loop bench fault of section 2. The RST fall is estimated to put about 3 fC onto BL as the loop closes,
+the same in the trim and in the read, so the trim takes it out. This was not simulated apart. The trimmed
+code at typ is 5 on the extracted core against 6 on the schematic (column bench).
