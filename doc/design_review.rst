@@ -5,9 +5,12 @@ Kairel Design Review Findings
 1 Findings
 ==========
 
-The architecture was reviewed before any circuit was designed. The findings are listed below with the
-failing case, the fix taken and the run that covers each. Status gives what the latest runs show, all
-on the schematic. The runs are ``signoff sim signoff/kairel.toml BENCH --corner C`` and the sign-off run.
+The architecture was reviewed before any circuit was designed, and the landed column was reviewed again
+by running it with cases of its own at the corners and crossings (R10 to R13) and by a review of those
+changes (R14 to R16). Each finding is listed below with the failing case, the fix taken and the run that
+covers it. Status gives what the latest runs show. Unless a status says otherwise, its figures come from
+the sign-off run ``signoff run signoff/kairel.toml``, in which the preamplifier is the extracted core and
+the other blocks are schematics. Single-bench runs are ``signoff sim signoff/kairel.toml BENCH --corner C``.
 
 .. list-table::
    :header-rows: 1
@@ -24,61 +27,124 @@ on the schematic. The runs are ``signoff sim signoff/kairel.toml BENCH --corner 
      - serious
      - RST rises at 40 ns, SAE at 15 ns + 19 ns; one strobe time for every corner
      - column bench: rst_minus_sae_ns, settle_mv, t_read_ns
-     - met at the five corners (6.1 ns, settle within 1.3 mV, read 18.3 to 18.9 ns)
+     - met at the five corners: RST 6.1 ns after SAE, settle within 2.1 mV, read 18.3 to 18.9 ns
    * - R2
      - sf_cold or fast_hot: the SAR truncates, so the midpoint lands up to a full step low
      - serious
      - half-step element, out of circuit while BUSY is high
-     - trim bench mid_err_mv; the VREF step across one code at sf_cold is not run yet
-     - open: the half step is built and trim_midpoint is met at typ; the VREF-step run is not built
+     - trim bench mid_err_mv at every corner; ``make vref-step`` steps VREF by 2 mV from -12 to +12 mV at
+       sf_cold and prints the signed midpoint error
+     - met: trim_midpoint at most 10.9 mV (sf_cold); the VREF step is given in the README with its run
    * - R3
      - slow_cold, "1" read: beta and the chord gain were lower than planned
      - serious
      - L = 0.5 um, C_C = 800 fF, C_F = 600 fF, chord gain per output level
      - preamp bench (gain table, cin_ff, beta); column vsig_mv; model bench
-     - partly met: V_SIG 443 to 538 mV over the corners, 450 mV at slow_cold; the model bench is not
+     - partly met: V_SIG 436 to 531 mV over the corners, 443 mV at slow_cold; the model bench is not
        built
    * - R4
      - slow_cold: the inverter is in weak inversion at its trip point
      - serious
      - inverter sized at slow_cold for a loop UGF of at least 50 MHz
      - loop bench ugf_mhz; preamp bench itrip_ua
-     - met: loop UGF 130 MHz at slow_cold with 200 fF added, 278 MHz at typ; trip current 79 uA at typ (preamp bench)
+     - met: loop UGF 61 MHz at slow_cold with 200 fF added; trip current 89 uA at typ (preamp bench,
+       schematic)
    * - R5
      - sf at 1.32 V with a 3.0 V plate: the code span missed the reset-point spread
      - serious
      - VREF at 0.45 VDD; C_OS0 = 67 fF and C_u = 3.8 fF from the simulated reset point
-     - trim bench at the supply crossings (make crossings)
-     - open: the crossing runs are not built
+     - trim bench at the crossings (``make crossings``); codes at the corners
+     - codes 4 to 6 at the five corners; the crossing codes are in doc/crossings.rst
    * - R6
      - typ and fs_hot: the plate line carries about 450 fF, not 250 fF
      - minor
      - PL chain sized for 500 fF in 1.5 ns at fs_hot
      - pldrv bench pl_rise_ns, pl_load_ff; column energy_pj
-     - met: 1.10 ns and 464 fF at fs_hot (pldrv bench); 12.0 pJ at typ (column bench)
+     - met: 1.10 ns and 464 fF at fs_hot (pldrv bench, first column); 12.9 pJ at typ
    * - R7
-     - sf_cold: a "1" ended below the linear range with VREF at 0.35 VDD
+     - sf_cold: a "1" ended below the linear range with VREF at 0.35 VDD, and BL must stay above
+       -0.25 V after the VOS fall
      - minor
-     - VREF at 0.45 VDD with C_F = 600 fF; BL must stay above -0.25 V
+     - VREF at 0.45 VDD with C_F = 600 fF; the last VOS pull-down stretches the fall to 3 to 5 ns; the
+       130 fF BL capacitor of R11 and the extracted BL load take part of the charge
      - preamp bench gain table; column bl_min_mv
-     - open: BL reaches -0.29 V at slow_cold and -0.33 V at sf_cold while the loop slews after the
-       VOS fall; the reads are correct
+     - met: BL stays at -170 mV or above (sf_cold), against -325 mV in the first column
    * - R8
      - VPL first with VDD at 0: PL and VOS could rise and fall again unseen
      - minor
      - VDD-absent detector holds PL and VOS low
      - startup bench pl_peak_mv, vos_peak_mv, errors
-     - met at the five corners: PL at most 262 mV and VOS at most 106 mV, no read error
+     - met at the five corners: PL at most 223 mV and VOS at most 110 mV, no read error
    * - R9
      - the access and switch resistances make the bare loop the worst case for phase margin
      - note
      - none; the locked row stays at the largest load and the bare margin is printed
      - loop bench pm_deg, pm_bare_deg
-     - printed: 62 to 77 deg with 200 fF added, but 34 to 61 deg bare, the least at fs_hot
+     - printed: 99 to 104 deg with 200 fF added and 102 to 107 deg bare
+   * - R10
+     - sf_cold: a cell held at "1" and written "0" with the 2 ns WE ended at q = 0.81 V, q_bar = 0.10 V
+       and fell back; slow_cold only just completed
+     - serious
+     - WE shifted to VPL in each cell; two write gates at VPL drive both latch nodes from a VPL data
+       line pair; latch PMOS 0.5/1 um
+     - bitline bench (both directions, 2 ns and 1.4 ns WE, latches preset opposite) at the corners and
+       crossings; write_errors in the column, trim and start-up benches
+     - met: no write error at the five corners and seven crossings, with WE cut to 70 % (bitline
+       bench); no write error in the column, trim and start-up runs, nor in the 40 mismatch samples
+   * - R11
+     - fs_hot, nothing added on BL: the loop bench gave 34 deg of phase margin
+     - serious
+     - 130 fF cap_cmim from BL to VSS in the core; the loop bench's Tian copies now have their own
+       drivers, because the failing case came from copies that shared them (design notes, section 2)
+     - loop bench pm_deg and pm_bare_deg at every corner
+     - met: bare margin 102 to 107 deg on the extracted core; without the capacitor the mended bench
+       gives 122 deg bare at fs_hot (schematic)
+   * - R12
+     - sf_cold: the operating point left every cell latch near its metastable point, which hid R10
+     - minor
+     - every deck that writes presets its cell latches to the complement of their first datum; the
+       hold latch is preset against the first decision; the logic resets on an RSTN edge at 1 ns
+     - column, trim, cbl, start-up and bitline benches (unflipped_writes counts writes that found the
+       latch at its datum already)
+     - met: unflipped_writes = 0 in every writing run; the preamplifier, loop and noise neighbours hold
+       every cell written and state the hold latch by nodeset
+   * - R13
+     - fs_hot, drawn core: capacitance that extraction adds between BL and OUT or FB adds to C_F
+     - serious
+     - BL runs between C_F, C_C and the array, away from OUT and FB; budget 10 fF
+     - ``make core`` prints the extracted BL-to-OUT and BL-to-FB capacitance; column vsig at every
+       corner on the extracted core
+     - met: 2.05 fF (BL to FB 1.96 fF, BL to OUT 0.08 fF); V_SIG 436 mV at fs_hot against 440 mV on
+       the schematic
+   * - R14
+     - preamp deck, open-loop copy: OUT at 0.105 V and input at 0.574 V, so cin_ff missed the Miller part
+     - minor
+     - 1 GOhm from OUT to the inverter input in that copy (the loop bench's inductor stopped its
+       transient)
+     - preamp bench open_out_mv, open_in_mv, cin_ff, beta
+     - met: 526 and 534 mV at typ; cin_ff 183 fF and beta 0.40 (preamp bench, schematic)
+   * - R15
+     - sf_cold: slowing the loop for phase margin would deepen the BL dip at the VOS fall
+     - serious
+     - no load at OUT and no cut in inverter current; the BL capacitor and a slower VOS fall instead
+     - loop bench and column bl_min_mv, vsig_mv at every corner
+     - met: see R7 and R11
+   * - R16
+     - sf_cold or fast_hot, drawn core: strays on the half-step node and uneven BL coupling to the bits
+       unbalance the array
+     - serious
+     - common-centroid array with a dummy ring; the far unit of the half step carries a metal stack that
+       makes up the series node's strays; inverter input kept off OUT
+     - ``make core`` prints each bit's stray to BL, the half step and the input-to-OUT coupling;
+       trim_midpoint at every corner on the extracted core
+     - met: worst bit error -0.11 fF, half-step error -0.08 fF (both within 0.3 fF), input to OUT and
+       FB 1.22 fF (within 3 fF); trim_midpoint at most 10.9 mV
 
-2 Changes after the review
-==========================
+2 Changes after the reviews
+===========================
 
-One change to a block boundary was made after the review and has not been through a review of its own.
 C_F's output plate has its own pin, FB, which the column wires to OUT, so that the loop testbench can
-break the loop with a Tian probe. The circuit of the column is unchanged by it.
+break the loop with a Tian probe. The circuit of the column is unchanged by it. The write path of the
+cell (R10) and the slower VOS fall (R7) change blocks after the second review and have not been through a
+review of their own. The drawn core places C_F and C_C over the level-shifter strip to meet the area
+budget, which couples BL and FB to RST, CODE and BUSY by 1.3 to 2.6 fF each (design notes, section 6).

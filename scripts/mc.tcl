@@ -1,0 +1,142 @@
+#!/usr/bin/env tclsh
+# ==============================================================================
+# mc.tcl  Seeded mismatch set of the trim bench, statistics
+# ==============================================================================
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here results.tcl]
+source [file join $here runs.tcl]
+
+set options [runs::options $argv {
+    config   signoff/kairel.toml
+    signoff  signoff
+    jobs     4
+    out      build/mc
+    bench    trim
+    corner   slow_cold
+    seed     7
+    samples  40
+    required margin_mv
+    optional write_errors*
+}]
+dict with options {}
+
+# ------------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------------
+
+# A run that never starts must not leave an older set to be read.
+file delete -force $out
+set command [list {*}$signoff sim $config $bench --corner $corner --seed $seed \
+    --samples $samples -j $jobs --out $out]
+set run [dict get [runs::pool [list [dict create key "$bench $corner mismatch" command $command]] 1] \
+    "$bench $corner mismatch"]
+runs::save [file join $out signoff.out] [dict get $run output]
+
+set output [results::parse_output [dict get $run output] [list $bench]]
+set summary [results::pick_summary $output $bench 1]
+set failures {}
+if {[dict get $summary state] ne "ok"} {
+    lappend failures "mismatch set: [dict get $summary fault]"
+}
+if {[dict get $run code] != 0} {
+    lappend failures "signoff sim exited [dict get $run code]"
+}
+
+# ------------------------------------------------------------------------------
+# Per-sample values
+# ------------------------------------------------------------------------------
+
+# signoff leaves one folder a sample, named after the corner and the sample's
+# own seed (slow_cold_sample_70001).
+set folders [lsort -dictionary [glob -nocomplain -type d \
+    [file join $out spec $bench ${corner}_sample_*]]]
+if {[llength $folders] != $samples} {
+    lappend failures "[llength $folders] sample folders under $out/spec/$bench, $samples expected"
+}
+
+proc wanted {name patterns} {
+    foreach pattern $patterns {
+        if {[string match $pattern $name]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+set names [lmap name $required {expr {[dict exists $summary figures $name] ? $name : [continue]}}]
+foreach name [dict keys [dict get $summary figures]] {
+    if {$name ni $names && [wanted $name $optional]} {
+        lappend names $name
+    }
+}
+foreach name $required {
+    if {$name ni $names} {
+        lappend failures "$name is not in the mismatch summary"
+    }
+}
+
+set rows {}
+foreach name $names {
+    set values {}
+    set missing 0
+    foreach folder $folders {
+        set log [file join $folder run.log]
+        if {[catch {results::log_values $log $name} found]} {
+            lappend failures $found
+            incr missing
+        } elseif {[llength $found] != 1} {
+            lappend failures "$name is printed [llength $found] times in $log, once expected"
+            incr missing
+        } else {
+            lappend values [lindex $found 0]
+        }
+    }
+    if {$missing || [llength $values] < 2} {
+        lappend rows [list $name [llength $values] FAILED FAILED FAILED]
+        continue
+    }
+
+    # The run logs must agree with the range that signoff printed (5 digits).
+    set figure [dict get $summary figures $name]
+    set low [tcl::mathfunc::min {*}$values]
+    set high [tcl::mathfunc::max {*}$values]
+    foreach {mine printed} [list $low [dict get $figure low] $high [dict get $figure high]] {
+        if {$printed eq "" || abs($mine - $printed) > 1e-4 * max(abs($printed), 1e-12)} {
+            lappend failures "$name: the run logs give $low to $high, signoff printed [dict get $figure text]"
+            break
+        }
+    }
+
+    set statistics [results::statistics $values]
+    lappend rows [list $name [dict get $statistics count] \
+        [format %.5g [dict get $statistics mean]] \
+        [format %.5g [dict get $statistics sigma]] \
+        [format %.5g [dict get $statistics floor]]]
+}
+
+# ------------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------------
+
+runs::say "Mismatch set: signoff sim $config $bench --corner $corner --seed $seed --samples $samples"
+runs::say "Netlists: [results::sources_text [dict create $bench [results::run_netlists $out]]]"
+runs::say "Sigma is the sample standard deviation (n - 1)."
+runs::say
+runs::say [results::format_table {Figure Samples Mean Sigma {Mean - 4.5 sigma}} $rows]
+
+if {[llength $failures]} {
+    runs::say "\nFailures (signoff output in $out/signoff.out):"
+    foreach line $failures {
+        runs::say "  $line"
+    }
+}
+set unmet [results::unmet_rows $output]
+if {[llength $unmet]} {
+    runs::say "\nRows that signoff did not give as met:"
+    foreach line $unmet {
+        runs::say "  $line"
+    }
+}
+runs::keep [file join $out report.txt]
+exit [expr {[llength $failures] > 0}]

@@ -1,0 +1,1 @@
+include = "tests/cases/config/missing.toml"

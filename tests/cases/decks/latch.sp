@@ -1,0 +1,3 @@
+* latch test deck
+.param vdd=1.2
+.end

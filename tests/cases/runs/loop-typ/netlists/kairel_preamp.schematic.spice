@@ -1,0 +1,1 @@
+.subckt kairel_preamp
