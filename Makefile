@@ -2,27 +2,51 @@
 # Makefile  Kairel read column build, benches and sign-off
 # ==============================================================================
 
-SIGNOFF ?= signoff
-CONFIG  := signoff/kairel.toml
+SIGNOFF    ?= signoff
+CONFIG     := signoff/kairel.toml
+PYTHON_EXE ?= python3
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE_GDS   := build/core/kairel_preamp.gds
 
 include rtl/rtl.mk
 
-.PHONY: all typ trim corners mc sweep-cbl crossings script-test test clean
+.PHONY: all typ trim core core-picture corners mc sweep-cbl vref-step crossings script-test test clean
 
-all: rtl
+all: rtl $(CORE_GDS)
+
+# ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+# The GDS is kept only where Magic's own DRC count is zero.
+$(CORE_GDS): layout/core.tcl
+	@mkdir -p build/core
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/core/magic.log 2>&1 </dev/null; \
+	grep '^kairel_preamp:' build/core/magic.log || { cat build/core/magic.log; rm -f $@; exit 1; }; \
+	grep -q 'Magic DRC errors: 0$$' build/core/magic.log || { rm -f $@; exit 1; }
+
+# Sign-off of the core, its couplings, then the pattern read through it
+core: rtl $(CORE_GDS)
+	$(SIGNOFF) run signoff/core.toml
+	$(SIGNOFF) extract signoff/core.toml kairel_preamp > build/core/extract.log
+	$(TCLSH) layout/couplings.tcl build/extracted/kairel_preamp.spice
+	@$(MAKE) --no-print-directory typ
+
+# Outside CI: the layout picture, from KLayout in batch
+core-picture: $(CORE_GDS)
+	$(PYTHON_EXE) layout/picture.py $(CORE_GDS) doc/plots/core_layout.png
 
 # ------------------------------------------------------------------------------
 # Daily benches at typical
 # ------------------------------------------------------------------------------
 # Each target prints its figures from the bench's ngspice log, and shows the
 # whole sign-off output where the simulation gave none.
-typ: rtl
+typ: rtl $(CORE_GDS)
 	@$(SIGNOFF) sim $(CONFIG) column --corner typ --out build/typ > build/typ.log 2>&1; \
 	status=$$?; log=build/typ/spec/column/typ/run.log; \
 	grep -E '^(bits read:|(errors|vsig_mv|t_read_ns|code) = )' $$log 2>/dev/null || { cat build/typ.log; exit 1; }; \
 	exit $$status
 
-trim: rtl
+trim: rtl $(CORE_GDS)
 	@$(SIGNOFF) sim $(CONFIG) trim --corner typ --samples 0 --out build/trim > build/trim.log 2>&1; \
 	status=$$?; log=build/trim/spec/trim/typ/run.log; \
 	grep -E '^(code|mid_err_mv|margin_mv) = ' $$log 2>/dev/null || { cat build/trim.log; exit 1; }; \
@@ -38,27 +62,32 @@ SEED    ?= 7
 TCLSH   ?= tclsh
 RUNNING  = -signoff "$(SIGNOFF)" -jobs $(JOBS)
 
-corners: rtl
+corners: rtl $(CORE_GDS)
 	@$(TCLSH) scripts/corners.tcl -config $(CONFIG) $(RUNNING) -out build/corners
 
-mc: rtl
+mc: rtl $(CORE_GDS)
 	@$(TCLSH) scripts/mc.tcl -config $(CONFIG) $(RUNNING) -seed $(SEED) -out build/mc
 
-sweep-cbl: rtl
+sweep-cbl: rtl $(CORE_GDS)
 	@command -v gnuplot >/dev/null || { apt-get update && apt-get install -y --no-install-recommends gnuplot-nox; }
 	@$(TCLSH) scripts/sweep_cbl.tcl -config $(CONFIG) $(RUNNING) -out build/sweep-cbl -plot doc/plots/vsig_cbl.png
 
+# Trim midpoint at sf_cold with VREF stepped by 2 mV across one code
+vref-step: rtl $(CORE_GDS)
+	@$(TCLSH) scripts/vref_step.tcl -config $(CONFIG) $(RUNNING) -out build/vref-step
+
 # Outside CI: block benches at the supply and passive crossings, into doc/crossings.rst
-crossings: rtl
+crossings: rtl $(CORE_GDS)
 	@$(TCLSH) scripts/crossings.tcl -config scripts/crossings.toml $(RUNNING) -out build/crossings -doc doc/crossings.rst
 
 script-test:
 	@$(TCLSH) tests/all.tcl
+	@$(TCLSH) tests/couplings.tcl
 
 # ------------------------------------------------------------------------------
 # Sign-off, every configuration, then the open items
 # ------------------------------------------------------------------------------
-test: rtl rtl-test script-test
+test: rtl rtl-test script-test $(CORE_GDS)
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$config || status=1; \

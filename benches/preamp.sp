@@ -32,9 +32,10 @@ Xwl    hi_s   wl   vddb vplb 0 kairel_tb_wldrv
 * ------------------------------------------------------------------------------
 * Closed loop with a slow charge ramp into BL
 * ------------------------------------------------------------------------------
-* The ramp drives OUT to the top of its swing and then down to the bottom,
-* slowly enough that the loop is settled at every point.
-Vinj   inj_s  0 PWL(0 0 20n 0 110n {-1.4*vdd} 330n {1.2*vdd})
+* The ramp drives OUT up to about 1.02 V and then down to the bottom, slowly
+* enough that the loop is settled at every point. A fixed top pushed OUT
+* against VDD at fast_hot, and BL then lost charge through its junctions.
+Vinj   inj_s  0 PWL(0 0 20n 0 110n {-3*(1.02 - 0.45*vdd)} 330n {1.2*vdd})
 Rinj   inj_s  inj 1k
 Xcinj  inj    bl  cap_cmim w=11.5u l=11.5u
 Xpre   bl out out rst hi hi hi hi lo vos vdda vplb 0 kairel_preamp
@@ -74,24 +75,16 @@ meas tran bl_top find v(bl) at=110n
 meas tran g_ref find v(xpre.g) when v(out)=$&out0 fall=1 from=110n
 
 * chord gain from the start point to each output level, on the falling ramp
-meas tran g_200 find v(xpre.g) when v(out)=0.2 fall=1 from=110n
-let gain_out_200mv = (out0 - 0.2)/(g_200 - g_ref)
-echo "gain_out_200mv = $&gain_out_200mv"
-meas tran g_300 find v(xpre.g) when v(out)=0.3 fall=1 from=110n
-let gain_out_300mv = (out0 - 0.3)/(g_300 - g_ref)
-echo "gain_out_300mv = $&gain_out_300mv"
-meas tran g_400 find v(xpre.g) when v(out)=0.4 fall=1 from=110n
-let gain_out_400mv = (out0 - 0.4)/(g_400 - g_ref)
-echo "gain_out_400mv = $&gain_out_400mv"
-meas tran g_700 find v(xpre.g) when v(out)=0.7 fall=1 from=110n
-let gain_out_700mv = (out0 - 0.7)/(g_700 - g_ref)
-echo "gain_out_700mv = $&gain_out_700mv"
-meas tran g_800 find v(xpre.g) when v(out)=0.8 fall=1 from=110n
-let gain_out_800mv = (out0 - 0.8)/(g_800 - g_ref)
-echo "gain_out_800mv = $&gain_out_800mv"
-meas tran g_900 find v(xpre.g) when v(out)=0.9 fall=1 from=110n
-let gain_out_900mv = (out0 - 0.9)/(g_900 - g_ref)
-echo "gain_out_900mv = $&gain_out_900mv"
+* A level outside the swing of a corner (200 mV at fast_hot) is not printed.
+foreach level 200 300 400 700 800 900
+  let g_level = -1
+  let out_level = $level/1000
+  meas tran g_level find v(xpre.g) when v(out)=$&out_level fall=1 from=110n
+  if g_level > -1
+    let gain = (out0 - out_level)/(g_level - g_ref)
+    echo "gain_out_{$level}mv = $&gain"
+  end
+end
 
 let v_rst_mv = 1000*v_rst
 let itrip_ua = -1e6*i_rst
