@@ -34,7 +34,8 @@ the other blocks are schematics. Single-bench runs are ``signoff sim signoff/kai
      - half-step element, out of circuit while BUSY is high
      - trim bench mid_err_mv at every corner; ``make vref-step`` steps VREF by 2 mV from -12 to +12 mV at
        sf_cold and prints the signed midpoint error
-     - met: trim_midpoint at most 10.9 mV (sf_cold); the VREF step is given in the README with its run
+     - met: trim_midpoint at most 10.9 mV (sf_cold); with VREF stepped, the code moves from 4 to 5 and
+       the error from -10.9 to +10.0 mV, at most 10.9 mV over the sweep (``make vref-step``)
    * - R3
      - slow_cold, "1" read: beta and the chord gain were lower than planned
      - serious
@@ -54,7 +55,8 @@ the other blocks are schematics. Single-bench runs are ``signoff sim signoff/kai
      - serious
      - VREF at 0.45 VDD; C_OS0 = 67 fF and C_u = 3.8 fF from the simulated reset point
      - trim bench at the crossings (``make crossings``); codes at the corners
-     - codes 4 to 6 at the five corners; the crossing codes are in doc/crossings.rst
+     - met: codes 4 to 6 at the five corners and 3 to 6 at the ten crossings of ``make crossings``,
+       each at least 3 codes from either end, with the midpoint error at most 7.7 mV there
    * - R6
      - typ and fs_hot: the plate line carries about 450 fF, not 250 fF
      - minor
@@ -89,8 +91,9 @@ the other blocks are schematics. Single-bench runs are ``signoff sim signoff/kai
        line pair; latch PMOS 0.5/1 um
      - bitline bench (both directions, 2 ns and 1.4 ns WE, latches preset opposite) at the corners and
        crossings; write_errors in the column, trim and start-up benches
-     - met: no write error at the five corners and seven crossings, with WE cut to 70 % (bitline
-       bench); no write error in the column, trim and start-up runs, nor in the 40 mismatch samples
+     - met: no write error at the five corners and at the ten crossings of ``make crossings``, with
+       WE cut to 70 % (bitline bench, schematic); no write error in the column, trim and start-up runs,
+       nor in the 40 mismatch samples
    * - R11
      - fs_hot, nothing added on BL: the loop bench gave 34 deg of phase margin
      - serious

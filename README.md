@@ -30,47 +30,130 @@ The column is shown below. Clocks, wordlines and VREF come from the testbench th
 ```
 
 Each block is one SPICE subcircuit in `cells/`, and `cells/kairel_column.spice` wires them with their
-wire loads. The trim logic is `rtl/kairel_trim.sv`, co-simulated in ngspice through d_cosim on Icarus.
+wire loads. The trim logic is `rtl/kairel_trim.sv`, co-simulated in ngspice through d_cosim on Icarus. The
+preamplifier with its trim array is drawn in Magic Tcl (`layout/core.tcl`) from the kit's device
+generators, 51.4 by 50.6 um (2,602 um2), and every sign-off row simulates its extracted netlist.
+
+![Drawn core](doc/plots/core_layout.png)
 
 ## 2 Results
 
-The figures below come from the schematic, since no layout is drawn yet. They were made by the
-sign-off run `signoff run signoff/kairel.toml`, whose column, trim, cbl, loop and startup benches ran at
-each corner with the trim search acting in the run. The limits are those of the specification.
+The table below gives most figures at the five corners twice. The extracted figures come from the sign-off
+run `signoff run signoff/kairel.toml`, in which the preamplifier is the extracted core and the other
+blocks are schematics. The schematic figures come from `signoff sim signoff/kairel.toml BENCH --corner C
+--schematic` on the same sources. The limits are those of the specification.
 
-| Figure | typ | slow_cold | fast_hot | sf_cold | fs_hot | Limit |
+| Figure | Netlist | typ | slow_cold | fast_hot | sf_cold | fs_hot | Limit |
+|---|---|---|---|---|---|---|---|
+| Read errors, pattern 1,0,1,1,0,0 | extracted | 0 | 0 | 0 | 0 | 0 | 0 |
+| | schematic | 0 | 0 | 0 | 0 | 0 | |
+| V_SIG (mV) | extracted | 484.8 | 443.0 | 513.3 | 530.5 | 435.9 | at least 400 |
+| | schematic | 488.3 | 446.5 | 517.7 | 534.3 | 439.5 | |
+| Read time, PL edge to latched data (ns) | extracted | 18.48 | 18.89 | 18.32 | 18.76 | 18.26 | at most 25 |
+| | schematic | 18.48 | 18.89 | 18.32 | 18.76 | 18.26 | |
+| Energy per read (pJ) | extracted | 12.9 | 9.8 | 17.1 | 14.1 | 10.2 | at most 16 at typ |
+| | schematic | 12.0 | 9.0 | 16.0 | 13.0 | 9.4 | |
+| Trim code | extracted | 5 | 5 | 5 | 4 | 6 | |
+| | schematic | 6 | 6 | 6 | 5 | 7 | |
+| Midpoint error after trim (mV) | extracted | 7.1 | 0.6 | 5.3 | 10.9 | 4.9 | at most 30 |
+| | schematic | 9.7 | 0.3 | 1.3 | 7.8 | 7.6 | |
+| V_SIG change, 0 to 200 fF added (%) | extracted | 1.17 | 1.25 | 1.48 | 1.14 | 1.35 | at most 8 |
+| Phase margin, 200 fF added (deg) | extracted | 102.1 | 99.4 | 103.9 | 100.3 | 102.4 | at least 55 |
+| | schematic | 104.1 | 100.4 | 106.4 | 101.6 | 104.3 | |
+| Phase margin, nothing added (deg) | extracted | 105.8 | 102.4 | 107.2 | 103.4 | 105.8 | |
+| | schematic | 110.7 | 105.3 | 112.3 | 107.0 | 110.6 | |
+| Lowest BL after the VOS fall (mV) | extracted | -113 | -154 | -96 | -170 | -104 | above -250 |
+| | schematic | -154 | -200 | -129 | -218 | -135 | |
+| Start-up read errors | extracted | 0 | 0 | 0 | 0 | 0 | 0 |
+
+The stretch rows are not met. V_SIG is at least 436 mV against 550 mV, and the read time is at most
+18.9 ns against 15 ns. Over the sign-off run's 40 mismatch samples at slow_cold the read margin after trim
+has a mean of 221.3 mV and a sigma of 1.38 mV, so the mean less 4.5 sigma is 215.0 mV against a bound of
+50 mV, and no sample lost a write. What is not met yet, and every part not built yet, is listed in
+`signoff/pending`, which `make test` prints.
+
+The drawn core is signed off on its own by `signoff run signoff/core.toml`, which ends SIGNOFF PASS with
+no KLayout DRC error, an LVS match, its planted layout fault caught, and the closed-loop output step for
+a 96 fF x VPL charge given below (extracted core alone, its own row of at least 400 mV).
+
+| Corner | typ | slow_cold | fast_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| Output step (mV) | 466.3 | 416.4 | 476.0 | 481.4 | 415.5 |
+
+`make core` prints the couplings of the extracted core against the budgets of the design review.
+
+| Coupling | Extracted | Budget |
+|---|---|---|
+| BL to OUT and FB | 2.05 fF | 10 fF |
+| Inverter input to OUT and FB | 1.22 fF | 3 fF |
+| Worst bit against binary weight | -0.11 fF (bit 2) | 0.3 fF |
+| Half step against half a unit | -0.08 fF | 0.3 fF |
+
+V_SIG against added bitline capacitance comes from `make sweep-cbl` (extracted core, other blocks
+schematic).
+
+![V_SIG against added bitline capacitance](doc/plots/vsig_cbl.png)
+
+@@MC@@
+
+The trim rounds to within half a code because of the half step. `make vref-step` moves VREF by 2 mV
+from -12 to +12 mV at sf_cold (3.6 V plate, the largest code step) and reruns the trim bench each time
+(extracted core, other blocks schematic). The code changes from 4 to 5 between 0 and +2 mV, and the
+midpoint error steps from -10.9 to +10.0 mV there, so one code is 20.9 mV. The largest error over the
+sweep is 10.9 mV, within half a step plus the offset terms of the midpoint budget.
+
+| VREF shift (mV) | -12 | -8 | -4 | 0 | +2 | +6 | +10 | +12 |
+|---|---|---|---|---|---|---|---|---|
+| Code | 4 | 4 | 4 | 4 | 5 | 5 | 5 | 5 |
+| Midpoint - VREF (mV) | 1.1 | -2.9 | -6.9 | -10.9 | 10.0 | 6.0 | 2.0 | 0.0 |
+
+Each block's shortest bench and the trim bench were run by `make crossings` at ten crossings of supply,
+temperature and passives (extracted core, other blocks schematic). No block failed there. The trim
+results are given below, and every bench's figures are in `doc/crossings.rst`. The bitline bench wrote
+both ways with WE cut to 1.4 ns at every crossing with no write error, the plate line rose in 0.62 to
+1.14 ns, and the latch decided in 0.34 to 1.06 ns.
+
+| Crossing | Core (V) | Plate (V) | Temp. (C) | Code | Midpoint error (mV) | Read margin (mV) |
 |---|---|---|---|---|---|---|
-| Read errors, pattern 1,0,1,1,0,0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| V_SIG (mV) | 492 | 450 | 521 | 538 | 443 | at least 400 |
-| Read time, PL edge to latched data (ns) | 18.5 | 18.9 | 18.3 | 18.8 | 18.3 | at most 25 |
-| Energy per read (pJ) | 12.0 | 9.1 | 15.9 | 13.1 | 9.5 | at most 16 at typ |
-| Trim code | 6 | 6 | 5 | 5 | 7 | |
-| Midpoint error after trim (mV) | 11.5 | 2.2 | 23.8 | 10.1 | 11.0 | at most 30 |
-| V_SIG change, 0 to 200 fF added (%) | 1.19 | 1.03 | 1.51 | 1.13 | 1.30 | at most 8 |
-| Phase margin, 200 fF added (deg) | 73.3 | 73.9 | 62.0 | 77.1 | 62.5 | at least 55 |
-| Start-up read errors | 0 | 0 | 0 | 0 | 0 | 0 |
-
-The stretch rows are not met: V_SIG is at least 443 mV against 550 mV, and the read time is at most
-18.9 ns against 15 ns. Over 40 fixed-seed mismatch samples at slow_cold the read margin after trim
-has a mean of 224 mV and a sigma of 1.9 mV, so the mean less 4.5 sigma is 215 mV against a bound of 50 mV. The sign-off run judges every row at every corner. What is not met yet, and every
-part not built yet, is listed in `signoff/pending`, which `make test` prints.
+| ff, bcs passives | 1.08 | 3.0 | 105 | 5 | 1.9 | 213 |
+| ss, bcs passives | 1.08 | 3.0 | -20 | 5 | 4.5 | 217 |
+| ss, bcs passives | 1.08 | 3.0 | 105 | 5 | 4.9 | 214 |
+| ff, wcs passives | 1.32 | 3.6 | -20 | 6 | 3.6 | 261 |
+| ff, wcs passives | 1.32 | 3.6 | 105 | 5 | 0.1 | 258 |
+| sf | 1.32 | 3.0 | -20 | 4 | 1.4 | 220 |
+| sf | 1.32 | 3.0 | 105 | 3 | 4.7 | 214 |
+| fs | 1.08 | 3.6 | -20 | 6 | 7.7 | 258 |
+| fs | 1.08 | 3.6 | 105 | 6 | 4.2 | 256 |
+| ss, wcs passives | 1.32 | 3.6 | -20 | 5 | 4.0 | 263 |
 
 ## 3 Use
 
-The two commands below write and read the pattern at typical, and run the whole check.
+The commands below cover daily work. Each runs from a clean clone.
 
-```
-make typ     # writes 1,0,1,1,0,0, runs the trim search, reads back; prints the bits, V_SIG, read time
-make test    # builds the logic, runs its Icarus test, then signoff run on each configuration
-```
+| Command | What it does |
+|---|---|
+| `make typ` | builds the core, writes 1,0,1,1,0,0, runs the trim search, reads back; prints the bits, V_SIG, read time |
+| `make trim` | runs the trim search at typical and prints the code |
+| `make core` | draws the core in Magic, signs it off (KLayout DRC, netgen LVS, extraction), prints its couplings, then reads the pattern through it |
+| `make corners` | every bench at the five corners, one table |
+| `make mc SEED=7` | the trim bench's 40 mismatch samples at slow_cold with that seed: mean, sigma, mean less 4.5 sigma |
+| `make sweep-cbl` | V_SIG against added bitline capacitance at the five corners, and `doc/plots/vsig_cbl.png` |
+| `make vref-step` | the trim midpoint at sf_cold with VREF stepped by 2 mV across one code |
+| `make crossings` | block benches and the trim bench at the supply, temperature and passive crossings, into `doc/crossings.rst` (outside CI) |
+| `make test` | builds the logic and the core, runs the Icarus and script tests, then `signoff run` on each configuration |
 
-`make trim` runs the trim search at typical and prints the code.
+`make corners` ends with exit status 1 today, and it says why. `signoff sim` judges the energy row, which
+the specification sets at typical alone, at every corner that it runs, and the energy per read at fast_hot
+is 17.1 pJ (extracted core). The sign-off run judges that row at typical only, where it is met.
 
 ## 4 Tools
 
 The project needs these tools on the PATH: ngspice 45 with the kit's OSDI models and d_cosim, Icarus
-Verilog 13, Yosys, GNU make, and `signoff`, the sign-off command. The IHP SG13G2 kit is read from
-`$PDK_ROOT/ihp-sg13g2`. `.ci/run` installs what is missing from Debian's packages and runs `make test`.
+Verilog 13, Yosys, Magic, netgen, KLayout, tclsh with tcllib, GNU make, and `signoff`, the sign-off
+command. The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2`. `make sweep-cbl` installs gnuplot-nox from
+Debian's packages where gnuplot is missing, and `make core-picture` draws the layout picture with KLayout's
+Python module (`$PYTHON_EXE`). `.ci/run` installs what is missing from Debian's packages and runs
+`make test`.
 
 `signoff run` ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
-that failed stands in `signoff/pending`, which is the state of this column today.
+that failed stands in `signoff/pending`, which is the state of the column configuration today.
