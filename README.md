@@ -94,7 +94,15 @@ schematic).
 
 ![V_SIG against added bitline capacitance](doc/plots/vsig_cbl.png)
 
-@@MC@@
+`make mc SEED=7` draws a second set of 40 mismatch samples at slow_cold with seed 7 and reruns the trim
+search and both reads for each (extracted core, other blocks schematic). The read margin has a mean of
+221.5 mV and a sample sigma of 1.28 mV, so the mean less 4.5 sigma is 215.7 mV, and no sample lost a
+write.
+
+| Set | Samples | Mean (mV) | Sigma (mV) | Mean - 4.5 sigma (mV) | Lost writes |
+|---|---|---|---|---|---|
+| sign-off run | 40 | 221.3 | 1.38 | 215.0 | 0 |
+| `make mc SEED=7` | 40 | 221.5 | 1.28 | 215.7 | 0 |
 
 The trim rounds to within half a code because of the half step. `make vref-step` moves VREF by 2 mV
 from -12 to +12 mV at sf_cold (3.6 V plate, the largest code step) and reruns the trim bench each time
