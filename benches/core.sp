@@ -24,8 +24,8 @@ Xlo    lo     0     vddb 0 sg13g2_buf_2
 * ------------------------------------------------------------------------------
 * Injection pulse and plate line through their source resistances
 * ------------------------------------------------------------------------------
-* VOS falls over 3 ns and PL rises in 1 ns, as the plate-line driver gives
-* them at typical. PL rises 5 ns later than in the column cycle, so that the
+* VOS falls in 3 ns and PL rises in 1 ns, near what the plate-line driver
+* gives at typical. PL rises 5 ns later than in the column cycle, so that the
 * start level is settled where it is measured.
 Vvos   vos_s  0 PWL(0 0 2n 0 3n {vpl} 12n {vpl} 15n 0)
 Rvos   vos_s  vos 1k

@@ -54,9 +54,10 @@ XblN  BL  RST  VSS VSS sg13_lv_nmos w=2.0u  l=0.13u as=0.68p   ad=0.68p   ps=4.6
 XCc   G   BL   cap_cmim w=23.04u l=23.04u  $ 800 fF, 10x C_in
 XCf   BL  FB   cap_cmim w=19.95u l=19.95u  $ 600 fF, V_SIG = 96 fF x VPL / C_F
 
-* Loop compensation. A fixed BL load lowers beta and the crossover without
-* slowing the answer to the VOS fall, as a load at OUT would.
-XCbl  BL  VSS  cap_cmim w=9.3u  l=9.3u   $ 130 fF, 63 deg bare at fs_hot, costs 4 mV of V_SIG
+* Fixed BL load. It takes part of the VOS-fall charge, so BL dips less, and it
+* lowers beta and the crossover without slowing the loop's answer, as a load
+* at OUT would.
+XCbl  BL  VSS  cap_cmim w=9.3u  l=9.3u   $ 130 fF, BL 34 mV higher at sf_cold, 4 mV of V_SIG
 
 * ------------------------------------------------------------------------------
 * Injection array C_OS
