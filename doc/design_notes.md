@@ -17,7 +17,9 @@ slow_cold (first sign-off run, column bench, bl_min_mv), against the -0.25 V bou
 The charge returned to C_F before the strobe, so the reads were correct. The last VOS pull-down went from
 0.6/0.6 um to 0.6/1.2 um, which stretches the fall to 2.9 ns at sf_cold and 4.8 ns at fs_hot (pldrv
 bench, 10 to 90 %). With the compensation capacitor below, BL now stays at -218 mV at sf_cold and
--200 mV at slow_cold (column bench, schematic, runs before the bitline write was redesigned). At fs_hot
+-200 mV at slow_cold (column bench, schematic, runs before the bitline write was redesigned). On the
+extracted core, whose BL carries about 63 fF of strays, it stays at -170 mV or above at every corner
+(sign-off run). At fs_hot
 the tail of the fall overlaps the PL edge at 15 ns. Both charges end on C_F well before the strobe, so
 only the path of the output changes.
 
