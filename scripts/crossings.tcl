@@ -71,14 +71,12 @@ foreach bench $benches {
 set work {}
 foreach bench [runs::first_of $benches $first] {
     foreach {name corner vdd vpl temp} $crossings {
-        set folder [file join $out $bench-$name]
-        file delete -force $folder
         set settings [list --at vdd=$vdd --at temp=$temp]
         if {$bench ni $plateless} {
             lappend settings --at vpl=$vpl
         }
-        lappend work [dict create key "$bench $name" command [list {*}$signoff sim $config $bench \
-            --corner $corner {*}$settings --samples 0 -j 1 --out $folder]]
+        lappend work [runs::sim_job "$bench $name" $signoff $config $bench $corner \
+            [file join $out $bench-$name] $settings]
     }
 }
 set finished [runs::pool $work $jobs]

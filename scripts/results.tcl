@@ -134,6 +134,16 @@ proc results::unmet_rows {output} {
 # Run logs
 # ------------------------------------------------------------------------------
 
+proc results::read_log {path} {
+    if {![file isfile $path]} {
+        error "no run log $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # Every value printed as 'name = number' in a run log. A value that is not a
 # number (a failed measure) is an error.
 proc results::log_values {path name} {
@@ -141,12 +151,7 @@ proc results::log_values {path name} {
     if {![regexp {^\w+$} $name]} {
         error "'$name' is not a figure name"
     }
-    if {![file isfile $path]} {
-        error "no run log $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_log $path]
 
     set values {}
     foreach line [split $text \n] {
@@ -164,12 +169,7 @@ proc results::log_values {path name} {
 # summary: name -> values, with none for a value that is not a number
 proc results::log_figures {path} {
     variable number
-    if {![file isfile $path]} {
-        error "no run log $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_log $path]
 
     set figures {}
     foreach line [split $text \n] {

@@ -41,6 +41,15 @@ proc runs::first_of {items first} {
 # Job pool
 # ------------------------------------------------------------------------------
 
+# One single-sample signoff sim run on one core into a fresh folder, as a pool
+# job. A folder left from an earlier run is removed, so that its logs are never
+# read as this run's.
+proc runs::sim_job {key signoff config bench corner folder {settings {}}} {
+    file delete -force $folder
+    dict create key $key command [list {*}$signoff sim $config $bench --corner $corner \
+        {*}$settings --samples 0 -j 1 --out $folder]
+}
+
 # Runs each job's command with at most limit at once. A job is a dict with key
 # and command (a list). The result maps each key to its exit code, output and
 # seconds. A command that cannot start gets exit code -1.

@@ -29,10 +29,8 @@ if {$corners eq {}} {
 
 set work {}
 foreach corner $corners {
-    set folder [file join $out $bench-$corner]
-    file delete -force $folder
-    lappend work [dict create key "$bench $corner" command [list {*}$signoff sim $config $bench \
-        --corner $corner --samples 0 -j 1 --out $folder]]
+    lappend work [runs::sim_job "$bench $corner" $signoff $config $bench $corner \
+        [file join $out $bench-$corner]]
 }
 set finished [runs::pool $work $jobs]
 

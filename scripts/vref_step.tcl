@@ -77,11 +77,9 @@ proc vref_step::main {argv} {
 
     set work {}
     foreach shift $shifts {
-        set folder [file join $out shift_$shift]
-        file delete -force $folder
         set volts [format %.4f [expr {$shift / 1000.0}]]
-        lappend work [dict create key $shift command [list {*}$signoff sim $config trim \
-            --corner $corner --samples 0 --at vref_shift=$volts -j 1 --out $folder]]
+        lappend work [runs::sim_job $shift $signoff $config trim $corner \
+            [file join $out shift_$shift] [list --at vref_shift=$volts]]
     }
     set finished [runs::pool $work $jobs]
 
