@@ -29,8 +29,14 @@ Rref   vref_s vref 2k
 Xrs    bl1 out1 out1 hi hi hi hi lo lo vos1 vdda vplb 0 kairel_preamp
 Xnb1   bl1 out1 vos1 hi lo wl vref vddb vplb kairel_tb_neighbours
 
-Xhd    bl2 out2 out2 lo hi hi hi lo lo vos2 vdda vplb 0 kairel_preamp
-Xnb2   bl2 out2 vos2 hi lo wl vref vddb vplb kairel_tb_neighbours
+* The hold copy has its own control drivers and reference resistor, so that
+* the two copies share only ideal sources.
+Xhi2   hi2    hi_s  vddb 0 sg13g2_buf_2
+Xlo2   lo2    0     vddb 0 sg13g2_buf_2
+Xwl2   hi_s   wl2   vddb vplb 0 kairel_tb_wldrv
+Rref2  vref_s vref2 2k
+Xhd    bl2 out2 out2 lo2 hi2 hi2 hi2 lo2 lo2 vos2 vdda vplb 0 kairel_preamp
+Xnb2   bl2 out2 vos2 hi2 lo2 wl2 vref2 vddb vplb kairel_tb_neighbours
 
 * The hold latches behind the strobe start at DOUT = 0.
 .nodeset v(xnb1.xsa.hold)=0 v(xnb1.xsa.hold_n)={vdd}

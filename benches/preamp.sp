@@ -47,13 +47,19 @@ Rref   vref_s vref 2k
 * Open loop at FB for the feedback factor
 * ------------------------------------------------------------------------------
 * With RST low nothing holds the inverter input, which leakage pulls off the
-* trip point, and cin_ff then misses the Miller part. The 1 GOhm from OUT
+* trip point, and cin_ff then misses the Miller part. The 100 MOhm from OUT
 * holds the input near the trip point and is open at 1 MHz beside C_in. The
 * loop testbench's inductor stopped this deck's transient (timestep too small).
+* This copy has its own control drivers and reference resistor, because the
+* core couples BL and FB to its control pins by a few fF.
+Xhi2   hi2    hi_s  vddb 0 sg13g2_buf_2
+Xlo2   lo2    0     vddb 0 sg13g2_buf_2
+Xwl2   hi_s   wl2   vddb vplb 0 kairel_tb_wldrv
+Rref2  vref_s vref2 2k
 Vfb    fb2    0 DC 0 AC 1
-Xpre2  bl2 out2 fb2 lo hi hi hi hi lo vos2 vdda vplb 0 kairel_preamp
-Xnb2   bl2 out2 vos2 hi lo wl vref vddb vplb kairel_tb_neighbours
-Rdc2   out2   xpre2.g 1g
+Xpre2  bl2 out2 fb2 lo2 hi2 hi2 hi2 hi2 lo2 vos2 vdda vplb 0 kairel_preamp
+Xnb2   bl2 out2 vos2 hi2 lo2 wl2 vref2 vddb vplb kairel_tb_neighbours
+Rdc2   out2   xpre2.g 100meg
 
 * The hold latches behind the strobe start at DOUT = 0.
 .nodeset v(xnb.xsa.hold)=0  v(xnb.xsa.hold_n)={vdd}

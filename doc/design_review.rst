@@ -48,8 +48,8 @@ the other blocks are schematics. Single-bench runs are ``signoff sim signoff/kai
      - serious
      - inverter sized at slow_cold for a loop UGF of at least 50 MHz
      - loop bench ugf_mhz; preamp bench itrip_ua
-     - met: loop UGF 61 MHz at slow_cold with 200 fF added; trip current 89 uA at typ (preamp bench,
-       schematic)
+     - met: loop UGF 61 MHz at slow_cold with 200 fF added; trip current 90 uA at typ (preamp bench,
+       extracted core, ``make corners``)
    * - R5
      - sf at 1.32 V with a 3.0 V plate: the code span missed the reset-point spread
      - serious
@@ -122,10 +122,11 @@ the other blocks are schematics. Single-bench runs are ``signoff sim signoff/kai
    * - R14
      - preamp deck, open-loop copy: OUT at 0.105 V and input at 0.574 V, so cin_ff missed the Miller part
      - minor
-     - 1 GOhm from OUT to the inverter input in that copy (the loop bench's inductor stopped its
-       transient)
+     - 100 MOhm from OUT to the inverter input in that copy (the loop bench's inductor stopped its
+       transient); the copy has its own control drivers
      - preamp bench open_out_mv, open_in_mv, cin_ff, beta
-     - met: 526 and 534 mV at typ; cin_ff 183 fF and beta 0.40 (preamp bench, schematic)
+     - met: OUT and input within 3.4 mV at every corner (594 and 597 mV at fast_hot); cin_ff 185 fF
+       and beta 0.38 at typ (preamp bench, extracted core)
    * - R15
      - sf_cold: slowing the loop for phase margin would deepen the BL dip at the VOS fall
      - serious

@@ -55,10 +55,12 @@ testbench's DC path, which is open at every analysed frequency.
 
 **The open-loop copy of the preamplifier deck sat off its trip point.** With FB driven and RST low,
 junction leakage set the inverter input at 0.574 V and OUT at 0.105 V (typ), so cin_ff (55 fF) and beta
-(0.56) missed the Miller part. A 1 GOhm from OUT to the input now holds it within 8 mV of OUT (526 and
-534 mV at typ) and is open beside C_in at 1 MHz. The loop deck's 1 GH inductor was tried first and
-stopped this deck's transient with a timestep too small on the reset shifter. With the Miller part and
-the compensation capacitor, cin_ff is 183 fF and beta 0.40 at typ (preamp bench, schematic).
+(0.56) missed the Miller part. The loop deck's 1 GH inductor was tried first and stopped this deck's
+transient with a timestep too small on the reset shifter. A 1 GOhm from OUT to the input then held them
+8 mV apart at typ but 33 mV apart at fast_hot, where the leakage is largest. It is now 100 MOhm, which
+holds them within 3.4 mV at every corner (594 and 597 mV at fast_hot) and is still open beside C_in at
+1 MHz. With the Miller part and the BL capacitor, cin_ff is 185 fF and beta 0.38 at typ (preamp bench,
+extracted core).
 
 **The Tian copies of the loop bench talked to each other.** The four copies (voltage and current
 injection, with and without 200 fF) shared their RST, CODE, BUSY and wordline drivers and the reference
@@ -68,7 +70,8 @@ of the first column was read from that mix. The extracted core made it plain: it
 to RST, CODE0 and BUSY (1.3 to 2.6 fF each) took the margin at 200 fF from 81 to 56 deg at typ, and the
 same couplings taken to VSS gave 86 deg. Each copy now has its own drivers and reference resistor, and the
 margin is 99 to 104 deg with 200 fF added and 102 to 107 deg bare over the five corners (loop bench,
-extracted core).
+extracted core). The two copies of the preamplifier and noise benches were given their own
+drivers in the same way. Their figures moved by less than 0.2 %.
 
 **Latch kickback shifted the trimmed midpoint.** With VREF driven through 2 kOhm and 97 fF, the kickback
 on VREF was larger than on OUT, so the latch tripped about 15 mV above VREF and the trim followed it
