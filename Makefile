@@ -10,7 +10,8 @@ CORE_GDS   := build/core/kairel_preamp.gds
 
 include rtl/rtl.mk
 
-.PHONY: all typ trim core core-picture corners mc sweep-cbl vref-step crossings script-test test clean
+.PHONY: all typ trim core core-picture corners mc sweep-cbl sweep-code yield vref-step crossings flow
+.PHONY: datasheet script-test test clean
 
 all: rtl $(CORE_GDS)
 
@@ -72,6 +73,16 @@ sweep-cbl: rtl $(CORE_GDS)
 	@command -v gnuplot >/dev/null || { apt-get update && apt-get install -y --no-install-recommends gnuplot-nox; }
 	@$(TCLSH) scripts/sweep_cbl.tcl -config $(CONFIG) $(RUNNING) -out build/sweep-cbl -plot doc/plots/vsig_cbl.png
 
+# Model bench at every corner, then the model's dummy level against all 16 codes
+sweep-code: rtl $(CORE_GDS)
+	@command -v gnuplot >/dev/null || { apt-get update && apt-get install -y --no-install-recommends gnuplot-nox; }
+	@$(TCLSH) scripts/sweep_code.tcl -config $(CONFIG) $(RUNNING) -out build/sweep-code -plot doc/plots/out_code.png
+
+# Model yield over seeded columns at slow_cold, from the model bench's mismatch set
+COLUMNS ?= 10000
+yield: rtl $(CORE_GDS)
+	@$(TCLSH) scripts/yield.tcl -config $(CONFIG) $(RUNNING) -seed $(SEED) -columns $(COLUMNS) -out build/yield
+
 # Trim midpoint at sf_cold with VREF stepped by 2 mV across one code
 vref-step: rtl $(CORE_GDS)
 	@$(TCLSH) scripts/vref_step.tcl -config $(CONFIG) $(RUNNING) -out build/vref-step
@@ -79,6 +90,10 @@ vref-step: rtl $(CORE_GDS)
 # Outside CI: block benches at the supply and passive crossings, into doc/crossings.rst
 crossings: rtl $(CORE_GDS)
 	@$(TCLSH) scripts/crossings.tcl -config scripts/crossings.toml $(RUNNING) -out build/crossings -doc doc/crossings.rst
+
+# Stock OpenROAD flow on the trim logic, slow and fast corners
+flow:
+	@$(TCLSH) flow/flow.tcl -out build/flow
 
 script-test:
 	@$(TCLSH) tests/all.tcl

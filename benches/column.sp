@@ -95,7 +95,7 @@ Xcol   ple ose rst sae vref dwl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 d
 +   v(xcol.xsa.hold)={vdd}     v(xcol.xsa.hold_n)=0
 
 .control
-save v(out) v(bl) v(pl) v(rst) v(sae) v(dout) v(vref) v(busy) v(done)
+save v(out) v(bl) v(pl) v(rst) v(sae) v(dout) v(vref) v(busy) v(done) v(xcol.xdum.storage)
 +    v(code0) v(code1) v(code2) v(code3) v(xcol.xsa.set) v(xcol.xsa.clear)
 +    v(vdda) v(vpla) i(vdda) i(vpla)
 +    v(xcol.xbl.xcell0.q) v(xcol.xbl.xcell1.q) v(xcol.xbl.xcell2.q) v(xcol.xbl.xcell3.q)
@@ -249,6 +249,9 @@ while k lt 6
   let k = k + 1
 end
 
+* Unselected dummy: its storage node follows PL through the 96 fF
+meas tran dummy_peak max v(xcol.xdum.storage) from=250n
+
 let vsig     = 1000*(out_zero - out_one)
 let t_read   = 1e9*(decide + latch)
 let settle   = 1000*settle
@@ -266,6 +269,7 @@ echo "energy_pj = $&energy"
 echo "rst_minus_sae_ns = $&rstsae"
 echo "settle_mv = $&settle"
 echo "bl_min_mv = $&blmin"
+echo "dummy_peak_v = $&dummy_peak"
 .endc
 
 .end

@@ -108,7 +108,14 @@ if 1000*(ref_one - one_out) lt margin_mv
   let margin_mv = 1000*(ref_one - one_out)
 end
 
+let zero_out_mv = 1000*zero_out
+let one_out_mv = 1000*one_out
+let vsig_mv = zero_out_mv - one_out_mv
+
 echo "code = $&code"
+echo "zero_out_mv = $&zero_out_mv"
+echo "one_out_mv = $&one_out_mv"
+echo "vsig_mv = $&vsig_mv"
 echo "mid_err_mv = $&mid_err_mv"
 echo "mid_signed_mv = $&mid_signed_mv"
 echo "write_errors = $&write_errors"

@@ -4,9 +4,9 @@
 
 RTL_SOURCES = rtl/kairel_trim.sv rtl/kairel_trim_cosim.sv
 RTL_VVP     = build/rtl/kairel_trim.vvp
-RTL_TEST    = build/rtl/kairel_trim_test.vvp
+RTL_LOGIC   = build/rtl/logic
 IVERILOG    ?= iverilog
-VVP         ?= vvp
+TCLSH       ?= tclsh
 
 .PHONY: rtl rtl-test rtl-size
 
@@ -17,12 +17,13 @@ $(RTL_VVP): $(RTL_SOURCES)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s kairel_trim_cosim -o $@ $(RTL_SOURCES)
 
-$(RTL_TEST): rtl/kairel_trim.sv tb/kairel_trim_test.sv
-	@mkdir -p $(@D)
-	$(IVERILOG) -g2012 -Wall -s kairel_trim_test -o $@ $^
-
-rtl-test: $(RTL_TEST)
-	$(VVP) -n $(RTL_TEST)
+# The logic bench of sign-off, failing here on any failure or unknown output
+rtl-test:
+	@mkdir -p $(RTL_LOGIC)
+	@SIGNOFF_DIR=$(RTL_LOGIC) $(TCLSH) benches/logic.tcl > $(RTL_LOGIC)/logic.log 2>&1; \
+	status=$$?; cat $(RTL_LOGIC)/logic.log; test $$status -eq 0 || exit 1; \
+	awk '/^(failures|unknown_outputs) = / { seen++; if ($$3 != 0) bad = 1 } \
+	     END { exit !(seen == 2 && !bad) }' $(RTL_LOGIC)/logic.log
 
 rtl-size:
 	@mkdir -p build/rtl

@@ -1,0 +1,81 @@
+Kairel C_OS array: dummy reads at fixed codes, half step out and in
+* ==============================================================================
+* array.sp  preamplifier with its C_OS array, code steps
+* ==============================================================================
+
+.include ../cells/kairel_column.spice
+.include kairel_tb_drivers.inc
+
+* ------------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------------
+Vdda   vdda  0 {vdd}
+Vpla   vpla  0 {vpl}
+Vddb   vddb  0 {vdd}
+Vplb   vplb  0 {vpl}
+
+.include kairel_tb_cycle.inc
+
+* ------------------------------------------------------------------------------
+* Dummy wordline, cycles 1 to 4
+* ------------------------------------------------------------------------------
+Vdwl   dwl_s  0 PWL(0 0 50n 0 50.1n {vdd} 245n {vdd} 245.1n 0)
+Xdwl   dwl_s  dwl  vddb vplb 0 kairel_tb_wldrv
+Xwl    0      wl   vddb vplb 0 kairel_tb_wldrv
+
+* ------------------------------------------------------------------------------
+* Codes: 0, 15 and 8 with BUSY high, then 0 with BUSY low
+* ------------------------------------------------------------------------------
+* Each step follows the strobe by 4 ns, as the trim logic's clock does.
+Vlow   low_s   0 PWL(0 0 88n 0 88.1n {vdd} 138n {vdd} 138.1n 0)
+Vhigh  high_s  0 PWL(0 0 88n 0 88.1n {vdd} 188n {vdd} 188.1n 0)
+Vbusy  busy_s  0 PWL(0 {vdd} 188n {vdd} 188.1n 0)
+Xc0    code0   low_s   vddb 0 sg13g2_buf_2
+Xc1    code1   low_s   vddb 0 sg13g2_buf_2
+Xc2    code2   low_s   vddb 0 sg13g2_buf_2
+Xc3    code3   high_s  vddb 0 sg13g2_buf_2
+Xbusy  busy    busy_s  vddb 0 sg13g2_buf_2
+
+* ------------------------------------------------------------------------------
+* Column, cells held written and unselected
+* ------------------------------------------------------------------------------
+Xcol   ple ose rst sae vref dwl wl wl wl wl wl wl wl wl 0
++      0 0 0 0 0 0 0 0 code0 code1 code2 code3 busy
++      dout out bl pl vos vdda vpla 0 kairel_column
+Xload  dout_n dout vddb 0 sg13g2_inv_1
+
+* Unwritten cells hold "1". The hold latch starts at DOUT = 1.
+.ic v(xcol.xbl.xcell0.q)={vpl} v(xcol.xbl.xcell0.q_bar)=0
++   v(xcol.xbl.xcell1.q)={vpl} v(xcol.xbl.xcell1.q_bar)=0
++   v(xcol.xbl.xcell2.q)={vpl} v(xcol.xbl.xcell2.q_bar)=0
++   v(xcol.xbl.xcell3.q)={vpl} v(xcol.xbl.xcell3.q_bar)=0
++   v(xcol.xbl.xcell4.q)={vpl} v(xcol.xbl.xcell4.q_bar)=0
++   v(xcol.xbl.xcell5.q)={vpl} v(xcol.xbl.xcell5.q_bar)=0
++   v(xcol.xbl.xcell6.q)={vpl} v(xcol.xbl.xcell6.q_bar)=0
++   v(xcol.xbl.xcell7.q)={vpl} v(xcol.xbl.xcell7.q_bar)=0
++   v(xcol.xsa.hold)={vdd}     v(xcol.xsa.hold_n)=0
+
+.control
+save v(out) v(vref) v(vdda)
+tran 100p 240n
+
+* levels at the strobe
+meas tran out_code0  find v(out) at=84n
+meas tran out_code15 find v(out) at=134n
+meas tran out_code8  find v(out) at=184n
+meas tran out_half   find v(out) at=234n
+meas tran reference  find v(vref) at=84n
+
+let out_code0_mv  = 1000*out_code0
+let out_code15_mv = 1000*out_code15
+let out_code8_mv  = 1000*out_code8
+let out_half_mv   = 1000*out_half
+let vref_mv       = 1000*reference
+echo "out_code0_mv = $&out_code0_mv"
+echo "out_code15_mv = $&out_code15_mv"
+echo "out_code8_mv = $&out_code8_mv"
+echo "out_half_mv = $&out_half_mv"
+echo "vref_mv = $&vref_mv"
+.endc
+
+.end

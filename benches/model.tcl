@@ -1,0 +1,289 @@
+#!/usr/bin/env tclsh
+# ==============================================================================
+# model.tcl  Column model against the transistors at one corner
+# ==============================================================================
+
+set root [pwd]
+source [file join $root scripts results.tcl]
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VPL} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        puts stderr "model: $name is not set"
+        exit 2
+    }
+}
+set folder  $env(SIGNOFF_DIR)
+set header  $env(SIGNOFF_HEADER)
+set netlist $env(SIGNOFF_NETLIST)
+set vpl     $env(SIGNOFF_VPL)
+
+# Cells of the sign-off netlist, so the decks drop their own copies
+set cells {kairel_pldrv kairel_bitline kairel_dummy kairel_preamp kairel_sa}
+set stdcells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+set osdi     [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
+
+# ------------------------------------------------------------------------------
+# Files
+# ------------------------------------------------------------------------------
+proc slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc spill {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# A project file copied into the run folder, $ROOT resolved
+proc local_copy {path} {
+    global root folder
+    set name [file tail $path]
+    spill [file join $folder $name] [string map [list {$ROOT} $root] [slurp $path]]
+    return $name
+}
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+# The title line stays first. The sign-off header and netlist replace the
+# deck's cell includes, and the kit cells follow, because ngspice keeps the
+# first of two definitions.
+proc write_deck {bench} {
+    global root folder header netlist cells stdcells
+    set source [file join $root benches $bench.sp]
+    set lines [split [slurp $source] \n]
+
+    set deck [list [lindex $lines 0] ".include $header" ".include $netlist" ".include $stdcells"]
+    foreach line [lrange $lines 1 end] {
+        if {[regexp {^\s*\.include\s+(\S+)} $line -> path]} {
+            set path [file normalize [file join $root benches $path]]
+            if {[file rootname [file tail $path]] in $cells} {
+                continue
+            }
+            if {![file isfile $path]} {
+                error "$bench.sp includes $path, which is missing"
+            }
+            set line ".include [local_copy $path]"
+        }
+        lappend deck $line
+    }
+    spill [file join $folder $bench.sp] [join $deck \n]
+}
+
+# ngspice reads .spiceinit from its working folder
+proc write_spiceinit {} {
+    global folder osdi
+    set lines {"set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10"}
+    foreach model {mosvar psp103 psp103_nqs r3_cmc} {
+        set path [file join $osdi $model.osdi]
+        if {![file isfile $path]} {
+            error "missing device model $path"
+        }
+        lappend lines "osdi $path"
+    }
+    spill [file join $folder .spiceinit] [join $lines \n]\n
+}
+
+# A run fails on a non-zero exit, an error line or a figure left unprinted.
+# may_fail names the measures that a search expects to miss.
+proc simulate {bench figures {may_fail {}}} {
+    global folder
+    write_deck $bench
+    set log [file join $folder $bench.log]
+    if {[catch {exec sh -c "cd '$folder' && ngspice -b $bench.sp > $bench.log 2>&1"} message]} {
+        error "ngspice failed on $bench.sp, see $log"
+    }
+    foreach line [split [slurp $log] \n] {
+        if {[regexp {^\s*Error: measure\s+(\w+)} $line -> measure] && $measure in $may_fail} {
+            continue
+        }
+        if {[regexp -nocase {^\s*error\b|timestep too small|simulation\(s\) aborted} $line]} {
+            error "$bench.sp: $line"
+        }
+    }
+    set values {}
+    foreach name $figures {
+        set found [results::log_values $log $name]
+        if {[llength $found] != 1} {
+            error "$bench.sp printed $name [llength $found] times"
+        }
+        dict set values $name [lindex $found 0]
+    }
+    return $values
+}
+
+# ------------------------------------------------------------------------------
+# Capacitors of the netlist
+# ------------------------------------------------------------------------------
+# cap_cmim as the kit models it: 1.5 fF/um2 and 40 aF/um of edge, in fF.
+# Corner scaling is common to every MIM and cancels in the model.
+proc mim_ff {width length} {
+    return [expr {1.5 * $width * $length + 0.04 * 2.0 * ($width + $length)}]
+}
+
+proc microns {value} {
+    if {![regexp {^([-+0-9.eE]+)(u?)$} $value -> number unit]} {
+        error "unreadable size $value"
+    }
+    return [expr {$unit eq "u" ? $number : $number * 1e6}]
+}
+
+proc farads_ff {value} {
+    set scale {f 1.0 p 1e3 a 1e-3}
+    if {[regexp {^([-+0-9.eE]+)([fpa])?$} [string tolower $value] -> number unit]} {
+        return [expr {$unit eq "" ? $number * 1e15 : $number * [dict get $scale $unit]}]
+    }
+    error "unreadable capacitance $value"
+}
+
+# Capacitance between two nets of a subcircuit, MIM and extracted, in fF
+proc capacitance {text cell pair} {
+    set pair [lsort [string tolower $pair]]
+    set inside 0
+    set total 0.0
+    set found 0
+    foreach line [split [string map {"\n+" " "} $text] \n] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[lindex $words 0] eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq $cell}]
+            continue
+        }
+        if {!$inside || [llength $words] < 3} {
+            continue
+        }
+        if {[lindex $words 0] eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {[lsort [lrange $words 1 2]] ne $pair} {
+            continue
+        }
+        if {[string index $line 0] in {x X} && "cap_cmim" in $words} {
+            set width [set length {}]
+            foreach word $words {
+                regexp {^w=(\S+)} $word -> width
+                regexp {^l=(\S+)} $word -> length
+            }
+            set total [expr {$total + [mim_ff [microns $width] [microns $length]]}]
+            incr found
+        } elseif {[string index $line 0] in {c C}} {
+            set total [expr {$total + [farads_ff [lindex $words 3]]}]
+        }
+    }
+    if {$found == 0} {
+        error "no cap_cmim between [join $pair { and }] in $cell"
+    }
+    return $total
+}
+
+# ------------------------------------------------------------------------------
+# Model run
+# ------------------------------------------------------------------------------
+proc run_model {parameters} {
+    global root folder
+    set lines {}
+    dict for {name value} $parameters {
+        lappend lines "$name $value"
+    }
+    spill [file join $folder model.params] [join $lines \n]\n
+
+    set sources [lmap path {model/kairel_column.sv rtl/kairel_trim.sv tb/kairel_model_read.sv} {
+        file join $root $path
+    }]
+    exec iverilog -g2012 -o [file join $folder model.vvp] {*}$sources
+    set output [exec vvp -n [file join $folder model.vvp] +params=[file join $folder model.params]]
+    spill [file join $folder model.log] $output\n
+    return [file join $folder model.log]
+}
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+if {[catch {
+    write_spiceinit
+
+    # Block benches
+    set preamp [simulate preamp {v_rst_mv beta} {g_level}]
+    set gains {}
+    foreach level {200 300 400 500 600 700 800 900 1000} {
+        set found [results::log_values [file join $folder preamp.log] gain_out_${level}mv]
+        if {[llength $found] == 1} {
+            dict set gains $level [lindex $found 0]
+        }
+    }
+    if {[dict size $gains] < 2} {
+        error "preamp.sp printed [dict size $gains] chord gains"
+    }
+    set latch [simulate sa {offset_mv}]
+    set array [simulate array {out_code0_mv out_code15_mv out_code8_mv out_half_mv vref_mv}]
+
+    # Capacitors
+    set text [slurp $netlist]
+    set c_f     [expr {[capacitance $text kairel_preamp {bl fb}]}]
+    set c_one   [capacitance $text kairel_cell {storage plate_one}]
+    set c_zero  [capacitance $text kairel_cell {storage plate_zero}]
+    set c_dummy [capacitance $text kairel_dummy {storage pl}]
+
+    # Transistor read after trim
+    set read [simulate trim {code zero_out_mv one_out_mv vsig_mv}]
+
+    # Model, with the same corner's figures
+    set parameters [dict create \
+        v_rst        [expr {[dict get $preamp v_rst_mv] / 1000.0}] \
+        beta         [dict get $preamp beta] \
+        v_off        [expr {[dict get $latch offset_mv] / 1000.0}] \
+        c_f          $c_f \
+        q_one        [expr {$c_one * $vpl}] \
+        q_zero       [expr {$c_zero * $vpl}] \
+        q_dummy      [expr {$c_dummy * $vpl}] \
+        vref         [expr {[dict get $array vref_mv] / 1000.0}] \
+        array_code0  [expr {[dict get $array out_code0_mv] / 1000.0}] \
+        array_code15 [expr {[dict get $array out_code15_mv] / 1000.0}] \
+        array_code8  [expr {[dict get $array out_code8_mv] / 1000.0}] \
+        array_half   [expr {[dict get $array out_half_mv] / 1000.0}]]
+    dict for {level gain} $gains {
+        dict set parameters gain_$level $gain
+    }
+    set log [run_model $parameters]
+    set model {}
+    foreach name {model_code model_vsig_mv model_mid_err_mv q_unit_fc q_half_fc array_code8_err_mv} {
+        set found [results::log_values $log $name]
+        if {[llength $found] != 1} {
+            error "the model printed $name [llength $found] times"
+        }
+        dict set model $name [lindex $found 0]
+    }
+
+    set vsig [dict get $read vsig_mv]
+    if {$vsig <= 0} {
+        error "transistor V_SIG is $vsig mV"
+    }
+    set error_pct [expr {100.0 * abs([dict get $model model_vsig_mv] - $vsig) / $vsig}]
+} message]} {
+    puts stderr "model: $message"
+    exit 1
+}
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+puts [format "vsig_mv = %.2f" $vsig]
+puts [format "model_vsig_mv = %.2f" [dict get $model model_vsig_mv]]
+puts [format "vsig_err_pct = %.3f" $error_pct]
+puts [format "code = %d" [expr {int([dict get $read code])}]]
+puts [format "model_code = %d" [expr {int([dict get $model model_code])}]]
+puts [format "model_mid_err_mv = %.2f" [dict get $model model_mid_err_mv]]
+puts [format "v_rst_mv = %.2f" [dict get $preamp v_rst_mv]]
+puts [format "beta = %.4f" [dict get $preamp beta]]
+puts [format "v_off_mv = %.3f" [dict get $latch offset_mv]]
+puts [format "c_f_ff = %.2f" $c_f]
+puts [format "q_unit_fc = %.3f" [dict get $model q_unit_fc]]
+puts [format "q_half_fc = %.3f" [dict get $model q_half_fc]]
+puts [format "array_code8_err_mv = %.2f" [dict get $model array_code8_err_mv]]
+dict for {level gain} $gains {
+    puts [format "gain_out_%dmv = %.2f" $level $gain]
+}
