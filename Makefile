@@ -91,6 +91,36 @@ vref-step: rtl $(CORE_GDS)
 crossings: rtl $(CORE_GDS)
 	@$(TCLSH) scripts/crossings.tcl -config scripts/crossings.toml $(RUNNING) -out build/crossings -doc doc/crossings.rst
 
+# ------------------------------------------------------------------------------
+# Datasheet
+# ------------------------------------------------------------------------------
+# Built from the runs below, each made where it is missing. The sign-off run
+# and the schematic corners may end unmet and still give their figures, so
+# their exit status is left to the datasheet script, which fails on any
+# figure that it cannot read.
+SIGNOFF_REPORT   := build/signoff/kairel/report.json
+SCHEMATIC_REPORT := build/datasheet/schematic/report.txt
+READ_WAVE        := build/datasheet/read/spec/read/typ/read.dat
+CODE_SWEEP       := build/sweep-code/out_code.dat
+SCHEMATIC_BENCHES = column trim cbl loop startup preamp noise model
+
+datasheet: rtl $(CORE_GDS) $(SIGNOFF_REPORT) $(SCHEMATIC_REPORT) $(READ_WAVE) $(CODE_SWEEP)
+	@command -v gnuplot >/dev/null || { apt-get update && apt-get install -y --no-install-recommends gnuplot-nox; }
+	@$(TCLSH) scripts/datasheet.tcl
+
+$(SIGNOFF_REPORT): | rtl $(CORE_GDS)
+	-$(SIGNOFF) run $(CONFIG)
+
+$(SCHEMATIC_REPORT): | rtl $(CORE_GDS)
+	-@$(TCLSH) scripts/corners.tcl -config $(CONFIG) $(RUNNING) -schematic 1 \
+	  -benches "$(SCHEMATIC_BENCHES)" -out build/datasheet/schematic
+
+$(READ_WAVE): | rtl $(CORE_GDS)
+	$(SIGNOFF) sim scripts/datasheet.toml read --corner typ --samples 0 -j 1 --out build/datasheet/read
+
+$(CODE_SWEEP): | rtl $(CORE_GDS)
+	@$(MAKE) --no-print-directory sweep-code
+
 # Stock OpenROAD flow on the trim logic, slow and fast corners
 flow:
 	@$(TCLSH) flow/flow.tcl -out build/flow

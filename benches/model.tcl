@@ -3,24 +3,11 @@
 # model.tcl  Column model against the transistors at one corner
 # ==============================================================================
 
-set root [pwd]
+set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts results.tcl]
-
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VPL} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        puts stderr "model: $name is not set"
-        exit 2
-    }
-}
-set folder  $env(SIGNOFF_DIR)
-set header  $env(SIGNOFF_HEADER)
-set netlist $env(SIGNOFF_NETLIST)
-set vpl     $env(SIGNOFF_VPL)
 
 # Cells of the sign-off netlist, so the decks drop their own copies
 set cells {kairel_pldrv kairel_bitline kairel_dummy kairel_preamp kairel_sa}
-set stdcells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
-set osdi     [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
 
 # ------------------------------------------------------------------------------
 # Files
@@ -101,7 +88,7 @@ proc simulate {bench figures {may_fail {}}} {
         if {[regexp {^\s*Error: measure\s+(\w+)} $line -> measure] && $measure in $may_fail} {
             continue
         }
-        if {[regexp -nocase {^\s*error\b|timestep too small|simulation\(s\) aborted} $line]} {
+        if {[regexp -nocase {^\s*error\y|timestep too small|simulation\(s\) aborted} $line]} {
             error "$bench.sp: $line"
         }
     }
@@ -152,11 +139,11 @@ proc capacitance {text cell pair} {
             set inside [expr {[lindex $words 1] eq $cell}]
             continue
         }
-        if {!$inside || [llength $words] < 3} {
-            continue
-        }
         if {[lindex $words 0] eq ".ends"} {
             set inside 0
+            continue
+        }
+        if {!$inside || [llength $words] < 3} {
             continue
         }
         if {[lsort [lrange $words 1 2]] ne $pair} {
@@ -203,6 +190,24 @@ proc run_model {parameters} {
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
+# Sourced by the script tests, the procedures above stand alone.
+if {[file normalize $argv0] ne [file normalize [info script]]} {
+    return
+}
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VPL PDK_ROOT} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        puts stderr "model: $name is not set"
+        exit 2
+    }
+}
+set folder   $env(SIGNOFF_DIR)
+set header   $env(SIGNOFF_HEADER)
+set netlist  $env(SIGNOFF_NETLIST)
+set vpl      $env(SIGNOFF_VPL)
+set stdcells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+set osdi     [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
+
 if {[catch {
     write_spiceinit
 

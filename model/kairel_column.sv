@@ -126,7 +126,7 @@ module kairel_column (
     task automatic load(input string path);
         int    file;
         int    level_mv;
-        int    found;
+        int    found [0:3];
         string line;
         string name;
         real   value;
@@ -135,7 +135,7 @@ module kairel_column (
         if (file == 0)
             $fatal(1, "kairel_column: cannot open %s", path);
         gain_count = 0;
-        found      = 0;
+        found      = '{0, 0, 0, 0};
         while ($fgets(line, file)) begin
             if (line == "\n" || line.substr(0, 0) == "#")
                 continue;
@@ -150,18 +150,18 @@ module kairel_column (
                 gain_value[gain_count] = value;
                 gain_count++;
             end
-            else if (name == "v_rst")  begin v_rst  = value; found++; end
-            else if (name == "beta")   begin beta   = value; found++; end
-            else if (name == "v_off")  begin v_off  = value; found++; end
-            else if (name == "c_f")    begin c_f    = value; found++; end
+            else if (name == "v_rst")  begin v_rst  = value; found[0]++; end
+            else if (name == "beta")   begin beta   = value; found[1]++; end
+            else if (name == "v_off")  begin v_off  = value; found[2]++; end
+            else if (name == "c_f")    begin c_f    = value; found[3]++; end
             else if (name == "q_os0")  q_os0  = value;
             else if (name == "q_unit") q_unit = value;
             else if (name == "q_half") q_half = value;
         end
         $fclose(file);
-        if (found != 4 || gain_count < 2)
-            $fatal(1, "kairel_column: %s gives %0d of v_rst, beta, v_off, c_f and %0d gain points",
-                   path, found, gain_count);
+        if (found[0] != 1 || found[1] != 1 || found[2] != 1 || found[3] != 1 || gain_count < 2)
+            $fatal(1, "kairel_column: %s gives v_rst, beta, v_off, c_f %0d, %0d, %0d, %0d times and %0d gain points",
+                   path, found[0], found[1], found[2], found[3], gain_count);
         OUT = v_rst;
     endtask
 

@@ -15,6 +15,7 @@ set options [runs::options $argv {
     benches {}
     corners {}
     first   {column cbl trim}
+    schematic 0
 }]
 dict with options {}
 
@@ -37,7 +38,7 @@ set work {}
 foreach bench [runs::first_of $benches $first] {
     foreach corner $corners {
         lappend work [runs::sim_job "$bench $corner" $signoff $config $bench $corner \
-            [file join $out $bench-$corner]]
+            [file join $out $bench-$corner] [expr {$schematic ? "--schematic" : ""}]]
     }
 }
 set finished [runs::pool $work $jobs]
@@ -98,7 +99,7 @@ foreach bench $benches {
     }
 }
 
-runs::say "Corners: signoff sim $config BENCH --corner C --samples 0"
+runs::say "Corners: signoff sim $config BENCH --corner C --samples 0[expr {$schematic ? " --schematic" : ""}]"
 runs::say "Netlists: [results::sources_text $netlists]"
 runs::say
 runs::say [results::format_table [list Bench Figure {*}$corners] $rows]

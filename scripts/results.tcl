@@ -224,6 +224,72 @@ proc results::fill_left_off {summary folder} {
 }
 
 # ------------------------------------------------------------------------------
+# Model output
+# ------------------------------------------------------------------------------
+
+# vvp +sweep prints 'sweep CODE HALF DUMMY ZERO ONE VSIG', levels in mV, HALF 1
+# with the half step in. The result is code -> half -> {dummy zero one vsig}.
+proc results::sweep_points {output} {
+    variable number
+    set points {}
+    foreach line [split $output \n] {
+        if {[lindex $line 0] ne "sweep"} {
+            continue
+        }
+        if {[llength $line] != 7 || ![string is integer -strict [lindex $line 1]]
+                || [lindex $line 2] ni {0 1}} {
+            error "garbled sweep line '$line'"
+        }
+        foreach level [lrange $line 3 end] {
+            if {![regexp "^$number\$" $level]} {
+                error "garbled sweep line '$line'"
+            }
+        }
+        lassign [lrange $line 1 end] code half dummy zero one vsig
+        if {[dict exists $points $code $half]} {
+            error "code $code, half $half is printed twice"
+        }
+        dict set points $code $half [list $dummy $zero $one $vsig]
+    }
+    if {[dict size $points] != 16} {
+        error "the sweep printed [dict size $points] codes, not 16"
+    }
+    dict for {code halves} $points {
+        if {[dict size $halves] != 2} {
+            error "code $code lacks one of its half-step lines"
+        }
+    }
+    return $points
+}
+
+# Block figures of a model bench run come from its model.params, the C_OS
+# charges from its model.log, where the model calibrated them on the dummy reads.
+proc results::sample_values {folder} {
+    set values {}
+    variable number
+    foreach line [split [read_log [file join $folder model.params]] \n] {
+        if {[regexp {^\s*(#|$)} $line]} {
+            continue
+        }
+        if {[llength $line] != 2 || ![regexp "^$number\$" [lindex $line 1]]} {
+            error "garbled line '$line' in $folder/model.params"
+        }
+        if {[dict exists $values [lindex $line 0]]} {
+            error "[lindex $line 0] is given twice in $folder/model.params"
+        }
+        dict set values {*}$line
+    }
+    foreach name {q_os0 q_unit q_half} {
+        set found [log_values [file join $folder model.log] ${name}_fc]
+        if {[llength $found] != 1} {
+            error "${name}_fc is printed [llength $found] times in $folder/model.log"
+        }
+        dict set values $name [lindex $found 0]
+    }
+    return $values
+}
+
+# ------------------------------------------------------------------------------
 # Statistics
 # ------------------------------------------------------------------------------
 

@@ -42,27 +42,6 @@ set vvp [file join $out model.vvp]
 file mkdir $out
 exec iverilog -g2012 -o $vvp model/kairel_column.sv rtl/kairel_trim.sv tb/kairel_model_read.sv
 
-# vvp prints 'sweep CODE HALF DUMMY ZERO ONE VSIG', levels in mV, HALF 1 with
-# the half step in
-proc sweep_points {vvp params} {
-    set output [exec vvp -n $vvp +params=$params +sweep]
-    set points {}
-    foreach line [split $output \n] {
-        if {[lindex $line 0] ne "sweep"} {
-            continue
-        }
-        if {[llength $line] != 7 || ![string is integer -strict [lindex $line 1]]} {
-            error "garbled sweep line '$line'"
-        }
-        lassign [lrange $line 1 end] code half dummy zero one vsig
-        dict set points $code $half [list $dummy $zero $one $vsig]
-    }
-    if {[dict size $points] != 16} {
-        error "the sweep printed [dict size $points] codes, not 16"
-    }
-    return $points
-}
-
 set failures {}
 set netlists {}
 set agreement {}
@@ -89,7 +68,7 @@ foreach corner $corners {
         dict set agreement $corner $name [dict get $summary figures $name text]
     }
     set params [file join $folder spec $bench $corner model.params]
-    if {[catch {sweep_points $vvp $params} result]} {
+    if {[catch {results::sweep_points [exec vvp -n $vvp +params=$params +sweep]} result]} {
         lappend failures "$corner: $result"
         continue
     }

@@ -1,0 +1,4 @@
+Kairel model test deck with a missing include
+.include ../cells/kairel_sa.spice
+.include absent.inc
+.end

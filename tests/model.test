@@ -1,0 +1,238 @@
+# ==============================================================================
+# model.test  Model bench procedures and the model's parameter loader
+# ==============================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+
+set project [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $project tests cases model]
+source [file join $project benches model.tcl]
+
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] kairel-model-test-[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
+proc within {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# ------------------------------------------------------------------------------
+# Sizes and units
+# ------------------------------------------------------------------------------
+
+# 1.5 x 19.95^2 + 0.04 x 2 x 39.9 = 597.00375 + 3.192
+test mim-known {area and edge of a square MIM} -body {
+    within [mim_ff 19.95 19.95] 600.19575 1e-9
+} -result 1
+
+# 10 x 5 um is 75 fF of area and 1.2 fF of edge.
+test mim-edge {area and edge of an oblong MIM} -body {
+    list [within [mim_ff 10 5] 76.2 1e-9] [within [mim_ff 5 10] 76.2 1e-9] [within [mim_ff 1 1] 1.66 1e-9]
+} -result {1 1 1}
+
+test microns-units {microns, metres and exponents} -body {
+    list [within [microns 19.95u] 19.95 1e-12] [within [microns 2e-5] 20.0 1e-9] \
+        [within [microns 1.54] 1.54e6 1e-3] [within [microns 4e-6] 4.0 1e-9]
+} -result {1 1 1 1}
+
+test microns-garbled {a size that is not a number is an error} -body {
+    list [catch {microns 19.95um}] [catch {microns abc}] [catch {microns {}}] [catch {microns 1.5n}]
+} -result {1 1 1 1}
+
+test farads-units {farads, femto, pico and atto in either case} -body {
+    list [within [farads_ff 1.96191e-15] 1.96191 1e-12] [within [farads_ff 2f] 2.0 1e-12] \
+        [within [farads_ff 2F] 2.0 1e-12] [within [farads_ff 1.5p] 1500.0 1e-9] \
+        [within [farads_ff 250a] 0.25 1e-12]
+} -result {1 1 1 1 1}
+
+test farads-garbled {a capacitance that is not a number is an error} -body {
+    list [catch {farads_ff 2fF}] [catch {farads_ff x1p}] [catch {farads_ff {}}]
+} -result {1 1 1}
+
+# ------------------------------------------------------------------------------
+# Capacitors of a netlist
+# ------------------------------------------------------------------------------
+
+set netlist_text [slurp [file join $cases cells.spice]]
+
+# XCf 600.19575, XCf2 (2 x 3) 9.4, XCsplit (4 x 5, continued) 30.72, Cw5 1.96191
+# and Cw6 0.5. The MIM of kairel_other, the MIM to G, the capacitors to OUT and
+# the transistor between BL and FB stay out.
+test capacitance-known {parallel MIMs and extracted capacitors between two nets} -body {
+    within [capacitance $netlist_text kairel_preamp {bl fb}] 642.77766 1e-9
+} -result 1
+
+test capacitance-order {nets in either order and either case} -body {
+    set forward [capacitance $netlist_text kairel_preamp {BL FB}]
+    set backward [capacitance $netlist_text kairel_preamp {fb Bl}]
+    list [within $forward 642.77766 1e-9] [within $backward 642.77766 1e-9]
+} -result {1 1}
+
+# XCout (2 x 2) 6.32 and Cw7 3
+test capacitance-other-pair {another pair of the same cell} -body {
+    within [capacitance $netlist_text kairel_preamp {out bl}] 9.32 1e-9
+} -result 1
+
+test capacitance-other-cell {the MIM of another subcircuit alone} -body {
+    within [capacitance $netlist_text kairel_other {bl fb}] [mim_ff 10 10] 1e-9
+} -result 1
+
+test capacitance-none {a cell with no MIM between the nets is an error} -body {
+    list [catch {capacitance $netlist_text kairel_sa {out vref}} message] $message \
+        [catch {capacitance $netlist_text kairel_preamp {bl rst}}] \
+        [catch {capacitance $netlist_text kairel_absent {bl fb}}]
+} -result {1 {no cap_cmim between out and vref in kairel_sa} 1 1}
+
+# 1.5 x 7.947^2 + 0.08 x 15.894. XCtop sits on the top level after .ends.
+test capacitance-after-ends {a MIM after the cell's .ends stays out} -body {
+    within [capacitance [slurp [file join $cases after_ends.spice]] kairel_dummy {storage pl}] \
+        96.0037335 1e-9
+} -result 1
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+set root     $cases
+set folder   [file join $scratch decks]
+set header   /kit/header.spice
+set netlist  /run/cells.spice
+set stdcells /kit/sg13g2_stdcell.spice
+file mkdir $folder
+
+test deck-layout {title first, then the sign-off includes, the cell include dropped} -body {
+    write_deck deck
+    set lines [split [slurp [file join $folder deck.sp]] \n]
+    list [lrange $lines 0 3] [lsearch -all -inline $lines .include*]
+} -result {{{Kairel model test deck} {.include /kit/header.spice} {.include /run/cells.spice} {.include /kit/sg13g2_stdcell.spice}} {{.include /kit/header.spice} {.include /run/cells.spice} {.include /kit/sg13g2_stdcell.spice} {.include probe.inc}}}
+
+test deck-body {the deck's own lines follow unchanged} -body {
+    set lines [split [slurp [file join $folder deck.sp]] \n]
+    set source [split [slurp [file join $cases benches deck.sp]] \n]
+    set kept [lsearch -all -inline -not [lrange $source 1 end] {.include ../cells/*}]
+    expr {[lrange $lines 4 end] eq $kept ? "same" : $lines}
+} -result same
+
+test deck-include-copied {a testbench include is copied with $ROOT resolved} -body {
+    set text [slurp [file join $folder probe.inc]]
+    list [string first {$ROOT} $text] \
+        [expr {[string first "sim_args=\[\"$cases/build/rtl/probe.vvp\"\]" $text] > 0}]
+} -result {-1 1}
+
+test deck-include-missing {a missing include is an error} -body {
+    write_deck missing
+} -returnCodes error -match glob -result {missing.sp includes */absent.inc, which is missing}
+
+# ------------------------------------------------------------------------------
+# Simulation runs
+# ------------------------------------------------------------------------------
+
+set fake_bin [file join $scratch bin]
+file mkdir $fake_bin
+file copy -force [file join $cases bin ngspice] [file join $fake_bin ngspice]
+file attributes [file join $fake_bin ngspice] -permissions 0755
+set saved_path $env(PATH)
+set env(PATH) $fake_bin:$env(PATH)
+set folder [file join $scratch runs]
+file mkdir $folder
+
+# Runs simulate on the deck fixture against a canned log and exit code
+proc fake_run {log code figures {may_fail {}}} {
+    set ::env(KAIREL_FAKE_LOG) [file join $::cases logs $log.log]
+    set ::env(KAIREL_FAKE_EXIT) $code
+    simulate deck $figures $may_fail
+}
+
+test simulate-clean {a clean log gives its figures} -body {
+    fake_run clean 0 {v_rst_mv beta gain_out_200mv}
+} -result {v_rst_mv 535.964 beta 0.37785 gain_out_200mv 23.512}
+
+test simulate-log-kept {the log is kept in the run folder} -body {
+    fake_run clean 0 {beta}
+    expr {[slurp [file join $folder deck.log]] eq [slurp [file join $cases logs clean.log]]}
+} -result 1
+
+test simulate-exit {a non-zero exit fails} -body {
+    fake_run clean 1 {v_rst_mv beta}
+} -returnCodes error -match glob -result {ngspice failed on deck.sp*}
+
+test simulate-error-line {an Error line fails} -body {
+    fake_run error 0 {v_rst_mv beta}
+} -returnCodes error -result {deck.sp: Error: no such vector out}
+
+test simulate-timestep {a timestep failure fails} -body {
+    fake_run timestep 0 {v_rst_mv beta}
+} -returnCodes error -match glob -result {deck.sp: doAnalyses: TRAN:  Timestep too small*}
+
+test simulate-aborted {an aborted run fails} -body {
+    fake_run aborted 0 {v_rst_mv beta}
+} -returnCodes error -result {deck.sp: run simulation(s) aborted}
+
+test simulate-missing {a figure left unprinted fails} -body {
+    fake_run clean 0 {v_rst_mv cin_ff}
+} -returnCodes error -result {deck.sp printed cin_ff 0 times}
+
+test simulate-twice {a figure printed twice fails} -body {
+    fake_run twice 0 {v_rst_mv beta}
+} -returnCodes error -result {deck.sp printed beta 2 times}
+
+test simulate-may-fail {a failed measure passes only where it may fail} -body {
+    list [fake_run measure 0 {v_rst_mv beta} {g_level}] \
+        [catch {fake_run measure 0 {v_rst_mv beta}} message] $message \
+        [catch {fake_run measure 0 {v_rst_mv beta} {beta g_ref}}]
+} -result {{v_rst_mv 535.964 beta 0.37785} 1 {deck.sp: Error: measure  g_level  find(AT) : out of interval} 1}
+
+set env(PATH) $saved_path
+unset env(KAIREL_FAKE_LOG) env(KAIREL_FAKE_EXIT)
+
+# ------------------------------------------------------------------------------
+# Parameter file of the model
+# ------------------------------------------------------------------------------
+
+set model_vvp [file join $scratch model_test.vvp]
+exec iverilog -g2012 -o $model_vvp [file join $project model kairel_column.sv] \
+    [file join $project tb kairel_model_test.sv]
+
+# The exit code and output of a load of one parameter file
+proc load_params {name} {
+    set code [catch {exec vvp -n $::model_vvp +load=[file join $::cases params $name.params] 2>@1} \
+        output options]
+    if {$code} {
+        set status [dict get $options -errorcode]
+        set code [expr {[lindex $status 0] eq "CHILDSTATUS" ? [lindex $status 2] : -1}]
+    }
+    return [list $code $output]
+}
+
+test load-good {a complete file is read} -body {
+    lassign [load_params good] code output
+    list $code [lindex [regexp -inline -line {^loaded .*$} $output] 0]
+} -result {0 {loaded v_rst 0.5 beta 0.4 v_off -0.002 c_f 500 gain points 2}}
+
+test load-garbled {a value that is not a number stops the run} -body {
+    lassign [load_params garbled] code output
+    list $code [regexp {unreadable line in \S+garbled.params: c_f +five hundred} $output]
+} -result {1 1}
+
+test load-missing {a missing c_f stops the run} -body {
+    lassign [load_params no_c_f] code output
+    list $code [regexp {no_c_f.params gives v_rst, beta, v_off, c_f 1, 1, 1, 0 times and 2 gain points} $output]
+} -result {1 1}
+
+test load-one-gain {a single gain point stops the run} -body {
+    lassign [load_params one_gain] code output
+    list $code [regexp {gives v_rst, beta, v_off, c_f 1, 1, 1, 1 times and 1 gain points} $output]
+} -result {1 1}
+
+test load-order {gain levels out of order stop the run} -body {
+    lassign [load_params unordered] code output
+    list $code [regexp {gain_200 out of order} $output]
+} -result {1 1}
+
+test load-repeated {a repeated name does not stand in for a missing one} -body {
+    lassign [load_params repeated] code output
+    list $code [regexp {loaded} $output]
+} -result {1 0}
+
+file delete -force $scratch
