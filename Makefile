@@ -102,9 +102,12 @@ SIGNOFF_REPORT   := build/signoff/kairel/report.json
 SCHEMATIC_REPORT := build/datasheet/schematic/report.txt
 READ_WAVE        := build/datasheet/read/spec/read/typ/read.dat
 CODE_SWEEP       := build/sweep-code/out_code.dat
+CBL_SWEEP        := build/sweep-cbl/vsig_cbl.dat
+BLOCK_REPORT     := build/datasheet/blocks/report.txt
 SCHEMATIC_BENCHES = column trim cbl loop startup preamp noise model
+BLOCK_BENCHES     = preamp noise sa pldrv bitline
 
-datasheet: rtl $(CORE_GDS) $(SIGNOFF_REPORT) $(SCHEMATIC_REPORT) $(READ_WAVE) $(CODE_SWEEP)
+datasheet: rtl $(CORE_GDS) $(SIGNOFF_REPORT) $(SCHEMATIC_REPORT) $(BLOCK_REPORT) $(READ_WAVE) $(CODE_SWEEP) $(CBL_SWEEP)
 	@command -v gnuplot >/dev/null || { apt-get update && apt-get install -y --no-install-recommends gnuplot-nox; }
 	@$(TCLSH) scripts/datasheet.tcl
 
@@ -115,11 +118,19 @@ $(SCHEMATIC_REPORT): | rtl $(CORE_GDS)
 	-@$(TCLSH) scripts/corners.tcl -config $(CONFIG) $(RUNNING) -schematic 1 \
 	  -benches "$(SCHEMATIC_BENCHES)" -out build/datasheet/schematic
 
+# Block benches that no sign-off row uses, so the sign-off run leaves them out
+$(BLOCK_REPORT): | rtl $(CORE_GDS)
+	-@$(TCLSH) scripts/corners.tcl -config $(CONFIG) $(RUNNING) \
+	  -benches "$(BLOCK_BENCHES)" -out build/datasheet/blocks
+
 $(READ_WAVE): | rtl $(CORE_GDS)
 	$(SIGNOFF) sim scripts/datasheet.toml read --corner typ --samples 0 -j 1 --out build/datasheet/read
 
 $(CODE_SWEEP): | rtl $(CORE_GDS)
 	@$(MAKE) --no-print-directory sweep-code
+
+$(CBL_SWEEP): | rtl $(CORE_GDS)
+	@$(MAKE) --no-print-directory sweep-cbl
 
 # Stock OpenROAD flow on the trim logic, slow and fast corners
 flow:

@@ -41,8 +41,8 @@ the other blocks are schematics. Single-bench runs are ``signoff sim signoff/kai
      - serious
      - L = 0.5 um, C_C = 800 fF, C_F = 600 fF, chord gain per output level
      - preamp bench (gain table, cin_ff, beta); column vsig_mv; model bench
-     - partly met: V_SIG 436 to 531 mV over the corners, 443 mV at slow_cold; the model bench is not
-       built
+     - met: V_SIG 436 to 531 mV over the corners, 443 mV at slow_cold; the model, with the chord gain
+       taken at each output level, agrees with the transistors within 0.22 % (model bench)
    * - R4
      - slow_cold: the inverter is in weak inversion at its trip point
      - serious
@@ -152,3 +152,13 @@ break the loop with a Tian probe. The circuit of the column is unchanged by it. 
 cell (R10) and the slower VOS fall (R7) change blocks after the second review and have not been through a
 review of their own. The drawn core places C_F and C_C over the level-shifter strip to meet the area
 budget, which couples BL and FB to RST, CODE and BUSY by 1.3 to 2.6 fF each (design notes, section 6).
+
+3 Notes
+=======
+
+The review noted that the unselected dummy's storage node couples up to about 3.5 V at a 3.6 V plate,
+above the 3.3 V for which the kit gives its sg13_hv devices. The column bench now prints the peak, which
+is 3.54 V at sf_cold and 3.52 V at fast_hot (sign-off run), and the datasheet states the stress in its
+section on the dummy storage node. No reliability analysis of it was run. The review also asked that
+planted faults aim at short rows. The two circuit faults are caught by trim_midpoint, the logic fault by
+logic_bench and the layout fault by the core's LVS, and none of them reruns the mismatch set.

@@ -14,8 +14,10 @@ set options [runs::options $argv {
     pending   signoff/pending
     run       build/signoff/kairel
     schematic build/datasheet/schematic
+    blocks    build/datasheet/blocks
     read      build/datasheet/read
     sweep     build/sweep-code
+    cbl       build/sweep-cbl
     yield     doc/yield.rst
     template  doc/datasheet.in
     output    doc/datasheet.rst
@@ -80,10 +82,15 @@ proc log_figure {path name} {
 }
 
 # A figure of the sign-off run or of a schematic run, or an error
+# Benches that no sign-off row uses come from the block runs.
 proc figure {source bench corner name} {
-    global run schematic
+    global run schematic blocks
     if {$source eq "extracted"} {
-        set log [bench_log $run $bench $corner]
+        if {[file isdirectory [file join $run spec $bench]]} {
+            set log [bench_log $run $bench $corner]
+        } else {
+            set log [bench_log [file join $blocks $bench-$corner] $bench $corner]
+        }
     } else {
         set log [bench_log [file join $schematic $bench-$corner] $bench $corner]
     }
@@ -191,16 +198,21 @@ proc part_verdict {} {
     if {![regexp {"verdict"\s*:\s*"([^"]*)"} $report -> verdict]} {
         error "no verdict in $run/report.json"
     }
+    if {![string match SIGNOFF* $verdict]} {
+        set verdict "SIGNOFF $verdict"
+    }
     return "[generated "$run/report.json"]The sign-off run ``signoff run signoff/kairel.toml`` ended **$verdict**.\
         Only SIGNOFF PASS is signed off, and section 11 lists what stands open."
 }
 
 proc part_runs {} {
-    global run schematic read sweep
+    global run schematic blocks read sweep
     set rows [list \
         [list "Sign-off" "``signoff run signoff/kairel.toml``" "extracted core" "$run"] \
         [list "Schematic" "``tclsh scripts/corners.tcl -schematic 1``, which runs ``signoff sim ... --schematic``" \
             "schematic core" "$schematic"] \
+        [list "Blocks" "``tclsh scripts/corners.tcl``, for the block benches that no sign-off row uses" \
+            "extracted core" "$blocks"] \
         [list "Read" "``signoff sim scripts/datasheet.toml read --corner typ``" "extracted core" "$read"] \
         [list "Code sweep" "``make sweep-code`` (model bench at each corner, then the model)" \
             "extracted core, then the model" "$sweep"] \
@@ -228,6 +240,11 @@ proc part_electrical {} {
             set typical -
             foreach row $source {
                 if {[dict get $row row] ne $name} {
+                    continue
+                }
+                # signoff sim judges a row at every corner that it runs
+                set corner [lindex [split [dict get $row where] ,] 0]
+                if {[dict exists $spec corners] && $corner ni [dict get $spec corners]} {
                     continue
                 }
                 lappend values [dict get $row value]
@@ -287,7 +304,7 @@ proc corner_rows {items {sources {extracted schematic}}} {
 }
 
 proc part_corners {} {
-    global run schematic corners
+    global run schematic blocks corners
     set items {
         {{Read errors, pattern 1,0,1,1,0,0}     column errors}
         {{V_SIG (mV)}                           column vsig_mv}
@@ -312,10 +329,10 @@ proc part_corners {} {
         {{VOS fall, 10 to 90 % (ns)}            pldrv vos_fall_ns}
         {{Write errors, bitline bench}          bitline write_errors}
     } extracted]
-    return "[generated "the logs of $run/spec and $schematic"][results::rst_table "Figures at each corner" \
-        [list Figure Netlist {*}$corners] $rows]\n\nThe latch, plate-line driver and bitline benches do not\
-        contain the preamplifier, so they simulate schematics in both runs and are given once. The noise\
-        figure is an estimate from .noise, because ngspice has no periodic noise analysis."
+    return "[generated "the logs of $run/spec, $blocks and $schematic"][results::rst_table \
+        "Figures at each corner" [list Figure Netlist {*}$corners] $rows]\n\nThe latch, plate-line driver\
+        and bitline benches do not contain the preamplifier, so they simulate schematics only and are given\
+        once. The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis."
 }
 
 proc part_trim {} {
@@ -415,6 +432,16 @@ proc part_model {} {
         "Model against transistors, and the model's parameters" [list Figure Netlist {*}$corners] $rows]"
 }
 
+proc part_cbl_plot {} {
+    global cbl
+    set data [file join $cbl vsig_cbl.dat]
+    if {![file isfile $data]} {
+        error "missing $data"
+    }
+    return "[generated "$data, written by make sweep-cbl with doc/plots/vsig_cbl.png"].. image::\
+        plots/vsig_cbl.png\n   :alt: V_SIG against added bitline capacitance"
+}
+
 proc part_yield {} {
     global yield
     return [string trim [slurp $yield]]
@@ -442,17 +469,27 @@ proc part_logic {} {
 
 proc part_open {} {
     global run pending limits
-    set text "The sign-off run's rows that are not met are given below with their worst figure.\n\n"
+    set text "The sign-off run's rows that are not met are given below with their worst figure and its\
+        corner.\n\n"
     set extracted [values_rows [file join $run spec values.csv]]
     set rows {}
     foreach spec [spec_rows $limits] {
         set name [dict get $spec name]
+        set worst {}
         foreach row $extracted {
-            if {[dict get $row row] eq $name && ![meets $spec [dict get $row value]]} {
-                lappend rows [list $name [dict get $row where] [number [dict get $row value]] \
-                    [limit_text $spec] [dict get $row unit] \
-                    [expr {[dict exists $spec stretch] ? "stretch, gates nothing" : "binding"}]]
+            if {[dict get $row row] ne $name || [meets $spec [dict get $row value]]} {
+                continue
             }
+            set value [dict get $row value]
+            if {$worst eq {} || ([dict exists $spec min] && $value < [dict get $worst value])
+                    || (![dict exists $spec min] && $value > [dict get $worst value])} {
+                set worst $row
+            }
+        }
+        if {$worst ne {}} {
+            lappend rows [list $name [dict get $worst where] [number [dict get $worst value]] \
+                [limit_text $spec] [dict get $worst unit] \
+                [expr {[dict exists $spec stretch] ? "stretch, gates nothing" : "binding"}]]
         }
     }
     if {$rows eq {}} {
@@ -522,6 +559,7 @@ set parts {
     RUNS        part_runs
     ELECTRICAL  part_electrical
     CORNERS     part_corners
+    CBL_PLOT    part_cbl_plot
     READ_PLOT   part_read_plot
     TRIM        part_trim
     SWEEP       part_sweep

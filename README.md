@@ -32,7 +32,9 @@ The column is shown below. Clocks, wordlines and VREF come from the testbench th
 Each block is one SPICE subcircuit in `cells/`, and `cells/kairel_column.spice` wires them with their
 wire loads. The trim logic is `rtl/kairel_trim.sv`, co-simulated in ngspice through d_cosim on Icarus. The
 preamplifier with its trim array is drawn in Magic Tcl (`layout/core.tcl`) from the kit's device
-generators, 51.4 by 50.6 um (2,602 um2), and every sign-off row simulates its extracted netlist.
+generators, 51.4 by 50.6 um (2,602 um2), and every sign-off row simulates its extracted netlist. The
+real-number model of the column is `model/kairel_column.sv`, whose parameters come from block benches at
+each corner, and the datasheet is `doc/datasheet.rst`, built by `make datasheet` from the runs.
 
 ![Drawn core](doc/plots/core_layout.png)
 
@@ -65,6 +67,29 @@ blocks are schematics. The schematic figures come from `signoff sim signoff/kair
 | Lowest BL after the VOS fall (mV) | extracted | -113 | -154 | -96 | -170 | -104 | above -250 |
 | | schematic | -154 | -200 | -129 | -218 | -135 | |
 | Start-up read errors | extracted | 0 | 0 | 0 | 0 | 0 | 0 |
+| Model V_SIG against transistors (%) | extracted | 0.04 | 0.20 | 0.22 | 0.05 | 0.15 | at most 10 |
+| Unselected dummy node peak (V) | extracted | 3.24 | 2.96 | 3.52 | 3.54 | 2.94 | |
+
+The model rows compare the model's V_SIG after its own trim search with a transistor trim and read at
+the same corner, and the trim codes agree except at sf_cold (model 5, transistors 4). The unselected
+dummy's storage node follows the plate, and at a 3.6 V plate it reaches 3.54 V, above the 3.3 V for which
+the kit gives its thick-oxide devices. The datasheet states this stress.
+
+The trim logic has its own rows, which run once with no corner. Its testbench around the model runs 115
+cases (the search against dummy levels across the whole code range and past both ends, loads, a START
+during a search and a reset in the middle of one) with no failure, and the reset test in Icarus leaves no
+output unknown. The kit's stock OpenROAD flow places and routes it at a 10 ns clock (`make flow`, 76 cells
+and the flow's fill in a 100 by 102 um core) with a setup slack of 6.63 ns and a hold slack of 0.116 ns,
+the worst of the slow and fast corners with a 5 % derate, and no routing violation.
+
+Four planted faults, each a patch in `tests/faults/`, are caught in the sign-off runs.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| dummy_cap_size | the dummy capacitor given the 150 fF side | trim_midpoint |
+| sa_reference_width | the latch's reference input device at half width, which moves the model's V_OFF | trim_midpoint |
+| trim_next_bit | the search never sets the next trial bit | logic_bench |
+| missing_cc_tab_via (core.toml) | a missing via on C_C's tab | lvs |
 
 The stretch rows are not met. V_SIG is at least 436 mV against 550 mV, and the read time is at most
 18.9 ns against 15 ns. Over the sign-off run's 40 mismatch samples at slow_cold the read margin after trim
@@ -98,6 +123,13 @@ schematic).
 search and both reads for each (extracted core, other blocks schematic). The read margin has a mean of
 221.5 mV and a sample sigma of 1.28 mV, so the mean less 4.5 sigma is 215.7 mV, and no sample lost a
 write.
+
+Records too long for CI use the model. `make sweep-code` runs the model bench at the five corners and
+then the model through all 16 codes, with and without the half step (`doc/plots/out_code.png`, the
+dummy's output rising by 19.5 to 23.1 mV a code). `make yield SEED=7` runs the model bench over 40 mismatch
+samples at slow_cold, takes the sigma of each model parameter over them, and trims and reads 10,000
+seeded model columns. No column read wrong, and the worst margin from the latch threshold was 212.8 mV
+(mean 219.2 mV, sigma 2.44 mV). Both are recorded in the datasheet with their runs.
 
 | Set | Samples | Mean (mV) | Sigma (mV) | Mean - 4.5 sigma (mV) | Lost writes |
 |---|---|---|---|---|---|
@@ -147,6 +179,10 @@ The commands below cover daily work. Each runs from a clean clone.
 | `make mc SEED=7` | the trim bench's 40 mismatch samples at slow_cold with that seed: mean, sigma, mean less 4.5 sigma |
 | `make sweep-cbl` | V_SIG against added bitline capacitance at the five corners, and `doc/plots/vsig_cbl.png` |
 | `make vref-step` | the trim midpoint at sf_cold with VREF stepped by 2 mV across one code |
+| `make sweep-code` | the model bench at the five corners, then the model's output against all 16 codes, and `doc/plots/out_code.png` |
+| `make yield SEED=7` | the model bench's 40 mismatch samples at slow_cold, then 10,000 seeded model columns, recorded in `doc/yield.rst` |
+| `make flow` | the kit's stock OpenROAD flow on the trim logic, with its slacks and routing violations |
+| `make datasheet` | builds `doc/datasheet.rst` and its plots from the sign-off run, schematic runs and sweeps, making each run that is missing |
 | `make crossings` | block benches and the trim bench at the supply, temperature and passive crossings, into `doc/crossings.rst` (outside CI) |
 | `make test` | builds the logic and the core, runs the Icarus and script tests, then `signoff run` on each configuration |
 
@@ -157,9 +193,9 @@ is 17.1 pJ (extracted core). The sign-off run judges that row at typical only, w
 ## 4 Tools
 
 The project needs these tools on the PATH: ngspice 45 with the kit's OSDI models and d_cosim, Icarus
-Verilog 13, Yosys, Magic, netgen, KLayout, tclsh with tcllib, GNU make, and `signoff`, the sign-off
-command. The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2`. `make sweep-cbl` installs gnuplot-nox from
-Debian's packages where gnuplot is missing, and `make core-picture` draws the layout picture with KLayout's
+Verilog 13, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Magic, netgen, KLayout, tclsh
+with tcllib, GNU make, and `signoff`, the sign-off command. The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2`. `make sweep-cbl` installs gnuplot-nox from
+Debian's packages where gnuplot is missing, as do `make sweep-code` and `make datasheet`, and `make core-picture` draws the layout picture with KLayout's
 Python module (`$PYTHON_EXE`). `.ci/run` installs what is missing from Debian's packages and runs
 `make test`.
 

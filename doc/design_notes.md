@@ -163,3 +163,25 @@ CODE3 and BUSY. These pins are driven by buffers, so the couplings act as a smal
 loop bench fault of section 2. The RST fall is estimated to put about 3 fC onto BL as the loop closes,
 the same in the trim and in the read, so the trim takes it out. This was not simulated apart. The trimmed
 code at typ is 5 on the extracted core against 6 on the schematic (column bench).
+
+## 7 Model and trim logic
+
+**The latch bench cannot see a large offset.** The sa bench ramps its input from +12 to -12 mV about
+VREF, which covers six sigma of the designed pair. A reference device drawn at half width (the planted
+fault sa_reference_width) gives an offset beyond that range, so DOUT never set and the offset measure
+failed (sa bench, typ and sf_cold) instead of printing the offset. The model bench then stops on that
+deck. The fault is still caught, by trim_midpoint, which reads 57 mV at typ and 35 mV at sf_cold under it
+(trim bench, schematic). The ramp was left as it is, because a wider one would lengthen the deck that
+every model run repeats.
+
+**Model levels clip at the ends of the gain table.** The model holds OUT within the levels at which the
+preamplifier deck measured its chord gain (200 to 900 mV where the swing reaches them). At codes far from
+the trimmed one a "0" or a "1" then clips, and the model's V_SIG falls (333 mV at code 15, fast_hot, in
+``make sweep-code``) where the transistors would still swing further. Near the trimmed code both outputs
+lie inside the table, and the model agrees with the transistor read within 0.22 % at every corner
+(``make sweep-code``, extracted core).
+
+**The model bench let ngspice errors pass.** Its first cut matched error lines with the Tcl pattern
+`\b`, which is a backspace in Tcl and not a word boundary, so an `Error:` line of a failed measure would
+not have failed the run. Its tests found it, and the pattern is now `\y`. The netlist reader also
+counted a capacitor after `.ends` as part of the cell before, which its tests found as well.
