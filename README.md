@@ -94,7 +94,7 @@ Four planted faults, each a patch in `tests/faults/`, are caught in the sign-off
 The stretch rows are not met. V_SIG is at least 436 mV against 550 mV, and the read time is at most
 18.9 ns against 15 ns. Over the sign-off run's 40 mismatch samples at slow_cold the read margin after trim
 has a mean of 221.3 mV and a sigma of 1.38 mV, so the mean less 4.5 sigma is 215.0 mV against a bound of
-50 mV, and no sample lost a write. What is not met yet, and every part not built yet, is listed in
+50 mV, and no sample lost a write. Every part of the specification is built. What is not met, the two stretch figures, is listed in
 `signoff/pending`, which `make test` prints.
 
 The drawn core is signed off on its own by `signoff run signoff/core.toml`, which ends SIGNOFF PASS with
@@ -199,5 +199,14 @@ Debian's packages where gnuplot is missing, as do `make sweep-code` and `make da
 Python module (`$PYTHON_EXE`). `.ci/run` installs what is missing from Debian's packages and runs
 `make test`.
 
-`signoff run` ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
-that failed stands in `signoff/pending`, which is the state of the column configuration today.
+`signoff run signoff/kairel.toml --release`, which applies the release bars, was run once, on the
+circuits, benches, logic, layout and configuration of commit 73d67f4, which later commits leave unchanged
+apart from `signoff/pending`. Its last line was:
+
+```
+SIGNOFF PASS kairel: 4 passed; not applicable: logic, liberty, arcs, reference, rebuilt
+```
+
+`signoff run` ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN would mean that
+everything that failed stands in `signoff/pending`. Both configurations end SIGNOFF PASS today, and
+`signoff/pending` holds only the two stretch figures, which are printed and gate nothing.
