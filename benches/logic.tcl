@@ -72,7 +72,7 @@ file mkdir $folder
 # Search bench on the column model
 set bench_vvp [file join $folder kairel_trim_bench.vvp]
 file delete $bench_vvp
-run [file join $folder kairel_trim_bench.compile.log] iverilog -g2012 -Wall \
+run [file join $folder kairel_trim_bench.compile.log] iverilog -g2012 -grelative-include -Wall \
     -s kairel_trim_bench -o $bench_vvp $rtl $model tb/kairel_trim_bench.sv
 set bench_log [file join $folder kairel_trim_bench.log]
 set bench [run $bench_log vvp -n $bench_vvp +params=$params]
@@ -85,7 +85,7 @@ if {$cases == 0} {
 # Reset from unknown inputs
 set reset_vvp [file join $folder kairel_trim_reset.vvp]
 file delete $reset_vvp
-run [file join $folder kairel_trim_reset.compile.log] iverilog -g2012 -Wall \
+run [file join $folder kairel_trim_reset.compile.log] iverilog -g2012 -grelative-include -Wall \
     -s kairel_trim_reset -o $reset_vvp $rtl tb/kairel_trim_reset.sv
 set reset_log [file join $folder kairel_trim_reset.log]
 set reset [run $reset_log vvp -n $reset_vvp]

@@ -5,6 +5,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts results.tcl]
+source [file join $root scripts runs.tcl]
 
 # Cells of the sign-off netlist, so the decks drop their own copies
 set cells {kairel_pldrv kairel_bitline kairel_dummy kairel_preamp kairel_sa}
@@ -12,24 +13,11 @@ set cells {kairel_pldrv kairel_bitline kairel_dummy kairel_preamp kairel_sa}
 # ------------------------------------------------------------------------------
 # Files
 # ------------------------------------------------------------------------------
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc spill {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # A project file copied into the run folder, $ROOT resolved
 proc local_copy {path} {
     global root folder
     set name [file tail $path]
-    spill [file join $folder $name] [string map [list {$ROOT} $root] [slurp $path]]
+    runs::save [file join $folder $name] [string map [list {$ROOT} $root] [results::read_log $path]]
     return $name
 }
 
@@ -42,7 +30,7 @@ proc local_copy {path} {
 proc write_deck {bench} {
     global root folder header netlist cells stdcells
     set source [file join $root benches $bench.sp]
-    set lines [split [slurp $source] \n]
+    set lines [split [results::read_log $source] \n]
 
     set deck [list [lindex $lines 0] ".include $header" ".include $netlist" ".include $stdcells"]
     foreach line [lrange $lines 1 end] {
@@ -58,7 +46,7 @@ proc write_deck {bench} {
         }
         lappend deck $line
     }
-    spill [file join $folder $bench.sp] [join $deck \n]
+    runs::save [file join $folder $bench.sp] [join $deck \n]
 }
 
 # ngspice reads .spiceinit from its working folder
@@ -72,7 +60,7 @@ proc write_spiceinit {} {
         }
         lappend lines "osdi $path"
     }
-    spill [file join $folder .spiceinit] [join $lines \n]\n
+    runs::save [file join $folder .spiceinit] [join $lines \n]\n
 }
 
 # A run fails on a non-zero exit, an error line or a figure left unprinted.
@@ -84,7 +72,7 @@ proc simulate {bench figures {may_fail {}}} {
     if {[catch {exec sh -c "cd '$folder' && ngspice -b $bench.sp > $bench.log 2>&1"} message]} {
         error "ngspice failed on $bench.sp, see $log"
     }
-    foreach line [split [slurp $log] \n] {
+    foreach line [split [results::read_log $log] \n] {
         if {[regexp {^\s*Error: measure\s+(\w+)} $line -> measure] && $measure in $may_fail} {
             continue
         }
@@ -176,14 +164,14 @@ proc run_model {parameters} {
     dict for {name value} $parameters {
         lappend lines "$name $value"
     }
-    spill [file join $folder model.params] [join $lines \n]\n
+    runs::save [file join $folder model.params] [join $lines \n]\n
 
     set sources [lmap path {model/kairel_column.sv rtl/kairel_trim.sv tb/kairel_model_read.sv} {
         file join $root $path
     }]
-    exec iverilog -g2012 -o [file join $folder model.vvp] {*}$sources
+    exec iverilog -g2012 -grelative-include -o [file join $folder model.vvp] {*}$sources
     set output [exec vvp -n [file join $folder model.vvp] +params=[file join $folder model.params]]
-    spill [file join $folder model.log] $output\n
+    runs::save [file join $folder model.log] $output\n
     return [file join $folder model.log]
 }
 
@@ -227,7 +215,7 @@ if {[catch {
     set array [simulate array {out_code0_mv out_code15_mv out_code8_mv out_half_mv vref_mv}]
 
     # Capacitors
-    set text [slurp $netlist]
+    set text [results::read_log $netlist]
     set c_f     [expr {[capacitance $text kairel_preamp {bl fb}]}]
     set c_one   [capacitance $text kairel_cell {storage plate_one}]
     set c_zero  [capacitance $text kairel_cell {storage plate_zero}]

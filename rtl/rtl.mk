@@ -23,7 +23,7 @@ $(RTL_VVP): $(RTL_SOURCES)
 # any failure or unknown output
 rtl-test:
 	@mkdir -p $(MODEL_TEST)
-	@$(IVERILOG) -g2012 -Wall -o $(MODEL_TEST)/kairel_model_test.vvp model/kairel_column.sv tb/kairel_model_test.sv
+	@$(IVERILOG) -g2012 -grelative-include -Wall -o $(MODEL_TEST)/kairel_model_test.vvp model/kairel_column.sv tb/kairel_model_test.sv
 	@$(VVP) -n $(MODEL_TEST)/kairel_model_test.vvp +folder=$(MODEL_TEST) > $(MODEL_TEST)/model_test.log 2>&1; \
 	status=$$?; cat $(MODEL_TEST)/model_test.log; test $$status -eq 0 || exit 1; \
 	grep -qx 'failures = 0' $(MODEL_TEST)/model_test.log

@@ -25,35 +25,16 @@ dict with options {}
 # Run
 # ------------------------------------------------------------------------------
 
-# A run that never starts must not leave an older set to be read.
-file delete -force $out
-set command [list {*}$signoff sim $config $bench --corner $corner --seed $seed \
-    --samples $samples -j $jobs --out $out]
-set run [dict get [runs::pool [list [dict create key "$bench $corner mismatch" command $command]] 1] \
-    "$bench $corner mismatch"]
-runs::save [file join $out signoff.out] [dict get $run output]
-
-set output [results::parse_output [dict get $run output] [list $bench]]
-set summary [results::pick_summary $output $bench 1]
-set failures {}
-if {[dict get $summary state] ne "ok"} {
-    lappend failures "mismatch set: [dict get $summary fault]"
-}
-if {[dict get $run code] != 0} {
-    lappend failures "signoff sim exited [dict get $run code]"
-}
+set run [runs::mismatch_set $signoff $config $bench $corner $seed $samples $jobs $out]
+set output   [results::parse_output [dict get $run output] [list $bench]]
+set found    [results::mismatch_folders $run $bench $corner $samples $out]
+set summary  [dict get $found summary]
+set folders  [dict get $found folders]
+set failures [dict get $found failures]
 
 # ------------------------------------------------------------------------------
 # Per-sample values
 # ------------------------------------------------------------------------------
-
-# signoff leaves one folder a sample, named after the corner and the sample's
-# own seed (slow_cold_sample_70001).
-set folders [lsort -dictionary [glob -nocomplain -type d \
-    [file join $out spec $bench ${corner}_sample_*]]]
-if {[llength $folders] != $samples} {
-    lappend failures "[llength $folders] sample folders under $out/spec/$bench, $samples expected"
-}
 
 proc wanted {name patterns} {
     foreach pattern $patterns {

@@ -262,6 +262,26 @@ proc results::sweep_points {output} {
     return $points
 }
 
+# The summary of a mismatch set and its sample folders, one a sample, named
+# after the corner and the sample's own seed (slow_cold_sample_70001). The
+# result holds summary, folders and failures.
+proc results::mismatch_folders {run bench corner samples out} {
+    set summary [pick_summary [parse_output [dict get $run output] [list $bench]] $bench 1]
+    set failures {}
+    if {[dict get $summary state] ne "ok"} {
+        lappend failures "mismatch set: [dict get $summary fault]"
+    }
+    if {[dict get $run code] != 0} {
+        lappend failures "signoff sim exited [dict get $run code]"
+    }
+    set folders [lsort -dictionary [glob -nocomplain -type d \
+        [file join $out spec $bench ${corner}_sample_*]]]
+    if {[llength $folders] != $samples} {
+        lappend failures "[llength $folders] sample folders under $out/spec/$bench, $samples expected"
+    }
+    return [dict create summary $summary folders $folders failures $failures]
+}
+
 # Block figures of a model bench run come from its model.params, the C_OS
 # charges from its model.log, where the model calibrated them on the dummy reads.
 proc results::sample_values {folder} {

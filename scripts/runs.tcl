@@ -165,3 +165,33 @@ proc runs::keep {path} {
     variable said
     save $path [join $said \n]\n
 }
+
+# ------------------------------------------------------------------------------
+# Mismatch sets and plots
+# ------------------------------------------------------------------------------
+
+# One seeded mismatch set of a bench into a fresh folder, with the output and
+# exit code of signoff sim kept beside it. A run that never starts must not
+# leave an older set to be read.
+proc runs::mismatch_set {signoff config bench corner seed samples jobs out} {
+    file delete -force $out
+    set key "$bench $corner mismatch"
+    set command [list {*}$signoff sim $config $bench --corner $corner --seed $seed \
+        --samples $samples -j $jobs --out $out]
+    set run [dict get [pool [list [dict create key $key command $command]] 1] $key]
+    save [file join $out signoff.out] [dict get $run output]
+    save [file join $out signoff.code] [dict get $run code]\n
+    return $run
+}
+
+# gnuplot on a script that writes plot; an error where it fails or writes nothing
+proc runs::plot {gnuplot script plot} {
+    file mkdir [file dirname $plot]
+    file delete -force $plot
+    if {[catch {exec {*}$gnuplot $script 2>@1} message]} {
+        error "gnuplot failed: $message"
+    }
+    if {![file isfile $plot] || [file size $plot] == 0} {
+        error "gnuplot wrote no $plot"
+    }
+}

@@ -152,15 +152,8 @@ runs::save $script [join [list \
     "plot for \[i=2:[expr {[llength $corners] + 1}]\] '$data' using 1:i with linespoints title columnheader(i)" \
     ] \n]\n
 
-file mkdir [file dirname $plot]
-file delete -force $plot
-if {[catch {exec {*}$gnuplot $script 2>@1} message]} {
-    runs::say "\ngnuplot failed: $message"
-    runs::keep [file join $out report.txt]
-    exit 1
-}
-if {![file isfile $plot] || [file size $plot] == 0} {
-    runs::say "\ngnuplot wrote no $plot"
+if {[catch {runs::plot $gnuplot $script $plot} message]} {
+    runs::say "\n$message"
     runs::keep [file join $out report.txt]
     exit 1
 }

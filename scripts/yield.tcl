@@ -40,36 +40,14 @@ proc record {text} {
 
 # -reuse 1 reads the set that an earlier run left, for the model part alone.
 if {$reuse} {
-    set channel [open [file join $out signoff.out] r]
-    set output [read $channel]
-    close $channel
-    set channel [open [file join $out signoff.code] r]
-    set run [dict create code [string trim [read $channel]] output $output]
-    close $channel
+    set run [dict create code [string trim [results::read_log [file join $out signoff.code]]] \
+        output [results::read_log [file join $out signoff.out]]]
 } else {
-    file delete -force $out
-    set command [list {*}$signoff sim $config $bench --corner $corner --seed $seed \
-        --samples $samples -j $jobs --out $out]
-    set run [dict get [runs::pool [list [dict create key "$bench $corner mismatch" command $command]] 1] \
-        "$bench $corner mismatch"]
-    runs::save [file join $out signoff.out] [dict get $run output]
-    runs::save [file join $out signoff.code] [dict get $run code]\n
+    set run [runs::mismatch_set $signoff $config $bench $corner $seed $samples $jobs $out]
 }
-
-set failures {}
-set summary [results::pick_summary [results::parse_output [dict get $run output] [list $bench]] $bench 1]
-if {[dict get $summary state] ne "ok"} {
-    lappend failures "mismatch set: [dict get $summary fault]"
-}
-if {[dict get $run code] != 0} {
-    lappend failures "signoff sim exited [dict get $run code]"
-}
-
-set folders [lsort -dictionary [glob -nocomplain -type d \
-    [file join $out spec $bench ${corner}_sample_*]]]
-if {[llength $folders] != $samples} {
-    lappend failures "[llength $folders] sample folders under $out/spec/$bench, $samples expected"
-}
+set found    [results::mismatch_folders $run $bench $corner $samples $out]
+set folders  [dict get $found folders]
+set failures [dict get $found failures]
 
 # ------------------------------------------------------------------------------
 # Parameter spread
@@ -135,7 +113,7 @@ runs::save [file join $out sigmas.params] \
     [join [lmap name $drawn {list $name [dict get $sigmas $name]}] \n]\n
 
 set vvp [file join $out model.vvp]
-exec iverilog -g2012 -o $vvp model/kairel_column.sv rtl/kairel_trim.sv tb/kairel_model_read.sv
+exec iverilog -g2012 -grelative-include -o $vvp model/kairel_column.sv rtl/kairel_trim.sv tb/kairel_model_read.sv
 set output [exec vvp -n $vvp +params=[file join $out nominal.params] \
     +sigmas=[file join $out sigmas.params] +columns=$columns +seed=$seed]
 runs::save [file join $out columns.log] $output\n

@@ -56,33 +56,17 @@ module kairel_model_read;
     );
 
     // ------------------------------------------------------------------------
-    // One 50 ns read cycle, timed as the transistor testbenches
+    // Read cycle
     // ------------------------------------------------------------------------
-    task automatic cycle(input real charge, output real level);
-        q_fe = charge;
-        rst  = 1'b1;
-        #2  ose = 1'b1;
-        #8  rst = 1'b0;
-        #2  ose = 1'b0;
-        #3  ple = 1'b1;
-        #19 sae = 1'b1;
-        level = out;
-        #4  clk = 1'b1;
-        #2  rst = 1'b1;
-        #2  ple = 1'b0;
-        #3  clk = 1'b0;
-        #2  sae = 1'b0;
-        #3;
-    endtask
+    `include "kairel_read_cycle.svh"
 
     // SAR search on the dummy, START held over the first clock
     task automatic search();
-        real level;
         rstn  = 1'b1;
         start = 1'b1;
-        cycle(q_dummy, level);
+        cycle(q_dummy);
         start = 1'b0;
-        repeat (4) cycle(q_dummy, level);
+        repeat (4) cycle(q_dummy);
         if (busy !== 1'b0 || done !== 1'b1)
             $fatal(1, "model read: search did not end, busy=%b done=%b", busy, done);
     endtask
@@ -202,11 +186,11 @@ module kairel_model_read;
                 column.q_unit = nominal_q_unit + sigma_q_unit * normal();
                 column.q_half = nominal_q_half + sigma_q_half * normal();
                 search();
-                cycle(q_zero, zero_out);
+                begin cycle(q_zero); zero_out = at_strobe; end
                 if (dout !== 1'b0)
                     errors++;
                 else begin
-                    cycle(q_one, one_out);
+                    begin cycle(q_one); one_out = at_strobe; end
                     if (dout !== 1'b1)
                         errors++;
                 end
@@ -232,8 +216,8 @@ module kairel_model_read;
 
         // Trim, then a read of "0" and of "1"
         search();
-        cycle(q_zero, zero_out);
-        cycle(q_one, one_out);
+        begin cycle(q_zero); zero_out = at_strobe; end
+        begin cycle(q_one); one_out = at_strobe; end
         $display("model_code = %0d", code);
         $display("model_zero_mv = %.2f", 1000.0 * zero_out);
         $display("model_one_mv = %.2f", 1000.0 * one_out);

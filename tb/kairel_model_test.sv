@@ -10,6 +10,7 @@ module kairel_model_test;
     logic       ose  = 1'b0;
     logic       ple  = 1'b0;
     logic       sae  = 1'b0;
+    logic       clk  = 1'b0;
     logic [3:0] code = 4'd0;
     logic       busy = 1'b1;
     real        vref = 0.5;
@@ -74,29 +75,13 @@ module kairel_model_test;
     endtask
 
     // ------------------------------------------------------------------------
-    // One read cycle through the ports, timed as the model read testbench
+    // Read cycle through the ports
     // ------------------------------------------------------------------------
-    task automatic read_cycle(input real charge, output real after_ose, output real at_strobe);
-        q_fe = charge;
-        rst  = 1'b1;
-        #2  ose = 1'b1;
-        #8  rst = 1'b0;
-        #2  ose = 1'b0;
-        #1  after_ose = out;
-        #2  ple = 1'b1;
-        #19 sae = 1'b1;
-        #1  at_strobe = out;
-        #5  rst = 1'b1;
-        #2  ple = 1'b0;
-        #3  sae = 1'b0;
-        #3;
-    endtask
+    `include "kairel_read_cycle.svh"
 
     // A read whose OUT lands on a level, and the DOUT it gives
     task automatic read_at(input real level, output logic decision);
-        real after_ose;
-        real at_strobe;
-        read_cycle(column.injected(code, busy) - column.charge_at(level), after_ose, at_strobe);
+        cycle(column.injected(code, busy) - column.charge_at(level));
         decision = dout;
     endtask
 
@@ -112,8 +97,6 @@ module kairel_model_test;
     real   level_zero;
     real   level_full;
     real   level_half;
-    real   after_ose;
-    real   at_strobe;
     real   busy_out;
     logic  decision;
 
@@ -203,13 +186,13 @@ module kairel_model_test;
         column.q_half = 5.0;
         code = 4'd3;
         busy = 1'b1;
-        read_cycle(230.0, after_ose, at_strobe);
+        cycle(230.0);
         check_real("OUT after OSE falls", after_ose, 0.96, 1.0e-4);
         check_real("OUT at the strobe", at_strobe, 0.5, 1.0e-4);
         check_real("OUT after reset", out, 0.5, 1.0e-12);
         busy_out = at_strobe;
         busy = 1'b0;
-        read_cycle(230.0, after_ose, at_strobe);
+        cycle(230.0);
         check_real("half step, OUT after OSE falls", after_ose, 0.97, 1.0e-4);
         check_real("half step in OUT", at_strobe - busy_out, 0.01, 1.0e-6);
         busy = 1'b1;

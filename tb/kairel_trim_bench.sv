@@ -65,22 +65,7 @@ module kairel_trim_bench;
     // ------------------------------------------------------------------------
     // Read cycle and checks
     // ------------------------------------------------------------------------
-    // One 50 ns read cycle of the dummy, timed as in the model read testbench
-    task automatic cycle(input real charge);
-        q_fe = charge;
-        rst  = 1'b1;
-        #2  ose = 1'b1;
-        #8  rst = 1'b0;
-        #2  ose = 1'b0;
-        #3  ple = 1'b1;
-        #19 sae = 1'b1;
-        #4  clk = 1'b1;
-        #2  rst = 1'b1;
-        #2  ple = 1'b0;
-        #3  clk = 1'b0;
-        #2  sae = 1'b0;
-        #3;
-    endtask
+    `include "kairel_read_cycle.svh"
 
     task automatic expect_outputs(input logic [3:0] want_code, input logic want_busy,
                                   input logic want_done, input string step);

@@ -54,7 +54,7 @@ test farads-garbled {a capacitance that is not a number is an error} -body {
 # Capacitors of a netlist
 # ------------------------------------------------------------------------------
 
-set netlist_text [slurp [file join $cases cells.spice]]
+set netlist_text [results::read_log [file join $cases cells.spice]]
 
 # XCf 600.19575, XCf2 (2 x 3) 9.4, XCsplit (4 x 5, continued) 30.72, Cw5 1.96191
 # and Cw6 0.5. The MIM of kairel_other, the MIM to G, the capacitors to OUT and
@@ -86,7 +86,7 @@ test capacitance-none {a cell with no MIM between the nets is an error} -body {
 
 # 1.5 x 7.947^2 + 0.08 x 15.894. XCtop sits on the top level after .ends.
 test capacitance-after-ends {a MIM after the cell's .ends stays out} -body {
-    within [capacitance [slurp [file join $cases after_ends.spice]] kairel_dummy {storage pl}] \
+    within [capacitance [results::read_log [file join $cases after_ends.spice]] kairel_dummy {storage pl}] \
         96.0037335 1e-9
 } -result 1
 
@@ -103,19 +103,19 @@ file mkdir $folder
 
 test deck-layout {title first, then the sign-off includes, the cell include dropped} -body {
     write_deck deck
-    set lines [split [slurp [file join $folder deck.sp]] \n]
+    set lines [split [results::read_log [file join $folder deck.sp]] \n]
     list [lrange $lines 0 3] [lsearch -all -inline $lines .include*]
 } -result {{{Kairel model test deck} {.include /kit/header.spice} {.include /run/cells.spice} {.include /kit/sg13g2_stdcell.spice}} {{.include /kit/header.spice} {.include /run/cells.spice} {.include /kit/sg13g2_stdcell.spice} {.include probe.inc}}}
 
 test deck-body {the deck's own lines follow unchanged} -body {
-    set lines [split [slurp [file join $folder deck.sp]] \n]
-    set source [split [slurp [file join $cases benches deck.sp]] \n]
+    set lines [split [results::read_log [file join $folder deck.sp]] \n]
+    set source [split [results::read_log [file join $cases benches deck.sp]] \n]
     set kept [lsearch -all -inline -not [lrange $source 1 end] {.include ../cells/*}]
     expr {[lrange $lines 4 end] eq $kept ? "same" : $lines}
 } -result same
 
 test deck-include-copied {a testbench include is copied with $ROOT resolved} -body {
-    set text [slurp [file join $folder probe.inc]]
+    set text [results::read_log [file join $folder probe.inc]]
     list [string first {$ROOT} $text] \
         [expr {[string first "sim_args=\[\"$cases/build/rtl/probe.vvp\"\]" $text] > 0}]
 } -result {-1 1}
@@ -150,7 +150,7 @@ test simulate-clean {a clean log gives its figures} -body {
 
 test simulate-log-kept {the log is kept in the run folder} -body {
     fake_run clean 0 {beta}
-    expr {[slurp [file join $folder deck.log]] eq [slurp [file join $cases logs clean.log]]}
+    expr {[results::read_log [file join $folder deck.log]] eq [results::read_log [file join $cases logs clean.log]]}
 } -result 1
 
 test simulate-exit {a non-zero exit fails} -body {
@@ -191,7 +191,7 @@ unset env(KAIREL_FAKE_LOG) env(KAIREL_FAKE_EXIT)
 # ------------------------------------------------------------------------------
 
 set model_vvp [file join $scratch model_test.vvp]
-exec iverilog -g2012 -o $model_vvp [file join $project model kairel_column.sv] \
+exec iverilog -g2012 -grelative-include -o $model_vvp [file join $project model kairel_column.sv] \
     [file join $project tb kairel_model_test.sv]
 
 # The exit code and output of a load of one parameter file
