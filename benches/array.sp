@@ -44,7 +44,9 @@ Xcol   ple ose rst sae vref dwl wl wl wl wl wl wl wl wl 0
 +      dout out bl pl vos vdda vpla 0 kairel_column
 Xload  dout_n dout vddb 0 sg13g2_inv_1
 
-* Unwritten cells hold "1". The hold latch starts at DOUT = 1.
+* Unwritten cells hold "1". The hold latch starts at DOUT = 1, the value of the
+* first dummy read (code 0 lies below VREF). No DOUT is judged here, only OUT
+* at the strobe.
 .ic v(xcol.xbl.xcell0.q)={vpl} v(xcol.xbl.xcell0.q_bar)=0
 +   v(xcol.xbl.xcell1.q)={vpl} v(xcol.xbl.xcell1.q_bar)=0
 +   v(xcol.xbl.xcell2.q)={vpl} v(xcol.xbl.xcell2.q_bar)=0

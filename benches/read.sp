@@ -35,13 +35,15 @@ Xc3    code3  0     vddb 0 sg13g2_buf_2
 Xbusy  busy   0     vddb 0 sg13g2_buf_2
 
 * ------------------------------------------------------------------------------
-* Column, cells 0 and 1 written "0" and "1"
+* Column, cells 0 and 1 held at "0" and "1"
 * ------------------------------------------------------------------------------
 Xcol   ple ose rst sae vref off wl0 wl1 off off off off off off 0
 +      0 0 0 0 0 0 0 0 code0 code1 code2 code3 busy
 +      dout out bl pl vos vdda vpla 0 kairel_column
 Xload  dout_n dout vddb 0 sg13g2_inv_1
 
+* The latches are preset to their data, as no write is shown here. The hold
+* latch starts at DOUT = 0, opposite to the first read, a "1".
 .ic v(xcol.xbl.xcell0.q)=0     v(xcol.xbl.xcell0.q_bar)={vpl}
 +   v(xcol.xbl.xcell1.q)={vpl} v(xcol.xbl.xcell1.q_bar)=0
 +   v(xcol.xbl.xcell2.q)={vpl} v(xcol.xbl.xcell2.q_bar)=0

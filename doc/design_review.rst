@@ -158,7 +158,7 @@ budget, which couples BL and FB to RST, CODE and BUSY by 1.3 to 2.6 fF each (des
 
 The review noted that the unselected dummy's storage node couples up to about 3.5 V at a 3.6 V plate,
 above the 3.3 V for which the kit gives its sg13_hv devices. The column bench now prints the peak, which
-is 3.54 V at sf_cold and 3.52 V at fast_hot (sign-off run), and the datasheet states the stress in its
+is 3.54 V at sf_cold and 3.52 V at fast_hot (sign-off run, extracted core), and the datasheet states the stress in its
 section on the dummy storage node. No reliability analysis of it was run. The review also asked that
 planted faults aim at short rows. The two circuit faults are caught by trim_midpoint, the logic fault by
 logic_bench and the layout fault by the core's LVS, and none of them reruns the mismatch set.

@@ -71,15 +71,17 @@ blocks are schematics. The schematic figures come from `signoff sim signoff/kair
 | Unselected dummy node peak (V) | extracted | 3.24 | 2.96 | 3.52 | 3.54 | 2.94 | |
 
 The model rows compare the model's V_SIG after its own trim search with a transistor trim and read at
-the same corner, and the trim codes agree except at sf_cold (model 5, transistors 4). The unselected
+the same corner (model bench in the sign-off run, extracted core), and the trim codes agree except at
+sf_cold (model 5, transistors 4). The unselected
 dummy's storage node follows the plate, and at a 3.6 V plate it reaches 3.54 V, above the 3.3 V for which
 the kit gives its thick-oxide devices. The datasheet states this stress.
 
-The trim logic has its own rows, which run once with no corner. Its testbench around the model runs 115
+The trim logic has its own rows, which run once with no corner. In the sign-off run its testbench around
+the model runs 115
 cases (the search against dummy levels across the whole code range and past both ends, loads, a START
 during a search and a reset in the middle of one) with no failure, and the reset test in Icarus leaves no
-output unknown. The kit's stock OpenROAD flow places and routes it at a 10 ns clock (`make flow`, 76 cells
-and the flow's fill in a 100 by 102 um core) with a setup slack of 6.63 ns and a hold slack of 0.116 ns,
+output unknown. The kit's stock OpenROAD flow places and routes it at a 10 ns clock (the sign-off run's
+flow bench, which `make flow` also runs: 76 cells and the flow's fill in a 100 by 102 um core) with a setup slack of 6.63 ns and a hold slack of 0.116 ns,
 the worst of the slow and fast corners with a 5 % derate, and no routing violation.
 
 Four planted faults, each a patch in `tests/faults/`, are caught in the sign-off runs.
@@ -125,10 +127,10 @@ search and both reads for each (extracted core, other blocks schematic). The rea
 write.
 
 Records too long for CI use the model. `make sweep-code` runs the model bench at the five corners and
-then the model through all 16 codes, with and without the half step (`doc/plots/out_code.png`, the
-dummy's output rising by 19.5 to 23.1 mV a code). `make yield SEED=7` runs the model bench over 40 mismatch
+then the model through all 16 codes, with and without the half step (`doc/plots/out_code.png`, model
+with parameters from the extracted core, the dummy's output rising by 19.5 to 23.1 mV a code). `make yield SEED=7` runs the model bench over 40 mismatch
 samples at slow_cold, takes the sigma of each model parameter over them, and trims and reads 10,000
-seeded model columns. No column read wrong, and the worst margin from the latch threshold was 212.8 mV
+seeded model columns (model, with parameter sigmas from the extracted core's samples). No column read wrong, and the worst margin from the latch threshold was 212.8 mV
 (mean 219.2 mV, sigma 2.44 mV). Both are recorded in the datasheet with their runs.
 
 | Set | Samples | Mean (mV) | Sigma (mV) | Mean - 4.5 sigma (mV) | Lost writes |

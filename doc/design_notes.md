@@ -171,7 +171,7 @@ VREF, which covers six sigma of the designed pair. A reference device drawn at h
 fault sa_reference_width) gives an offset beyond that range, so DOUT never set and the offset measure
 failed (sa bench, typ and sf_cold) instead of printing the offset. The model bench then stops on that
 deck. The fault is still caught, by trim_midpoint, which reads 57 mV at typ and 35 mV at sf_cold under it
-(trim bench, schematic). The ramp was left as it is, because a wider one would lengthen the deck that
+(trim bench on a patched copy, extracted core, other blocks schematic). The ramp was left as it is, because a wider one would lengthen the deck that
 every model run repeats.
 
 **Model levels clip at the ends of the gain table.** The model holds OUT within the levels at which the
