@@ -10,7 +10,7 @@ CORE_GDS   := build/core/kairel_preamp.gds
 
 include rtl/rtl.mk
 
-.PHONY: all typ trim core core-picture corners mc sweep-cbl sweep-code yield vref-step crossings flow
+.PHONY: all typ trim core core-picture corners mc sweep-cbl sweep-code yield vref-step strobe crossings flow
 .PHONY: datasheet script-test test clean
 
 all: rtl $(CORE_GDS)
@@ -87,6 +87,10 @@ yield: rtl $(CORE_GDS)
 vref-step: rtl $(CORE_GDS)
 	@$(TCLSH) scripts/vref_step.tcl -config $(CONFIG) $(RUNNING) -out build/vref-step
 
+# Column read with the strobe stepped out to 40 ns at every corner, into doc/strobe.rst
+strobe: rtl $(CORE_GDS)
+	@$(TCLSH) scripts/strobe.tcl -config $(CONFIG) $(RUNNING) -out build/strobe -doc doc/strobe.rst
+
 # Outside CI: block benches at the supply and passive crossings, into doc/crossings.rst
 crossings: rtl $(CORE_GDS)
 	@$(TCLSH) scripts/crossings.tcl -config scripts/crossings.toml $(RUNNING) -out build/crossings -doc doc/crossings.rst
@@ -103,11 +107,13 @@ SCHEMATIC_REPORT := build/datasheet/schematic/report.txt
 READ_WAVE        := build/datasheet/read/spec/read/typ/read.dat
 CODE_SWEEP       := build/sweep-code/out_code.dat
 CBL_SWEEP        := build/sweep-cbl/vsig_cbl.dat
+STROBE_TABLE     := build/strobe/strobe.tsv
 BLOCK_REPORT     := build/datasheet/blocks/report.txt
 SCHEMATIC_BENCHES = column trim cbl loop startup preamp noise model
 BLOCK_BENCHES     = preamp noise sa pldrv bitline
 
-datasheet: rtl $(CORE_GDS) $(SIGNOFF_REPORT) $(SCHEMATIC_REPORT) $(BLOCK_REPORT) $(READ_WAVE) $(CODE_SWEEP) $(CBL_SWEEP)
+datasheet: rtl $(CORE_GDS) $(SIGNOFF_REPORT) $(SCHEMATIC_REPORT) $(BLOCK_REPORT) $(READ_WAVE) $(CODE_SWEEP) $(CBL_SWEEP) \
+           $(STROBE_TABLE)
 	@command -v gnuplot >/dev/null || { apt-get update && apt-get install -y --no-install-recommends gnuplot-nox; }
 	@$(TCLSH) scripts/datasheet.tcl
 
@@ -131,6 +137,9 @@ $(CODE_SWEEP): | rtl $(CORE_GDS)
 
 $(CBL_SWEEP): | rtl $(CORE_GDS)
 	@$(MAKE) --no-print-directory sweep-cbl
+
+$(STROBE_TABLE): | rtl $(CORE_GDS)
+	-@$(MAKE) --no-print-directory strobe
 
 # Stock OpenROAD flow on the trim logic, slow and fast corners
 flow:

@@ -5,6 +5,7 @@ Kairel C_OS array: dummy reads at fixed codes, half step out and in
 
 .include ../cells/kairel_column.spice
 .include kairel_tb_drivers.inc
+.include kairel_tb_timing.inc
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -19,7 +20,7 @@ Vplb   vplb  0 {vpl}
 * ------------------------------------------------------------------------------
 * Dummy wordline, cycles 1 to 4
 * ------------------------------------------------------------------------------
-Vdwl   dwl_s  0 PWL(0 0 50n 0 50.1n {vdd} 245n {vdd} 245.1n 0)
+Vdwl   dwl_s  0 PULSE(0 {vdd} 50n 100p 100p {4*cycle - 5.1n} 1)
 Xdwl   dwl_s  dwl  vddb vplb 0 kairel_tb_wldrv
 Xwl    0      wl   vddb vplb 0 kairel_tb_wldrv
 
@@ -27,9 +28,9 @@ Xwl    0      wl   vddb vplb 0 kairel_tb_wldrv
 * Codes: 0, 15 and 8 with BUSY high, then 0 with BUSY low
 * ------------------------------------------------------------------------------
 * Each step follows the strobe by 4 ns, as the trim logic's clock does.
-Vlow   low_s   0 PWL(0 0 88n 0 88.1n {vdd} 138n {vdd} 138.1n 0)
-Vhigh  high_s  0 PWL(0 0 88n 0 88.1n {vdd} 188n {vdd} 188.1n 0)
-Vbusy  busy_s  0 PWL(0 {vdd} 188n {vdd} 188.1n 0)
+Vlow   low_s   0 PULSE(0 {vdd} {50n + t_clk} 100p 100p {cycle - 100p} 1)
+Vhigh  high_s  0 PULSE(0 {vdd} {50n + t_clk} 100p 100p {2*cycle - 100p} 1)
+Vbusy  busy_s  0 PULSE({vdd} 0 {50n + t_clk + 2*cycle} 100p 100p 1 1)
 Xc0    code0   low_s   vddb 0 sg13g2_buf_2
 Xc1    code1   low_s   vddb 0 sg13g2_buf_2
 Xc2    code2   low_s   vddb 0 sg13g2_buf_2
@@ -59,14 +60,19 @@ Xload  dout_n dout vddb 0 sg13g2_inv_1
 
 .control
 save v(out) v(vref) v(vdda)
-tran 100p 240n
+let stop = 50n + 4*cycle - 5n
+tran 100p $&stop
 
 * levels at the strobe
-meas tran out_code0  find v(out) at=84n
-meas tran out_code15 find v(out) at=134n
-meas tran out_code8  find v(out) at=184n
-meas tran out_half   find v(out) at=234n
-meas tran reference  find v(vref) at=84n
+let code0_at  = 50n + t_sae
+let code15_at = code0_at + cycle
+let code8_at  = code0_at + 2*cycle
+let half_at   = code0_at + 3*cycle
+meas tran out_code0  find v(out) at=$&code0_at
+meas tran out_code15 find v(out) at=$&code15_at
+meas tran out_code8  find v(out) at=$&code8_at
+meas tran out_half   find v(out) at=$&half_at
+meas tran reference  find v(vref) at=$&code0_at
 
 let out_code0_mv  = 1000*out_code0
 let out_code15_mv = 1000*out_code15

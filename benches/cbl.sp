@@ -5,6 +5,7 @@ Kairel bitline-capacitance sensitivity: V_SIG with 0 to 200 fF added on BL
 
 .include ../cells/kairel_column.spice
 .include kairel_tb_drivers.inc
+.include kairel_tb_timing.inc
 .include kairel_tb_cycle.inc
 
 * side of the added cap_cmim; 0 means nothing added
@@ -31,8 +32,8 @@ Xwe1   we1    we1_s  vddb 0 sg13g2_buf_2
 * ------------------------------------------------------------------------------
 * Reads of cell 0 and cell 1 at a fixed mid-range code (0111), half step in
 * ------------------------------------------------------------------------------
-Vwl0   wl0_s  0 PWL(0 0 50n 0 50.1n {vdd} 95n {vdd} 95.1n 0)
-Vwl1   wl1_s  0 PWL(0 0 100n 0 100.1n {vdd} 145n {vdd} 145.1n 0)
+Vwl0   wl0_s  0 PULSE(0 {vdd} 50n 100p 100p {t_wl_end - 100p} 1)
+Vwl1   wl1_s  0 PULSE(0 {vdd} {50n + cycle} 100p 100p {t_wl_end - 100p} 1)
 Xwl0   wl0_s  wl0  vddb vplb 0 kairel_tb_wldrv
 Xwl1   wl1_s  wl1  vddb vplb 0 kairel_tb_wldrv
 Vhi    hi_s   0 {vdd}
@@ -72,14 +73,17 @@ let sides[2] = 8.11e-6
 let sides[3] = 9.947e-6
 let sides[4] = 11.494e-6
 let signal = vector(5)
+let stop = 50n + 2*cycle
+let zero_at = 50n + t_sae
+let one_at = 50n + cycle + t_sae
 let k = 0
 while k lt 5
   let side = sides[k]
   alterparam wadd = $&side
   reset
-  tran 100p 150n
-  meas tran zero_out find v(out) at=84n
-  meas tran one_out find v(out) at=134n
+  tran 100p $&stop
+  meas tran zero_out find v(out) at=$&zero_at
+  meas tran one_out find v(out) at=$&one_at
   let signal[k] = 1000*(zero_out - one_out)
   let k = k + 1
 end

@@ -6,6 +6,7 @@ Kairel column: write 1,0,1,1,0,0, trim search, read back
 .include ../cells/kairel_column.spice
 .include ../cells/kairel_trim_io.spice
 .include kairel_tb_drivers.inc
+.include kairel_tb_timing.inc
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -22,13 +23,13 @@ Vplb   vplb  0 {vpl}
 * ------------------------------------------------------------------------------
 * Wordlines, one cycle each
 * ------------------------------------------------------------------------------
-Vdwl   dwl_s  0 PWL(0 0 50n 0 50.1n {vdd} 245n {vdd} 245.1n 0)
-Vwl0   wl0_s  0 PWL(0 0 250n 0 250.1n {vdd} 295n {vdd} 295.1n 0)
-Vwl1   wl1_s  0 PWL(0 0 300n 0 300.1n {vdd} 345n {vdd} 345.1n 0)
-Vwl2   wl2_s  0 PWL(0 0 350n 0 350.1n {vdd} 395n {vdd} 395.1n 0)
-Vwl3   wl3_s  0 PWL(0 0 400n 0 400.1n {vdd} 445n {vdd} 445.1n 0)
-Vwl4   wl4_s  0 PWL(0 0 450n 0 450.1n {vdd} 495n {vdd} 495.1n 0)
-Vwl5   wl5_s  0 PWL(0 0 500n 0 500.1n {vdd} 545n {vdd} 545.1n 0)
+Vdwl   dwl_s  0 PULSE(0 {vdd} 50n 100p 100p {4*cycle - 5.1n} 1)
+Vwl0   wl0_s  0 PULSE(0 {vdd} {50n + 4*cycle} 100p 100p {t_wl_end - 100p} 1)
+Vwl1   wl1_s  0 PULSE(0 {vdd} {50n + 5*cycle} 100p 100p {t_wl_end - 100p} 1)
+Vwl2   wl2_s  0 PULSE(0 {vdd} {50n + 6*cycle} 100p 100p {t_wl_end - 100p} 1)
+Vwl3   wl3_s  0 PULSE(0 {vdd} {50n + 7*cycle} 100p 100p {t_wl_end - 100p} 1)
+Vwl4   wl4_s  0 PULSE(0 {vdd} {50n + 8*cycle} 100p 100p {t_wl_end - 100p} 1)
+Vwl5   wl5_s  0 PULSE(0 {vdd} {50n + 9*cycle} 100p 100p {t_wl_end - 100p} 1)
 Xdwl   dwl_s  dwl  vddb vplb 0 kairel_tb_wldrv
 Xwl0   wl0_s  wl0  vddb vplb 0 kairel_tb_wldrv
 Xwl1   wl1_s  wl1  vddb vplb 0 kairel_tb_wldrv
@@ -100,7 +101,8 @@ save v(out) v(bl) v(pl) v(rst) v(sae) v(dout) v(vref) v(busy) v(done) v(xcol.xdu
 +    v(vdda) v(vpla) i(vdda) i(vpla)
 +    v(xcol.xbl.xcell0.q) v(xcol.xbl.xcell1.q) v(xcol.xbl.xcell2.q) v(xcol.xbl.xcell3.q)
 +    v(xcol.xbl.xcell4.q) v(xcol.xbl.xcell5.q) v(xcol.xbl.xcell6.q) v(xcol.xbl.xcell7.q)
-tran 100p 550n
+let stop = 50n + 10*cycle
+tran 100p $&stop
 
 let supply  = v(vdda)[0]
 let plate   = v(vpla)[0]
@@ -165,12 +167,16 @@ while k lt 8
   let k = k + 1
 end
 
-* search result
-meas tran c0 find v(code0) at=249n
-meas tran c1 find v(code1) at=249n
-meas tran c2 find v(code2) at=249n
-meas tran c3 find v(code3) at=249n
-meas tran busy_end find v(busy) at=249n
+* search result, and the dummy at the first trial code (8) at the strobe
+let searched = 50n + 4*cycle - 1n
+meas tran c0 find v(code0) at=$&searched
+meas tran c1 find v(code1) at=$&searched
+meas tran c2 find v(code2) at=$&searched
+meas tran c3 find v(code3) at=$&searched
+meas tran busy_end find v(busy) at=$&searched
+let first_strobe = 50n + t_sae
+meas tran dummy_out find v(out) at=$&first_strobe
+meas tran reference find v(vref) at=$&first_strobe
 let code = (c0 gt half) + 2*(c1 gt half) + 4*(c2 gt half) + 8*(c3 gt half)
 
 * reads of cells 0 to 5
@@ -186,24 +192,26 @@ let rstsae   = 100
 let previous = -1
 let read = 0
 let bits = 0*vector(6)
+let levels = vector(6)
 let k = 0
 while k lt 6
-  let t0 = 250n + 50n*k
-  let t_sae = t0 + 34n
-  let t_late = t0 + 39.5n
-  let t_dout = t0 + 39n
-  let t_end = t0 + 50n
-  let t_bl0 = t0 + 10n
-  let t_bl1 = t0 + 40n
-  let t_sae0 = t0 + 33n
-  meas tran o_sae find v(out) at=$&t_sae
-  meas tran o_late find v(out) at=$&t_late
-  meas tran bit find v(dout) at=$&t_dout
+  let t0 = 50n + cycle*(4 + k)
+  let at_sae = t0 + t_sae
+  let at_late = t0 + t_rst_end - 0.5n
+  let at_dout = t0 + t_rst_end
+  let t_end = t0 + cycle
+  let t_bl0 = t0 + t_rst
+  let t_bl1 = t0 + t_rst_end
+  let t_sae0 = t0 + t_sae - 1n
+  meas tran o_sae find v(out) at=$&at_sae
+  meas tran o_late find v(out) at=$&at_late
+  meas tran bit find v(dout) at=$&at_dout
   meas tran bl_low min v(bl) from=$&t_bl0 to=$&t_bl1
   meas tran tpl when v(pl)=$&plhalf rise=1 from=$&t0
   meas tran tsae when v(sae)=$&half rise=1 from=$&t0
   meas tran trst when v(rst)=$&half rise=1 from=$&t_sae0
   meas tran tdecide when decision=$&half rise=1 from=$&t_sae0 to=$&t_end
+  let levels[k] = o_sae
   meas tran qvdd integ i(vdda) from=$&t0 to=$&t_end
   meas tran qvpl integ i(vpla) from=$&t0 to=$&t_end
   let e = -1e12*(supply*qvdd + plate*qvpl)
@@ -249,14 +257,39 @@ while k lt 6
   let k = k + 1
 end
 
+* Memory of the last read: the "0" reads after a "1" (cells 1 and 4) against
+* the "0" read after a "0" (cell 5)
+let memory = levels[1] - levels[5]
+if abs(levels[4] - levels[5]) gt abs(memory)
+  let memory = levels[4] - levels[5]
+end
+
 * Unselected dummy: its storage node follows PL through the 96 fF
-meas tran dummy_peak max v(xcol.xdum.storage) from=250n
+let reads_from = 50n + 4*cycle
+meas tran dummy_peak max v(xcol.xdum.storage) from=$&reads_from
 
 let vsig     = 1000*(out_zero - out_one)
 let t_read   = 1e9*(decide + latch)
 let settle   = 1000*settle
 let blmin    = 1000*blmin
 let rstsae   = 1e9*rstsae
+let zero_out_mv  = 1000*out_zero
+let one_out_mv   = 1000*out_one
+let dummy_out_mv = 1000*dummy_out
+let memory_mv    = 1000*abs(memory)
+let mid_signed_mv = 1000*((out_zero + out_one)/2 - reference)
+let strobe_ns    = 1e9*strobe
+let cycle_ns     = 1e9*cycle
+let t_ose_ns     = 1e9*t_ose
+let t_rst_ns     = 1e9*t_rst
+let t_ose_end_ns = 1e9*t_ose_end
+let t_ple_ns     = 1e9*t_ple
+let t_sae_ns     = 1e9*t_sae
+let t_rst_end_ns = 1e9*t_rst_end
+let t_ple_end_ns = 1e9*t_ple_end
+let t_wl_end_ns  = 1e9*t_wl_end
+let t_sae_end_ns = 1e9*t_sae_end
+let t_clk_ns     = 1e9*t_clk
 echo "code = $&code"
 echo "read = $&read"
 echo bits read: $&bits
@@ -270,6 +303,25 @@ echo "rst_minus_sae_ns = $&rstsae"
 echo "settle_mv = $&settle"
 echo "bl_min_mv = $&blmin"
 echo "dummy_peak_v = $&dummy_peak"
+echo "zero_out_mv = $&zero_out_mv"
+echo "one_out_mv = $&one_out_mv"
+echo "dummy_out_mv = $&dummy_out_mv"
+echo "memory_mv = $&memory_mv"
+echo "mid_signed_mv = $&mid_signed_mv"
+echo "strobe_ns = $&strobe_ns"
+
+* cycle edges at the sources, for the datasheet
+echo "cycle_ns = $&cycle_ns"
+echo "t_ose_ns = $&t_ose_ns"
+echo "t_rst_ns = $&t_rst_ns"
+echo "t_ose_end_ns = $&t_ose_end_ns"
+echo "t_ple_ns = $&t_ple_ns"
+echo "t_sae_ns = $&t_sae_ns"
+echo "t_rst_end_ns = $&t_rst_end_ns"
+echo "t_ple_end_ns = $&t_ple_end_ns"
+echo "t_wl_end_ns = $&t_wl_end_ns"
+echo "t_sae_end_ns = $&t_sae_end_ns"
+echo "t_clk_ns = $&t_clk_ns"
 .endc
 
 .end

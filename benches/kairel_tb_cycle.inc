@@ -3,14 +3,15 @@
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
-* Read cycle, 50 ns, from 50 ns on
+* Read cycles from 50 ns on
 * ------------------------------------------------------------------------------
-* Cycle 0 (0 to 50 ns) is left for writes with RST high. Edges are those of
-* the sources. The block pins follow through the kit buffers.
-Vrst   rst_s   0 PULSE({vdd} 0 60n 100p 100p 30n 50n)
-Vose   ose_s   0 PULSE(0 {vdd} 52n 100p 100p 10n 50n)
-Vple   ple_s   0 PULSE(0 {vdd} 65n 100p 100p 27n 50n)
-Vsae   sae_s   0 PULSE(0 {vdd} 84n 100p 100p 13n 50n)
+* Cycle 0 (0 to 50 ns) is left for writes with RST high. The edges, set in
+* kairel_tb_timing.inc, are those of the sources. The block pins follow
+* through the kit buffers.
+Vrst   rst_s   0 PULSE({vdd} 0 {50n + t_rst} 100p 100p {t_rst_end - t_rst} {cycle})
+Vose   ose_s   0 PULSE(0 {vdd} {50n + t_ose} 100p 100p {t_ose_end - t_ose} {cycle})
+Vple   ple_s   0 PULSE(0 {vdd} {50n + t_ple} 100p 100p {t_ple_end - t_ple} {cycle})
+Vsae   sae_s   0 PULSE(0 {vdd} {50n + t_sae} 100p 100p {t_sae_end - t_sae} {cycle})
 Xrst   rst     rst_s   vddb 0 sg13g2_buf_2
 Xose   ose     ose_s   vddb 0 sg13g2_buf_2
 Xple   ple     ple_s   vddb 0 sg13g2_buf_2
@@ -30,8 +31,9 @@ Xcref  vref    0 cap_cmim w=14.8u l=14.8u
 * Trim logic clock and reset
 * ------------------------------------------------------------------------------
 * CLK rises 4 ns after the strobe, once DOUT is held, and the code then has
-* 14 ns to settle before the next VOS pulse.
-Vclk   clk_s   0 PULSE(0 {vdd} 38n 100p 100p 5n 50n)
+* until the next VOS pulse to settle. Its first edge falls in cycle 0, where
+* it takes START.
+Vclk   clk_s   0 PULSE(0 {vdd} {50n + t_clk - cycle} 100p 100p 5n {cycle})
 * RSTN starts high and falls at 1 ns. The co-simulated logic resets on that
 * edge, so the code pins are stated from the start of the first cycle.
 Vrstn  rstn_s  0 PWL(0 {vdd} 1n {vdd} 1.1n 0 10n 0 10.1n {vdd})

@@ -5,6 +5,7 @@ Kairel read waveforms: a "1" and a "0" at a loaded code
 
 .include ../cells/kairel_column.spice
 .include kairel_tb_drivers.inc
+.include kairel_tb_timing.inc
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -19,8 +20,8 @@ Vplb   vplb  0 {vpl}
 * ------------------------------------------------------------------------------
 * Wordlines: cell 1 ("1") in cycle 1, cell 0 ("0") in cycle 2
 * ------------------------------------------------------------------------------
-Vwl1   wl1_s  0 PWL(0 0 50n 0 50.1n {vdd} 95n {vdd} 95.1n 0)
-Vwl0   wl0_s  0 PWL(0 0 100n 0 100.1n {vdd} 145n {vdd} 145.1n 0)
+Vwl1   wl1_s  0 PULSE(0 {vdd} 50n 100p 100p {t_wl_end - 100p} 1)
+Vwl0   wl0_s  0 PULSE(0 {vdd} {50n + cycle} 100p 100p {t_wl_end - 100p} 1)
 Xwl0   wl0_s  wl0  vddb vplb 0 kairel_tb_wldrv
 Xwl1   wl1_s  wl1  vddb vplb 0 kairel_tb_wldrv
 Xoff   0      off  vddb vplb 0 kairel_tb_wldrv
@@ -56,13 +57,18 @@ Xload  dout_n dout vddb 0 sg13g2_inv_1
 
 .control
 save v(out) v(bl) v(pl) v(vos) v(dout) v(vref) v(vdda)
-tran 100p 150n
+let stop = 50n + 2*cycle
+tran 100p $&stop
 
 let half = v(vdda)[0]/2
-meas tran one_out  find v(out) at=84n
-meas tran zero_out find v(out) at=134n
-meas tran one_dout find v(dout) at=95n
-meas tran zero_dout find v(dout) at=145n
+let one_at = 50n + t_sae
+let zero_at = 50n + cycle + t_sae
+let one_held = 50n + t_wl_end
+let zero_held = 50n + cycle + t_wl_end
+meas tran one_out  find v(out) at=$&one_at
+meas tran zero_out find v(out) at=$&zero_at
+meas tran one_dout find v(dout) at=$&one_held
+meas tran zero_dout find v(dout) at=$&zero_held
 let one_out_mv  = 1000*one_out
 let zero_out_mv = 1000*zero_out
 let vsig_mv     = zero_out_mv - one_out_mv

@@ -5,10 +5,17 @@ Kairel start-up: supplies from zero in either order, then write and read
 
 .include ../cells/kairel_column.spice
 .include kairel_tb_drivers.inc
+.include kairel_tb_timing.inc
 
 * supply ramp starts; the first run brings VPL up 1 us ahead of VDD
 .param vdd_on = 1u
 .param vpl_on = 0
+
+* the two read cycles
+.param first  = 1.25u
+.param second = {first + cycle}
+.csparam first  = {first}
+.csparam second = {second}
 
 * ------------------------------------------------------------------------------
 * Supplies, 100 ns ramps. Testbench drivers share them.
@@ -19,16 +26,19 @@ Vpla   vpla  0 PWL(0 0 {vpl_on} 0 {vpl_on+100n} {vpl})
 * ------------------------------------------------------------------------------
 * Controls: idle until 1.2 us, then one write cycle and two read cycles
 * ------------------------------------------------------------------------------
-Vrst   rst_s  0 PWL(0 0 1.1u 0 1.1001u {vdd} 1.26u {vdd} 1.2601u 0 1.29u 0
-+                   1.2901u {vdd} 1.31u {vdd} 1.3101u 0 1.34u 0 1.3401u {vdd})
-Vose   ose_s  0 PULSE(0 {vdd} 1.252u 100p 100p 10n 50n 2)
-Vple   ple_s  0 PULSE(0 {vdd} 1.265u 100p 100p 27n 50n 2)
-Vsae   sae_s  0 PULSE(0 {vdd} 1.284u 100p 100p 13n 50n 2)
+Vrst   rst_s  0 PWL(0 0 1.1u 0 1.1001u {vdd}
++                   {first + t_rst} {vdd} {first + t_rst + 100p} 0
++                   {first + t_rst_end} 0 {first + t_rst_end + 100p} {vdd}
++                   {second + t_rst} {vdd} {second + t_rst + 100p} 0
++                   {second + t_rst_end} 0 {second + t_rst_end + 100p} {vdd})
+Vose   ose_s  0 PULSE(0 {vdd} {first + t_ose} 100p 100p {t_ose_end - t_ose} {cycle} 2)
+Vple   ple_s  0 PULSE(0 {vdd} {first + t_ple} 100p 100p {t_ple_end - t_ple} {cycle} 2)
+Vsae   sae_s  0 PULSE(0 {vdd} {first + t_sae} 100p 100p {t_sae_end - t_sae} {cycle} 2)
 Vd     d_s    0 PWL(0 0 1.2u 0 1.2001u {vdd} 1.205u {vdd} 1.2051u 0)
 Vwe0   we0_s  0 PULSE(0 {vdd} 1.2015u 100p 100p 2n 1)
 Vwe1   we1_s  0 PULSE(0 {vdd} 1.2065u 100p 100p 2n 1)
-Vwl0   wl0_s  0 PULSE(0 {vdd} 1.25u 100p 100p 45n 1)
-Vwl1   wl1_s  0 PULSE(0 {vdd} 1.30u 100p 100p 45n 1)
+Vwl0   wl0_s  0 PULSE(0 {vdd} {first} 100p 100p {t_wl_end - 100p} 1)
+Vwl1   wl1_s  0 PULSE(0 {vdd} {second} 100p 100p {t_wl_end - 100p} 1)
 Vhi    hi_s   0 PWL(0 0 {vdd_on} 0 {vdd_on+100n} {vdd})
 Xrst   rst    rst_s  vdda 0 sg13g2_buf_2
 Xose   ose    ose_s  vdda 0 sg13g2_buf_2
@@ -98,18 +108,21 @@ let vpl_first_pl_mv = 0
 let vpl_first_vos_mv = 0
 let vdd_first_pl_mv = 0
 let vdd_first_vos_mv = 0
+let stop = second + cycle
+let one_at = first + t_rst_end
+let zero_at = second + t_rst_end
 let run = 0
 while run lt 2
-  tran 200p 1.35u
+  tran 200p $&stop
   let half = v(vdda)[length(v(vdda)) - 1]/2
   meas tran pl1 max v(pl_up) from=0 to=1.2u
   meas tran pl2 max v(pl_down) from=0 to=1.2u
   meas tran os1 max v(vos_up) from=0 to=1.2u
   meas tran os2 max v(vos_down) from=0 to=1.2u
-  meas tran one_up find v(dout_up) at=1.289u
-  meas tran one_down find v(dout_down) at=1.289u
-  meas tran zero_up find v(dout_up) at=1.339u
-  meas tran zero_down find v(dout_down) at=1.339u
+  meas tran one_up find v(dout_up) at=$&one_at
+  meas tran one_down find v(dout_down) at=$&one_at
+  meas tran zero_up find v(dout_up) at=$&zero_at
+  meas tran zero_down find v(dout_down) at=$&zero_at
   let errors = errors + (one_up lt half) + (one_down lt half) + (zero_up gt half) + (zero_down gt half)
 
   * cell 0 is written "1" and cell 1 "0"; each must flip

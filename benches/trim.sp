@@ -6,6 +6,7 @@ Kairel trim: SAR search on the dummy, then reads of "0" and "1"
 .include ../cells/kairel_column.spice
 .include ../cells/kairel_trim_io.spice
 .include kairel_tb_drivers.inc
+.include kairel_tb_timing.inc
 .include kairel_tb_cycle.inc
 
 * ------------------------------------------------------------------------------
@@ -29,9 +30,9 @@ Xwe1   we1    we1_s  vddb 0 sg13g2_buf_2
 * ------------------------------------------------------------------------------
 * Wordlines: dummy for cycles 1 to 4, then cell 0 and cell 1
 * ------------------------------------------------------------------------------
-Vdwl   dwl_s  0 PWL(0 0 50n 0 50.1n {vdd} 245n {vdd} 245.1n 0)
-Vwl0   wl0_s  0 PWL(0 0 250n 0 250.1n {vdd} 295n {vdd} 295.1n 0)
-Vwl1   wl1_s  0 PWL(0 0 300n 0 300.1n {vdd} 345n {vdd} 345.1n 0)
+Vdwl   dwl_s  0 PULSE(0 {vdd} 50n 100p 100p {4*cycle - 5.1n} 1)
+Vwl0   wl0_s  0 PULSE(0 {vdd} {50n + 4*cycle} 100p 100p {t_wl_end - 100p} 1)
+Vwl1   wl1_s  0 PULSE(0 {vdd} {50n + 5*cycle} 100p 100p {t_wl_end - 100p} 1)
 Xdwl   dwl_s  dwl  vddb vplb 0 kairel_tb_wldrv
 Xwl0   wl0_s  wl0  vddb vplb 0 kairel_tb_wldrv
 Xwl1   wl1_s  wl1  vddb vplb 0 kairel_tb_wldrv
@@ -72,30 +73,34 @@ Xcol   ple ose rst sae vref dwl wl0 wl1 0 0 0 0 0 0 d
 .control
 save v(out) v(vref) v(code0) v(code1) v(code2) v(code3) v(busy) v(vdda) v(vpla)
 +    v(xcol.xbl.xcell0.q) v(xcol.xbl.xcell0.q_bar) v(xcol.xbl.xcell1.q) v(xcol.xbl.xcell1.q_bar)
-tran 100p 350n
+let stop = 50n + 6*cycle
+tran 100p $&stop
 
 let half = v(vdda)[0]/2
 let plhalf = v(vpla)[0]/2
-meas tran c0 find v(code0) at=249n
-meas tran c1 find v(code1) at=249n
-meas tran c2 find v(code2) at=249n
-meas tran c3 find v(code3) at=249n
+let searched = 50n + 4*cycle - 1n
+meas tran c0 find v(code0) at=$&searched
+meas tran c1 find v(code1) at=$&searched
+meas tran c2 find v(code2) at=$&searched
+meas tran c3 find v(code3) at=$&searched
 let code = (c0 gt half) + 2*(c1 gt half) + 4*(c2 gt half) + 8*(c3 gt half)
 
 * levels at the strobe
-meas tran zero_out find v(out) at=284n
-meas tran one_out find v(out) at=334n
-meas tran ref_zero find v(vref) at=284n
-meas tran ref_one find v(vref) at=334n
+let zero_at = 50n + 4*cycle + t_sae
+let one_at = 50n + 5*cycle + t_sae
+meas tran zero_out find v(out) at=$&zero_at
+meas tran one_out find v(out) at=$&one_at
+meas tran ref_zero find v(vref) at=$&zero_at
+meas tran ref_one find v(vref) at=$&one_at
 let reference = (ref_zero + ref_one)/2
 let mid_err_mv = 1000*abs((zero_out + one_out)/2 - reference)
 let mid_signed_mv = 1000*((zero_out + one_out)/2 - reference)
 
 * A lost write reads as the wrong level, so count it apart from the margin.
-meas tran zero_q find v(xcol.xbl.xcell0.q) at=284n
-meas tran zero_q_bar find v(xcol.xbl.xcell0.q_bar) at=284n
-meas tran one_q find v(xcol.xbl.xcell1.q) at=334n
-meas tran one_q_bar find v(xcol.xbl.xcell1.q_bar) at=334n
+meas tran zero_q find v(xcol.xbl.xcell0.q) at=$&zero_at
+meas tran zero_q_bar find v(xcol.xbl.xcell0.q_bar) at=$&zero_at
+meas tran one_q find v(xcol.xbl.xcell1.q) at=$&one_at
+meas tran one_q_bar find v(xcol.xbl.xcell1.q_bar) at=$&one_at
 let write_errors = 0
 if zero_q ge plhalf or zero_q_bar le plhalf
   let write_errors = write_errors + 1

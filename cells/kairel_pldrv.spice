@@ -55,7 +55,7 @@ XMpl3_n     pl_stage3  pl_stage2  VSS  VSS  sg13_hv_nmos  w=2.5u  l=0.45u  as=1p
 XMpl3_hold  pl_stage3  vdd_good   VPL  VPL  sg13_hv_pmos  w=3u    l=0.45u  as=1.2p  ad=1.2p  ps=6.8u  pd=6.8u  $ beats the 2.5u n it overrides
 
 XMpl4_p  PL  pl_stage3  VPL  VPL  sg13_hv_pmos  w=12u  l=0.45u  as=4.8p  ad=4.8p  ps=24.8u  pd=24.8u  $ 500 fF in 1.1 ns at fs_hot
-XMpl4_n  PL  pl_stage3  VSS  VSS  sg13_hv_nmos  w=4u   l=0.45u  as=1.6p  ad=1.6p  ps=8.8u   pd=8.8u   $ PL fall is not timed
+XMpl4_n  PL  pl_stage3  VSS  VSS  sg13_hv_nmos  w=2u   l=0.45u  as=0.8p  ad=0.8p  ps=4.8u   pd=4.8u   $ PL falls in reset, not timed
 
 * ------------------------------------------------------------------------------
 * VOS level shifter
@@ -76,17 +76,17 @@ XMos1_p     os_stage1  os_level  VPL  VPL  sg13_hv_pmos  w=1u    l=0.45u  as=0.4
 XMos1_n     os_stage1  os_level  VSS  VSS  sg13_hv_nmos  w=0.6u  l=0.45u  as=0.24p  ad=0.24p  ps=2u    pd=2u    $ light load on the shifter
 XMos1_hold  os_stage1  vdd_good  VPL  VPL  sg13_hv_pmos  w=2u    l=0.45u  as=0.8p   ad=0.8p   ps=4.8u  pd=4.8u  $ 3x the n it overrides
 
-XMos2_p  os_stage2  os_stage1  VPL  VPL  sg13_hv_pmos  w=1.5u  l=0.45u  as=0.6p  ad=0.6p  ps=3.8u  pd=3.8u  $ taper of about 1.5
-XMos2_n  os_stage2  os_stage1  VSS  VSS  sg13_hv_nmos  w=1u    l=0.45u  as=0.4p  ad=0.4p  ps=2.8u  pd=2.8u  $ taper of about 1.5
+XMos2_p  os_stage2  os_stage1  VPL  VPL  sg13_hv_pmos  w=1u    l=0.45u  as=0.4p  ad=0.4p  ps=2.8u  pd=2.8u  $ light, VOS rises in reset
+XMos2_n  os_stage2  os_stage1  VSS  VSS  sg13_hv_nmos  w=0.6u  l=0.45u  as=0.24p ad=0.24p ps=2u    pd=2u    $ light, VOS rises in reset
 
-XMos3_p     os_stage3  os_stage2  VPL  VPL  sg13_hv_pmos  w=2u    l=0.45u  as=0.8p  ad=0.8p  ps=4.8u  pd=4.8u  $ fast rise turns the last n on
-XMos3_n     os_stage3  os_stage2  VSS  VSS  sg13_hv_nmos  w=1.5u  l=0.45u  as=0.6p  ad=0.6p  ps=3.8u  pd=3.8u  $ fast fall turns the last p on
-XMos3_hold  os_stage3  vdd_good   VPL  VPL  sg13_hv_pmos  w=2u    l=0.45u  as=0.8p  ad=0.8p  ps=4.8u  pd=4.8u  $ beats the 1.5u n it overrides
+XMos3_p     os_stage3  os_stage2  VPL  VPL  sg13_hv_pmos  w=1.5u  l=0.45u  as=0.6p  ad=0.6p  ps=3.8u  pd=3.8u  $ fast rise turns the last n on
+XMos3_n     os_stage3  os_stage2  VSS  VSS  sg13_hv_nmos  w=0.8u  l=0.45u  as=0.32p ad=0.32p ps=2.4u  pd=2.4u  $ turns the last p on
+XMos3_hold  os_stage3  vdd_good   VPL  VPL  sg13_hv_pmos  w=2u    l=0.45u  as=0.8p  ad=0.8p  ps=4.8u  pd=4.8u  $ beats the 0.8u n it overrides
 
 * The last pull-down is kept narrow and long on purpose. It stretches the VOS
 * fall to 3 to 5 ns so that the preamplifier can follow it, and BL stays above
 * -0.25 V at sf_cold.
-XMos4_p  VOS  os_stage3  VPL  VPL  sg13_hv_pmos  w=3u    l=0.45u  as=1.2p   ad=1.2p   ps=6.8u  pd=6.8u  $ 150 fF in about 1 ns
+XMos4_p  VOS  os_stage3  VPL  VPL  sg13_hv_pmos  w=1.5u  l=0.45u  as=0.6p   ad=0.6p   ps=3.8u  pd=3.8u  $ 150 fF in under 2 ns, 8 ns before RST falls
 XMos4_n  VOS  os_stage3  VSS  VSS  sg13_hv_nmos  w=0.6u  l=1.2u   as=0.24p  ad=0.24p  ps=2u    pd=2u    $ 2.9 ns fall at sf_cold, 4.8 ns at fs_hot
 
 .ends kairel_pldrv

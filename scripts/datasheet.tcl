@@ -6,6 +6,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here results.tcl]
 source [file join $here runs.tcl]
+source [file join $here strobe.tcl]
 package require csv
 
 set options [runs::options $argv {
@@ -16,6 +17,7 @@ set options [runs::options $argv {
     schematic build/datasheet/schematic
     blocks    build/datasheet/blocks
     read      build/datasheet/read
+    strobe    build/strobe
     sweep     build/sweep-code
     cbl       build/sweep-cbl
     yield     doc/yield.rst
@@ -196,7 +198,7 @@ proc part_verdict {} {
 }
 
 proc part_runs {} {
-    global run schematic blocks read sweep
+    global run schematic blocks read sweep strobe
     set rows [list \
         [list "Sign-off" "``signoff run signoff/kairel.toml``" "extracted core" "$run"] \
         [list "Schematic" "``tclsh scripts/corners.tcl -schematic 1``, which runs ``signoff sim ... --schematic``" \
@@ -204,14 +206,17 @@ proc part_runs {} {
         [list "Blocks" "``tclsh scripts/corners.tcl``, for the block benches that no sign-off row uses" \
             "extracted core" "$blocks"] \
         [list "Read" "``signoff sim scripts/datasheet.toml read --corner typ``" "extracted core" "$read"] \
+        [list "Strobe" "``make strobe`` (column bench with the strobe stepped to 40 ns at each corner)" \
+            "extracted core" "$strobe"] \
         [list "Code sweep" "``make sweep-code`` (model bench at each corner, then the model)" \
             "extracted core, then the model" "$sweep"] \
         [list "Yield" "``make yield SEED=7``" "extracted core, then the model" "build/yield"]]
     return "[generated "the run folders it names"][results::rst_table "Runs" {Run Command Netlist Folder} $rows]"
 }
 
-proc part_electrical {} {
-    global limits run schematic corners failures
+# Rows with their least, typical and greatest value, extracted and schematic
+proc rows_table {specs title} {
+    global run schematic corners failures
     set extracted [values_rows [file join $run spec values.csv]]
     set drawn {}
     foreach folder [glob -nocomplain -type d [file join $schematic *]] {
@@ -221,7 +226,7 @@ proc part_electrical {} {
     }
 
     set rows {}
-    foreach spec [spec_rows $limits] {
+    foreach spec $specs {
         set name [dict get $spec name]
         set unit [expr {[dict exists $spec unit] ? [dict get $spec unit] : ""}]
         set line [list $name]
@@ -271,9 +276,19 @@ proc part_electrical {} {
         lappend rows [list {*}$line [limit_text $spec] $unit $where $status]
     }
     return "[generated "$run/spec/values.csv and $schematic/*/spec/values.csv"][results::rst_table \
-        "Rows of the specification" \
+        $title \
         {Row {Extracted min} {Extracted typ} {Extracted max} {Schematic min} {Schematic typ} {Schematic max} \
             Limit Unit Corners Status} $rows]"
+}
+
+proc part_electrical {} {
+    global limits
+    rows_table [spec_rows $limits] "Rows of the specification"
+}
+
+proc part_own_rows {} {
+    global config
+    rows_table [spec_rows $config] "Rows of the project's own"
 }
 
 # One line a figure and netlist, one column a corner
@@ -301,7 +316,7 @@ proc part_corners {} {
         {{Read time (ns)}                       column t_read_ns}
         {{Energy per read (pJ)}                 column energy_pj}
         {{Lowest BL during reads (mV)}          column bl_min_mv}
-        {{OUT settling, last 5.5 ns (mV)}       column settle_mv}
+        {{OUT change, strobe to 2 ns later (mV)} column settle_mv}
         {{V_SIG change, 0 to 200 fF (%)}        cbl vsig_change_pct}
         {{Phase margin, 200 fF added (deg)}     loop pm_deg}
         {{Phase margin, nothing added (deg)}    loop pm_bare_deg}
@@ -458,12 +473,12 @@ proc part_logic {} {
 }
 
 proc part_open {} {
-    global run pending limits
+    global run pending limits config
     set text "The sign-off run's rows that are not met are given below with their worst figure and its\
         corner.\n\n"
     set extracted [values_rows [file join $run spec values.csv]]
     set rows {}
-    foreach spec [spec_rows $limits] {
+    foreach spec [concat [spec_rows $limits] [spec_rows $config]] {
         set name [dict get $spec name]
         set worst {}
         foreach row $extracted {
@@ -498,6 +513,77 @@ proc part_open {} {
     append text "The open items of ``signoff/pending`` are listed below.\n\n"
     append text [results::rst_table "Open items" {Key Reason} $rows]
     return "[generated "$run/spec/values.csv and $pending"]$text"
+}
+
+# ------------------------------------------------------------------------------
+# Read cycle
+# ------------------------------------------------------------------------------
+
+# The edges as the column bench of the sign-off run printed them
+proc part_cycle {} {
+    global run
+    set log [bench_log $run column typ]
+    set rows {}
+    foreach {name event} {
+        t_start_ns   "RST high, inverter at its trip point, BL at VSS; WL or DWL rises to VPL"
+        t_ose_ns     "OSE rises; VOS rises to VPL and charges the enabled C_OS elements"
+        t_rst_ns     "RST falls and the loop closes"
+        t_ose_end_ns "OSE falls; VOS falls and puts the C_OS charge onto BL, OUT rises"
+        t_ple_ns     "PLE rises; PL rises and the read time counts from its 50 % point"
+        t_sae_ns     "SAE rises and DOUT is latched"
+        t_rst_end_ns "RST rises and grounds BL again"
+        t_ple_end_ns "PLE falls"
+        t_clk_ns     "CLK rises; the trim logic takes its decision"
+        t_wl_end_ns  "WL or DWL falls"
+        t_sae_end_ns "SAE falls"
+        cycle_ns     "The next cycle starts"
+    } {
+        set time [expr {$name eq "t_start_ns" ? 0 : [log_figure $log $name]}]
+        lappend rows [list $time $event]
+    }
+    set rows [lmap row [lsort -real -stable -index 0 $rows] {lreplace $row 0 0 [number [lindex $row 0]]}]
+    set strobe [number [log_figure $log strobe_ns]]
+    set cycle [number [log_figure $log cycle_ns]]
+    return "[generated "$log"]One $cycle ns cycle serves every corner, with SAE $strobe ns after PLE.\
+        PL and VOS move only while BL is held, by the reset switch or by the closed loop. RST is high for\
+        20 ns of every cycle, 10 ns at its end and 10 ns at the start of the next. The events of a read\
+        are listed below, from the start of the cycle, as the column testbench of the sign-off run drives\
+        them at its sources.\n\n[results::rst_table "Read cycle" {{Time (ns)} Event} $rows]"
+}
+
+# V_SIG short of the 40 ns strobe and the midpoint, strobe against corner
+proc part_strobe {} {
+    global strobe corners
+    set path [file join $strobe strobe.tsv]
+    set table [strobe::read_table $path]
+    set steps {}
+    foreach row [dict get $table rows] {
+        set key [dict get $row strobe]
+        if {$key ni $steps} {
+            lappend steps $key
+        }
+        dict set short $key [dict get $row corner] [format %.2f [dict get $row vsig_error_pct]]
+        dict set middle $key [dict get $row corner] [format %+.1f [dict get $row mid_mv]]
+    }
+    set rows {}
+    foreach step [lsort -real $steps] {
+        set line [list $step]
+        foreach corner $corners {
+            if {![dict exists $short $step $corner]} {
+                error "$path has no row for $corner at $step ns"
+            }
+            lappend line "[dict get $short $step $corner] / [dict get $middle $step $corner]"
+        }
+        lappend rows $line
+    }
+    set chosen [dict get $table chosen]
+    set text [expr {$chosen eq "" ? "No stepped strobe met the rule at every corner." :
+        "The earliest stepped strobe that meets the rule at every corner is $chosen ns."}]
+    return "[generated "$path, written by make strobe"]Each cell gives the shortfall of V_SIG from its value\
+        with a 40 ns strobe, in percent, and the midpoint of the worst \"0\" and \"1\" levels less VREF, in\
+        mV, from the column bench's pattern read after its own trim search (extracted core). $text\
+        \n\n[results::rst_table "V_SIG shortfall (%) / midpoint - VREF (mV) against strobe" \
+        [list {Strobe (ns)} {*}$corners] $rows]"
 }
 
 # ------------------------------------------------------------------------------
@@ -544,6 +630,9 @@ set parts {
     VERDICT     part_verdict
     RUNS        part_runs
     ELECTRICAL  part_electrical
+    OWN_ROWS    part_own_rows
+    CYCLE       part_cycle
+    STROBE      part_strobe
     CORNERS     part_corners
     CBL_PLOT    part_cbl_plot
     READ_PLOT   part_read_plot
