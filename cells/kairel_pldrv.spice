@@ -86,7 +86,7 @@ XMos3_hold  os_stage3  vdd_good   VPL  VPL  sg13_hv_pmos  w=2u    l=0.45u  as=0.
 * The last pull-down is kept narrow and long on purpose. It stretches the VOS
 * fall to 3 to 5 ns so that the preamplifier can follow it, and BL stays above
 * -0.25 V at sf_cold.
-XMos4_p  VOS  os_stage3  VPL  VPL  sg13_hv_pmos  w=1.5u  l=0.45u  as=0.6p   ad=0.6p   ps=3.8u  pd=3.8u  $ 150 fF in under 2 ns, 8 ns before RST falls
+XMos4_p  VOS  os_stage3  VPL  VPL  sg13_hv_pmos  w=1.5u  l=0.45u  as=0.6p   ad=0.6p   ps=3.8u  pd=3.8u  $ 150 fF in 2.4 ns at most, 8 ns before RST falls
 XMos4_n  VOS  os_stage3  VSS  VSS  sg13_hv_nmos  w=0.6u  l=1.2u   as=0.24p  ad=0.24p  ps=2u    pd=2u    $ 2.9 ns fall at sf_cold, 4.8 ns at fs_hot
 
 .ends kairel_pldrv

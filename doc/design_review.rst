@@ -7,7 +7,9 @@ Kairel Design Review Findings
 
 The architecture was reviewed before any circuit was designed, and the landed column was reviewed again
 by running it with cases of its own at the corners and crossings (R10 to R13) and by a review of those
-changes (R14 to R16). Each finding is listed below with the failing case, the fix taken and the run that
+changes (R14 to R16). The signed-off column and the plan beyond the specification were reviewed last
+(R17 to R23). Of those, the shorter read cycle has taken R21 in its standard-mode part and the
+reviewer's minor finding on the reset time; the rest are listed in section 4 with the step that takes them. Each finding is listed below with the failing case, the fix taken and the run that
 covers it. Status gives what the latest runs show. Unless a status says otherwise, its figures come from
 the sign-off run ``signoff run signoff/kairel.toml``, in which the preamplifier is the extracted core and
 the other blocks are schematics. Single-bench runs are ``signoff sim signoff/kairel.toml BENCH --corner C``.
@@ -25,24 +27,26 @@ the other blocks are schematics. Single-bench runs are ``signoff sim signoff/kai
    * - R1
      - slow_cold, a "1" read: RST rose during the strobe and pulled OUT above VREF
      - serious
-     - RST rises at 40 ns, SAE at 15 ns + 19 ns; one strobe time for every corner
+     - RST rises 2.5 ns after SAE; one strobe time for every corner, now 15 ns + 13 ns (R21)
      - column bench: rst_minus_sae_ns, settle_mv, t_read_ns
-     - met at the five corners: RST 6.1 ns after SAE, settle within 2.1 mV, read 18.3 to 18.9 ns
+     - met at the five corners: RST 2.6 ns after SAE, read 12.3 to 12.9 ns; OUT moves by 6.8 to
+       10.6 mV in the 2 ns after the strobe, as the latch kicks back
    * - R2
      - sf_cold or fast_hot: the SAR truncates, so the midpoint lands up to a full step low
      - serious
      - half-step element, out of circuit while BUSY is high
      - trim bench mid_err_mv at every corner; ``make vref-step`` steps VREF by 2 mV from -12 to +12 mV at
        sf_cold and prints the signed midpoint error
-     - met: trim_midpoint at most 10.9 mV (sf_cold); with VREF stepped, the code moves from 4 to 5 and
-       the error from -10.9 to +10.0 mV, at most 10.9 mV over the sweep (``make vref-step``)
+     - met: trim_midpoint at most 10.5 mV (sf_cold); with VREF stepped, the code moves from 4 to 5 and
+       the error from -10.5 to +10.5 mV, at most 10.5 mV over the sweep (``make vref-step``)
    * - R3
      - slow_cold, "1" read: beta and the chord gain were lower than planned
      - serious
      - L = 0.5 um, C_C = 800 fF, C_F = 600 fF, chord gain per output level
      - preamp bench (gain table, cin_ff, beta); column vsig_mv; model bench
-     - met: V_SIG 436 to 531 mV over the corners, 443 mV at slow_cold; the model, with the chord gain
-       taken at each output level, agrees with the transistors within 0.22 % (model bench)
+     - met: V_SIG 432 to 530 mV over the corners, 436 mV at slow_cold; the model, with the chord gain
+       taken at each output level, agrees with the transistors within 1.67 % (model bench), against
+       0.22 % before the strobe moved to 13 ns (design notes, section 8)
    * - R4
      - slow_cold: the inverter is in weak inversion at its trip point
      - serious
@@ -56,13 +60,14 @@ the other blocks are schematics. Single-bench runs are ``signoff sim signoff/kai
      - VREF at 0.45 VDD; C_OS0 = 67 fF and C_u = 3.8 fF from the simulated reset point
      - trim bench at the crossings (``make crossings``); codes at the corners
      - met: codes 4 to 6 at the five corners and 3 to 6 at the ten crossings of ``make crossings``,
-       each at least 3 codes from either end, with the midpoint error at most 7.7 mV there
+       each at least 3 codes from either end, with the midpoint error at most 6.8 mV there
    * - R6
      - typ and fs_hot: the plate line carries about 450 fF, not 250 fF
      - minor
      - PL chain sized for 500 fF in 1.5 ns at fs_hot
      - pldrv bench pl_rise_ns, pl_load_ff; column energy_pj
-     - met: 1.10 ns and 464 fF at fs_hot (pldrv bench, first column); 12.9 pJ at typ
+     - met: 1.10 ns and 464 fF at fs_hot (pldrv bench, first column); 12.2 pJ at typ and at most
+       15.9 pJ at fast_hot in the 41.5 ns cycle
    * - R7
      - sf_cold: a "1" ended below the linear range with VREF at 0.35 VDD, and BL must stay above
        -0.25 V after the VOS fall
@@ -76,7 +81,7 @@ the other blocks are schematics. Single-bench runs are ``signoff sim signoff/kai
      - minor
      - VDD-absent detector holds PL and VOS low
      - startup bench pl_peak_mv, vos_peak_mv, errors
-     - met at the five corners: PL at most 223 mV and VOS at most 110 mV, no read error
+     - met at the five corners: PL at most 223 mV and VOS at most 103 mV, no read error
    * - R9
      - the access and switch resistances make the bare loop the worst case for phase margin
      - note
@@ -117,8 +122,8 @@ the other blocks are schematics. Single-bench runs are ``signoff sim signoff/kai
      - BL runs between C_F, C_C and the array, away from OUT and FB; budget 10 fF
      - ``make core`` prints the extracted BL-to-OUT and BL-to-FB capacitance; column vsig at every
        corner on the extracted core
-     - met: 2.05 fF (BL to FB 1.96 fF, BL to OUT 0.08 fF); V_SIG 436 mV at fs_hot against 440 mV on
-       the schematic
+     - met: 2.05 fF (BL to FB 1.96 fF, BL to OUT 0.08 fF); V_SIG 431.7 mV at fs_hot against 436.9 mV
+       on the schematic
    * - R14
      - preamp deck, open-loop copy: OUT at 0.105 V and input at 0.574 V, so cin_ff missed the Miller part
      - minor
@@ -142,7 +147,24 @@ the other blocks are schematics. Single-bench runs are ``signoff sim signoff/kai
      - ``make core`` prints each bit's stray to BL, the half step and the input-to-OUT coupling;
        trim_midpoint at every corner on the extracted core
      - met: worst bit error -0.11 fF, half-step error -0.08 fF (both within 0.3 fF), input to OUT and
-       FB 1.22 fF (within 3 fF); trim_midpoint at most 10.9 mV
+       FB 1.22 fF (within 3 fF); trim_midpoint at most 10.5 mV
+   * - R21
+     - slow_cold, standard mode: a strobe of about 11 ns, four loop time constants, judged against the
+       19 ns strobe; the "1" settles last and the 19 ns value is itself short of the settled one
+     - serious
+     - the strobe is the earliest at which V_SIG lies within 2 % of its value with a strobe 40 ns after
+       PLE, and the trim midpoint within 30 mV, at every corner; 13 ns, in a 41.5 ns cycle
+     - ``make strobe`` (column bench with the strobe stepped from 10 to 40 ns at the five corners,
+       ``doc/strobe.rst``); t_read_stretch and trim_midpoint in the sign-off run
+     - standard mode met: V_SIG at most 1.94 % short at 13 ns (slow_cold) and 2.41 % at 12.5 ns;
+       read 12.3 to 12.9 ns; midpoint at most 10.5 mV. The high-signal part is planned for that mode
+   * - R21, reset
+     - slow_cold: a 35 ns cycle leaves about 14 ns of reset against the 20 ns for which the auto-zero
+       switch is sized
+     - minor
+     - reset kept at 21 ns; 20 ns left 2.2 mV of the previous read (design notes, section 8)
+     - column bench memory_mv, a "0" after a "1" against a "0" after a "0"; row read_memory
+     - met: at most 1.58 mV (slow_cold), within 0.27 mV at the other corners
 
 2 Changes after the reviews
 ===========================
@@ -162,3 +184,46 @@ is 3.54 V at sf_cold and 3.52 V at fast_hot (sign-off run, extracted core), and 
 section on the dummy storage node. No reliability analysis of it was run. The review also asked that
 planted faults aim at short rows. The two circuit faults are caught by trim_midpoint, the logic fault by
 logic_bench and the layout fault by the core's LVS, and none of them reruns the mismatch set.
+
+4 Open findings
+===============
+
+The findings of the last review that the shorter read cycle does not take are listed below with the step
+of the plan that takes each. None of them has been built or run yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 10 40
+
+   * - No.
+     - Failing case
+     - Severity
+     - Taken with
+   * - R17
+     - sf_cold, data read: the unselected dummy's storage node follows the plate to 3.54 V
+     - minor
+     - the leaf blocks drawn: a capacitor of about 96 fF from the dummy's storage node to VSS
+   * - R18
+     - the latch bench ramps its input over +-12 mV, so a larger offset fails the deck
+     - minor
+     - the leaf blocks drawn: bisection over +-50 mV in a fixed number of steps
+   * - R19
+     - slow_cold, standard mode: an lv switch in series with part of C_F is open in mid-rail
+     - serious
+     - the high-signal mode: an sg13_hv switch with its gate at VPL
+   * - R20
+     - fs_hot, high-signal mode: V_SIG loses more than the standard mode's 9 %
+     - serious
+     - the high-signal mode: C_FX off BL's load, C_F0 sized from the measured loss
+   * - R21, high-signal
+     - the C_OS charge lands after the PL edge, so the residue at the strobe is not cancelled by the trim
+     - serious
+     - the high-signal mode: its own strobe by the rule that the standard mode uses
+   * - R22
+     - slow_cold, high-signal trim: a higher VREF starves the p-input latch
+     - serious
+     - the high-signal mode: VREF no higher than the latch allows, or a complementary pair
+   * - R23
+     - 3.6 V plate: the drawn bitline's background charge moves the trim midpoint
+     - serious
+     - the leaf blocks drawn: BL shielded by VSS, the trim bench's background case

@@ -203,7 +203,8 @@ proc part_runs {} {
         [list "Sign-off" "``signoff run signoff/kairel.toml``" "extracted core" "$run"] \
         [list "Schematic" "``tclsh scripts/corners.tcl -schematic 1``, which runs ``signoff sim ... --schematic``" \
             "schematic core" "$schematic"] \
-        [list "Blocks" "``tclsh scripts/corners.tcl``, for the block benches that no sign-off row uses" \
+        [list "Blocks" "``tclsh scripts/corners.tcl`` (``make corners``, or the block benches alone under\
+            ``make datasheet``), for the block benches that no sign-off row uses" \
             "extracted core" "$blocks"] \
         [list "Read" "``signoff sim scripts/datasheet.toml read --corner typ``" "extracted core" "$read"] \
         [list "Strobe" "``make strobe`` (column bench with the strobe stepped to 40 ns at each corner)" \
@@ -541,14 +542,17 @@ proc part_cycle {} {
         set time [expr {$name eq "t_start_ns" ? 0 : [log_figure $log $name]}]
         lappend rows [list $time $event]
     }
-    set rows [lmap row [lsort -real -stable -index 0 $rows] {lreplace $row 0 0 [number [lindex $row 0]]}]
-    set strobe [number [log_figure $log strobe_ns]]
-    set cycle [number [log_figure $log cycle_ns]]
-    return "[generated "$log"]One $cycle ns cycle serves every corner, with SAE $strobe ns after PLE.\
-        PL and VOS move only while BL is held, by the reset switch or by the closed loop. RST is high for\
-        20 ns of every cycle, 10 ns at its end and 10 ns at the start of the next. The events of a read\
-        are listed below, from the start of the cycle, as the column testbench of the sign-off run drives\
-        them at its sources.\n\n[results::rst_table "Read cycle" {{Time (ns)} Event} $rows]"
+    set rows [lmap row [lsort -real -index 0 $rows] {lreplace $row 0 0 [format %g [lindex $row 0]]}]
+    set strobe [format %g [log_figure $log strobe_ns]]
+    set cycle [log_figure $log cycle_ns]
+    set tail [expr {$cycle - [log_figure $log t_rst_end_ns]}]
+    set head [log_figure $log t_rst_ns]
+    return "[generated "$log"]One [format %g $cycle] ns cycle serves every corner, with SAE $strobe ns\
+        after PLE. PL and VOS move only while BL is held, by the reset switch or by the closed loop. RST is\
+        high for [format %g [expr {$tail + $head}]] ns of every cycle, [format %g $tail] ns at its end and\
+        [format %g $head] ns at the start of the next. The events of a read are listed below, from the start\
+        of the cycle, as the column testbench of the sign-off run drives them at its sources.\n\n[results::rst_table \
+        "Read cycle" {{Time (ns)} Event} $rows]"
 }
 
 # V_SIG short of the 40 ns strobe and the midpoint, strobe against corner
@@ -562,7 +566,8 @@ proc part_strobe {} {
         if {$key ni $steps} {
             lappend steps $key
         }
-        dict set short $key [dict get $row corner] [format %.2f [dict get $row vsig_error_pct]]
+        dict set short $key [dict get $row corner] \
+            [format %.2f [expr {round(100 * [dict get $row vsig_error_pct]) / 100.0}]]
         dict set middle $key [dict get $row corner] [format %+.1f [dict get $row mid_mv]]
     }
     set rows {}

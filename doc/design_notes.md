@@ -185,3 +185,44 @@ lie inside the table, and the model agrees with the transistor read within 0.22 
 `\b`, which is a backspace in Tcl and not a word boundary, so an `Error:` line of a failed measure would
 not have failed the run. Its tests found it, and the pattern is now `\y`. The netlist reader also
 counted a capacitor after `.ends` as part of the cell before, which its tests found as well.
+
+## 8 Read cycle
+
+**A strobe 11 ns after PLE left V_SIG 4.7 % short at slow_cold.** The plan put the strobe at about four
+time constants of the loop. At slow_cold the "1" output, which falls from near the top of the swing to
+0.26 V, still stood 20 mV above its settled level 11 ns after PLE and settled with a time constant of
+about 2.35 ns, while the "0" had settled within 1 mV. V_SIG was 423 mV against 444 mV with a 40 ns strobe
+(column bench, extracted core, scratch runs at strobes of 11 and 40 ns; the waveform from the read bench
+at a 40 ns strobe). The strobe is now 13 ns, the earliest step of ``make strobe`` at which V_SIG lies
+within 2 % of its 40 ns value at every corner.
+
+**Energy at fast_hot is mostly the plate line, so the cycle alone could not bring it under 16 pJ.** A
+read at fast_hot took 15.94 pJ in a 39 ns cycle and 19.13 pJ in a 68 ns cycle (column bench, extracted
+core, scratch runs), so about 11.65 pJ is fixed and the inverter's trip current of about 88 uA adds
+0.11 pJ a nanosecond. VPL alone gave 11.4 pJ a cycle. The plate-line driver took 10.1 pJ, of which
+7.3 pJ went into PL and VOS and 2.8 pJ stayed in its shifters and chains (pldrv bench, fast_hot). The
+overlap current of the last PL stage was 0.07 pJ, so the chains' share is gate charge. A 13 ns strobe
+in the planned cycle would have read about 16.2 pJ. The VOS chain had been sized to raise VOS in about
+1 ns, but VOS rises 8 ns before RST falls, so its second to fourth stages were made about half as wide,
+keeping the weak last pull-down that shapes the VOS fall, and PL's last pull-down, which acts only in
+reset, went from 4 to 2 um. The driver's energy at fast_hot fell from 10.10 to 9.76 pJ, with the PL rise
+and the VOS fall within 0.03 ns of their former values and VOS rising in 1.3 to 2.4 ns (pldrv bench,
+five corners). RST also rises 2.5 ns after SAE in place of 3 ns.
+
+**A 20 ns reset left 2.2 mV of the previous read at slow_cold.** With the reset at 20 ns, a "0" read after
+a "1" stood 2.1 mV away from a "0" read after a "0" at slow_cold, at every strobe from 10 to 40 ns
+(column bench, memory_mv, extracted core). Just before RST fell, the inverter input stood 3 mV lower
+after a "1" than after a "0" (scratch copy of the column deck). A PL fall 1.5 ns earlier in the reset made
+it 2.25 mV, and a 22 ns reset 0.81 mV (scratch three-read deck, slow_cold). The reset is now 21 ns, which
+costs about 0.11 pJ a read at fast_hot.
+
+**The earlier strobe costs the slow corners part of their margins.** At 13 ns the "1" at slow_cold still
+stands 8.4 mV above its 40 ns level, and the trim does not take it out, because the dummy settles within
+0.4 mV as the "0" does (``make strobe``, extracted core). Against the former 19 ns strobe in the 50 ns
+cycle, V_SIG fell from 443.0 to 435.7 mV at slow_cold and from 435.9 to 431.7 mV at fs_hot. The read
+margin over the 40 samples at slow_cold went from a mean of 221.3 mV and a sigma of 1.38 mV to 216.0 mV
+and 2.30 mV, because the residue follows each sample's loop speed. The bitline sensitivity rose from
+1.25 to 3.11 % at slow_cold, because added BL capacitance slows the loop, and the model, which takes the
+outputs as settled, now differs from the transistors by 1.67 % there in place of 0.20 % (sign-off runs,
+extracted core). Every row is still met. A 14 ns strobe would have kept 0.7 % more of V_SIG at slow_cold,
+but it reads 15.99 pJ at fast_hot against the 16 pJ row (``make strobe``).
