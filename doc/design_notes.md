@@ -176,10 +176,11 @@ every model run repeats.
 
 **Model levels clip at the ends of the gain table.** The model holds OUT within the levels at which the
 preamplifier deck measured its chord gain (200 to 900 mV where the swing reaches them). At codes far from
-the trimmed one a "0" or a "1" then clips, and the model's V_SIG falls (333 mV at code 15, fast_hot, in
+the trimmed one a "0" or a "1" then clips, and the model's V_SIG falls (332 mV at code 15, fast_hot, in
 ``make sweep-code``) where the transistors would still swing further. Near the trimmed code both outputs
-lie inside the table, and the model agrees with the transistor read within 0.22 % at every corner
-(``make sweep-code``, extracted core).
+lie inside the table, and the model agreed with the transistor read within 0.22 % at every corner on the
+50 ns cycle. With the 13 ns strobe it agrees within 1.67 %, because the transistors' "1" has not fully
+settled at slow_cold and fs_hot (``make sweep-code``, extracted core, section 8).
 
 **The model bench let ngspice errors pass.** Its first cut matched error lines with the Tcl pattern
 `\b`, which is a backspace in Tcl and not a word boundary, so an `Error:` line of a failed measure would
