@@ -557,9 +557,13 @@ proc part_cycle {} {
 
 # V_SIG short of the 40 ns strobe and the midpoint, strobe against corner
 proc part_strobe {} {
-    global strobe corners
+    global strobe corners run
     set path [file join $strobe strobe.tsv]
     set table [strobe::read_table $path]
+    set used [log_figure [bench_log $run column typ] strobe_ns]
+    if {[dict get $table chosen] eq "" || [dict get $table chosen] != $used} {
+        error "make strobe chose '[dict get $table chosen]' ns, but the sign-off run strobes at $used ns"
+    }
     set steps {}
     foreach row [dict get $table rows] {
         set key [dict get $row strobe]

@@ -204,7 +204,7 @@ after PLE, with the midpoint within 30 mV, at that strobe and at every later one
 pattern with the strobe stepped from 10 to 40 ns at the five corners, in a cycle that grows with the
 strobe, and writes `doc/strobe.rst` (extracted core, other blocks schematic). Its shortfall of V_SIG
 from the 40 ns value, in percent, is given below. The "1" settles last, with a time constant of about
-2.35 ns at slow_cold, so slow_cold sets the strobe at 13 ns.
+2.35 ns at slow_cold (read bench at a 40 ns strobe, extracted core), so slow_cold sets the strobe at 13 ns.
 
 | Strobe (ns) | typ | slow_cold | fast_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
@@ -218,9 +218,10 @@ from the 40 ns value, in percent, is given below. The "1" settles last, with a t
 | 19 | 0.00 | 0.14 | -0.01 | 0.00 | 0.05 |
 
 The shorter strobe costs V_SIG its last 1 to 2 % at the slow corners. The worst V_SIG, at fs_hot, is
-431.7 mV against 435.9 mV with the former 19 ns strobe, which leaves 31.7 mV over the specification's
-400 mV. A 14 ns strobe would keep 0.7 % more of V_SIG at slow_cold and 0.4 % more at fs_hot, but it reads
-15.99 pJ at fast_hot against the project's row of 16 pJ.
+431.7 mV against 435.9 mV with the former 19 ns strobe (sign-off runs of both cycles, extracted core),
+which leaves 31.7 mV over the specification's 400 mV. A 14 ns strobe would keep 0.7 % more of V_SIG at
+slow_cold and 0.4 % more at fs_hot, but it reads 15.99 pJ at fast_hot against the project's row of 16 pJ
+(`make strobe`).
 
 ## 4 Use
 

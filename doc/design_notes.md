@@ -199,20 +199,22 @@ within 2 % of its 40 ns value at every corner.
 
 **Energy at fast_hot is mostly the plate line, so the cycle alone could not bring it under 16 pJ.** A
 read at fast_hot took 15.94 pJ in a 39 ns cycle and 19.13 pJ in a 68 ns cycle (column bench, extracted
-core, scratch runs), so about 11.65 pJ is fixed and the inverter's trip current of about 88 uA adds
-0.11 pJ a nanosecond. VPL alone gave 11.4 pJ a cycle. The plate-line driver took 10.1 pJ, of which
-7.3 pJ went into PL and VOS and 2.8 pJ stayed in its shifters and chains (pldrv bench, fast_hot). The
-overlap current of the last PL stage was 0.07 pJ, so the chains' share is gate charge. A 13 ns strobe
-in the planned cycle would have read about 16.2 pJ. The VOS chain had been sized to raise VOS in about
+core, scratch runs), so about 11.65 pJ is fixed and about 0.11 pJ is added a nanosecond. VPL gave
+11.4 pJ of the 68 ns cycle, and VDD drew about 88 uA throughout, the inverter's trip current (scratch copy
+of the read bench with supply currents averaged, fast_hot, extracted core). The plate-line driver took
+10.1 pJ, of which 7.3 pJ went into PL and VOS and 2.8 pJ stayed in its shifters and chains (pldrv bench,
+fast_hot). The overlap current of the last PL stage was 0.07 pJ (scratch copy of the pldrv bench with a
+probe in its source), so the chains' share is gate charge. A 13 ns strobe in the planned cycle would
+have read about 16.2 pJ, an estimate from the two column runs. The VOS chain had been sized to raise VOS in about
 1 ns, but VOS rises 8 ns before RST falls, so its second to fourth stages were made about half as wide,
 keeping the weak last pull-down that shapes the VOS fall, and PL's last pull-down, which acts only in
 reset, went from 4 to 2 um. The driver's energy at fast_hot fell from 10.10 to 9.76 pJ, with the PL rise
 and the VOS fall within 0.03 ns of their former values and VOS rising in 1.3 to 2.4 ns (pldrv bench,
-five corners). RST also rises 2.5 ns after SAE in place of 3 ns.
+five corners). RST also rises 2.5 ns after SAE, where the 50 ns cycle had 6 ns.
 
 **A 20 ns reset left 2.2 mV of the previous read at slow_cold.** With the reset at 20 ns, a "0" read after
 a "1" stood 2.1 mV away from a "0" read after a "0" at slow_cold, at every strobe from 10 to 40 ns
-(column bench, memory_mv, extracted core). Just before RST fell, the inverter input stood 3 mV lower
+(column bench, memory_mv, extracted core, in a first strobe sweep with the 20 ns reset). Just before RST fell, the inverter input stood 3 mV lower
 after a "1" than after a "0" (scratch copy of the column deck). A PL fall 1.5 ns earlier in the reset made
 it 2.25 mV, and a 22 ns reset 0.81 mV (scratch three-read deck, slow_cold). The reset is now 21 ns, which
 costs about 0.11 pJ a read at fast_hot.
