@@ -7,94 +7,7 @@
 set out_dir build/core
 file mkdir $out_dir
 
-drc off
-snap internal
-units microns
-
-# ------------------------------------------------------------------------------
-# Drawing helpers
-# ------------------------------------------------------------------------------
-
-proc grid {value} { return [expr {round($value / 0.005) * 0.005}] }
-proc um {value} { return [format %.3fum [grid $value]] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1,$x2)}]] [um [expr {min($y1,$y2)}]] \
-               [um [expr {max($x1,$x2)}]] [um [expr {max($y1,$y2)}]]
-    paint $layer
-}
-
-# straight wire of width w
-proc wire {layer w x1 y1 x2 y2} {
-    set h [expr {$w / 2.0}]
-    rect $layer [expr {min($x1,$x2) - $h}] [expr {min($y1,$y2) - $h}] \
-                [expr {max($x1,$x2) + $h}] [expr {max($y1,$y2) + $h}]
-}
-
-# metals by level, Metal1 to TopMetal2
-set metal {- m1 m2 m3 m4 m5 m6 m7}
-
-# Via between levels n and n+1 centred on (x,y). Pads meet the minimum
-# area of the thin metals.
-proc via {n x y} {
-    global metal
-    set lo [lindex $metal $n]
-    set hi [lindex $metal [expr {$n + 1}]]
-    switch $n {
-        5 { set cut 0.62; set pad_lo 0.82; set pad_hi 1.64 }
-        6 { set cut 1.90; set pad_lo 1.90; set pad_hi 2.00 }
-        default { set cut 0.20; set pad_lo 0.38; set pad_hi 0.38 }
-    }
-    if {$n == 1} { set pad_lo 0.30 }
-    set c [expr {$cut / 2.0}]
-    set a [expr {$pad_lo / 2.0}]
-    set b [expr {$pad_hi / 2.0}]
-    rect $lo [expr {$x - $a}] [expr {$y - $a}] [expr {$x + $a}] [expr {$y + $a}]
-    rect $hi [expr {$x - $b}] [expr {$y - $b}] [expr {$x + $b}] [expr {$y + $b}]
-    rect via$n [expr {$x - $c}] [expr {$y - $c}] [expr {$x + $c}] [expr {$y + $c}]
-}
-
-# via cut inside wires that enclose it
-proc cut {n x y} {
-    rect via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-# via stack
-proc stack {lo hi x y} {
-    for {set n $lo} {$n < $hi} {incr n} { via $n $x $y }
-}
-
-# label on metal
-proc port_label {name n x y {size 0.3}} {
-    global metal
-    set h [expr {$size / 2.0}]
-    box values [um [expr {$x - $h}]] [um [expr {$y - $h}]] [um [expr {$x + $h}]] [um [expr {$y + $h}]]
-    label $name c [lindex $metal $n]
-}
-
-# terminal of a placed device
-proc pin {inst term} {
-    findlabel $inst/$term
-    set v [box values]
-    return [list [grid [lindex $v 0]] [grid [lindex $v 1]]]
-}
-
-proc bbox {inst} {
-    select cell $inst
-    set v [box values]
-    select clear
-    return $v
-}
-
-# ------------------------------------------------------------------------------
-# Device placement
-# ------------------------------------------------------------------------------
-
-proc device {inst kind params x y} {
-    box values [um $x] [um $y] [um $x] [um $y]
-    magic::gencell sg13g2::$kind $inst {*}$params
-    return [bbox $inst]
-}
+source [file join [file dirname [info script]] primitives.tcl]
 
 # ------------------------------------------------------------------------------
 # Transistor strip
@@ -915,26 +828,9 @@ port_label G 4 $g_x [expr {$g_y - 1.0}] 0.2
 foreach net {FH F0 F1 F2 F3} { port_label $net 3 $column($net) [expr {[dict get $plates $net,1] + 0.5}] 0.2 }
 port_label HM 4 $hmd_x $hmd_y 0.2
 
-set order {BL OUT FB RST CODE0 CODE1 CODE2 CODE3 BUSY VOS VDD VPL VSS}
-set index 1
-foreach name $order {
-    findlabel $name
-    port make $index
-    incr index
-}
-
 # ------------------------------------------------------------------------------
-# Checks and output
+# Ports and output
 # ------------------------------------------------------------------------------
 
-select top cell
-property FIXED_BBOX [box values]
-drc check
-drc catchup
-set count [drc listall count total]
-puts "kairel_preamp: Magic DRC errors: $count"
-foreach {why boxes} [drc listall why] { puts "  $why: [llength $boxes]" }
-lassign [box values] x1 y1 x2 y2
-puts [format "kairel_preamp: %.2f x %.2f um, %.0f um2" [expr {$x2 - $x1}] [expr {$y2 - $y1}] [expr {($x2 - $x1) * ($y2 - $y1)}]]
-gds write $out_dir/kairel_preamp.gds
+finish kairel_preamp {BL OUT FB RST CODE0 CODE1 CODE2 CODE3 BUSY VOS VDD VPL VSS} $out_dir
 quit -noprompt
