@@ -7,47 +7,77 @@ CONFIG     := signoff/kairel.toml
 PYTHON_EXE ?= python3
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_GDS   := build/core/kairel_preamp.gds
+LEAF_GDS   := build/sa/kairel_sa.gds build/pldrv/kairel_pldrv.gds build/dummy/kairel_dummy.gds \
+              build/bitline/kairel_bitline.gds
+LAYOUTS    := $(CORE_GDS) $(LEAF_GDS)
+BLOCKS     := core sa pldrv dummy bitline
 
 include rtl/rtl.mk
 
-.PHONY: all typ trim core core-picture corners mc sweep-cbl sweep-code yield vref-step strobe crossings flow
+.PHONY: all layout blocks typ trim core core-picture corners mc sweep-cbl sweep-code yield vref-step strobe crossings flow
 .PHONY: datasheet script-test test clean
 
-all: rtl $(CORE_GDS)
+all: rtl $(LAYOUTS)
 
 # ------------------------------------------------------------------------------
-# Drawn core
+# Drawn blocks
 # ------------------------------------------------------------------------------
-# The GDS is kept only where Magic's own DRC count is zero.
-$(CORE_GDS): layout/core.tcl
-	@mkdir -p build/core
-	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/core/magic.log 2>&1 </dev/null; \
-	grep '^kairel_preamp:' build/core/magic.log || { cat build/core/magic.log; rm -f $@; exit 1; }; \
-	grep -q 'Magic DRC errors: 0$$' build/core/magic.log || { rm -f $@; exit 1; }
+# Each block's script writes build/BLOCK/CELL.gds and its LEF. The GDS is kept
+# only where Magic's own DRC count is zero.
+define draw
+	@mkdir -p $(dir $@)
+	@magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(dir $@)magic.log 2>&1 </dev/null; \
+	grep '^$(basename $(notdir $@)):' $(dir $@)magic.log || { cat $(dir $@)magic.log; rm -f $@; exit 1; }; \
+	grep -q 'Magic DRC errors: 0$$' $(dir $@)magic.log || { rm -f $@; exit 1; }
+endef
+
+$(CORE_GDS): layout/core.tcl layout/primitives.tcl
+	$(draw)
+build/sa/kairel_sa.gds: layout/sa.tcl layout/primitives.tcl
+	$(draw)
+build/pldrv/kairel_pldrv.gds: layout/pldrv.tcl layout/primitives.tcl
+	$(draw)
+build/dummy/kairel_dummy.gds: layout/dummy.tcl layout/primitives.tcl
+	$(draw)
+build/bitline/kairel_bitline.gds: layout/bitline.tcl layout/primitives.tcl
+	$(draw)
+
+# every block drawn, with its DRC count, size and area
+layout: $(LAYOUTS)
+	@for gds in $(LAYOUTS); do grep -h "^$$(basename $$gds .gds):" $$(dirname $$gds)/magic.log; done
+
+# each block's own sign-off, one line each
+blocks: rtl $(LAYOUTS)
+	@status=0; for block in $(BLOCKS); do \
+	  $(SIGNOFF) run signoff/$$block.toml > build/$$block/signoff.log 2>&1 || status=1; \
+	  printf '%-8s %s\n' $$block "$$(tail -n 1 build/$$block/signoff.log)"; \
+	done; exit $$status
 
 # Sign-off of the core, its couplings, then the pattern read through it
-core: rtl $(CORE_GDS)
+core: rtl $(LAYOUTS)
 	$(SIGNOFF) run signoff/core.toml
 	$(SIGNOFF) extract signoff/core.toml kairel_preamp > build/core/extract.log
 	$(TCLSH) layout/couplings.tcl build/extracted/kairel_preamp.spice
 	@$(MAKE) --no-print-directory typ
 
-# Outside CI: the layout picture, from KLayout in batch
-core-picture: $(CORE_GDS)
-	$(PYTHON_EXE) layout/picture.py $(CORE_GDS) doc/plots/core_layout.png
+# Outside CI: the layout pictures, from KLayout in batch
+core-picture: $(LAYOUTS)
+	$(PYTHON_EXE) layout/picture.py doc/plots/core_layout.png $(CORE_GDS)
+	$(PYTHON_EXE) layout/picture.py doc/plots/blocks_layout.png build/pldrv/kairel_pldrv.gds \
+	  build/bitline/kairel_bitline.gds build/dummy/kairel_dummy.gds $(CORE_GDS) build/sa/kairel_sa.gds
 
 # ------------------------------------------------------------------------------
 # Daily benches at typical
 # ------------------------------------------------------------------------------
 # Each target prints its figures from the bench's ngspice log, and shows the
 # whole sign-off output where the simulation gave none.
-typ: rtl $(CORE_GDS)
+typ: rtl $(LAYOUTS)
 	@$(SIGNOFF) sim $(CONFIG) column --corner typ --out build/typ > build/typ.log 2>&1; \
 	status=$$?; log=build/typ/spec/column/typ/run.log; \
 	grep -E '^(bits read:|(errors|vsig_mv|t_read_ns|code) = )' $$log 2>/dev/null || { cat build/typ.log; exit 1; }; \
 	exit $$status
 
-trim: rtl $(CORE_GDS)
+trim: rtl $(LAYOUTS)
 	@$(SIGNOFF) sim $(CONFIG) trim --corner typ --samples 0 --out build/trim > build/trim.log 2>&1; \
 	status=$$?; log=build/trim/spec/trim/typ/run.log; \
 	grep -E '^(code|mid_err_mv|margin_mv) = ' $$log 2>/dev/null || { cat build/trim.log; exit 1; }; \
@@ -63,36 +93,36 @@ SEED    ?= 7
 TCLSH   ?= tclsh
 RUNNING  = -signoff "$(SIGNOFF)" -jobs $(JOBS)
 
-corners: rtl $(CORE_GDS)
+corners: rtl $(LAYOUTS)
 	@$(TCLSH) scripts/corners.tcl -config $(CONFIG) $(RUNNING) -out build/corners
 
-mc: rtl $(CORE_GDS)
+mc: rtl $(LAYOUTS)
 	@$(TCLSH) scripts/mc.tcl -config $(CONFIG) $(RUNNING) -seed $(SEED) -out build/mc
 
-sweep-cbl: rtl $(CORE_GDS)
+sweep-cbl: rtl $(LAYOUTS)
 	@command -v gnuplot >/dev/null || { apt-get update && apt-get install -y --no-install-recommends gnuplot-nox; }
 	@$(TCLSH) scripts/sweep_cbl.tcl -config $(CONFIG) $(RUNNING) -out build/sweep-cbl -plot doc/plots/vsig_cbl.png
 
 # Model bench at every corner, then the model's dummy level against all 16 codes
-sweep-code: rtl $(CORE_GDS)
+sweep-code: rtl $(LAYOUTS)
 	@command -v gnuplot >/dev/null || { apt-get update && apt-get install -y --no-install-recommends gnuplot-nox; }
 	@$(TCLSH) scripts/sweep_code.tcl -config $(CONFIG) $(RUNNING) -out build/sweep-code -plot doc/plots/out_code.png
 
 # Model yield over seeded columns at slow_cold, from the model bench's mismatch set
 COLUMNS ?= 10000
-yield: rtl $(CORE_GDS)
+yield: rtl $(LAYOUTS)
 	@$(TCLSH) scripts/yield.tcl -config $(CONFIG) $(RUNNING) -seed $(SEED) -columns $(COLUMNS) -out build/yield
 
 # Trim midpoint at sf_cold with VREF stepped by 2 mV across one code
-vref-step: rtl $(CORE_GDS)
+vref-step: rtl $(LAYOUTS)
 	@$(TCLSH) scripts/vref_step.tcl -config $(CONFIG) $(RUNNING) -out build/vref-step
 
 # Column read with the strobe stepped out to 40 ns at every corner, into doc/strobe.rst
-strobe: rtl $(CORE_GDS)
+strobe: rtl $(LAYOUTS)
 	@$(TCLSH) scripts/strobe.tcl -config $(CONFIG) $(RUNNING) -out build/strobe -doc doc/strobe.rst
 
 # Outside CI: block benches at the supply and passive crossings, into doc/crossings.rst
-crossings: rtl $(CORE_GDS)
+crossings: rtl $(LAYOUTS)
 	@$(TCLSH) scripts/crossings.tcl -config scripts/crossings.toml $(RUNNING) -out build/crossings -doc doc/crossings.rst
 
 # ------------------------------------------------------------------------------
@@ -112,33 +142,33 @@ BLOCK_REPORT     := build/datasheet/blocks/report.txt
 SCHEMATIC_BENCHES = column trim cbl loop startup preamp noise model
 BLOCK_BENCHES     = preamp noise sa pldrv bitline
 
-datasheet: rtl $(CORE_GDS) $(SIGNOFF_REPORT) $(SCHEMATIC_REPORT) $(BLOCK_REPORT) $(READ_WAVE) $(CODE_SWEEP) $(CBL_SWEEP) \
+datasheet: rtl $(LAYOUTS) $(SIGNOFF_REPORT) $(SCHEMATIC_REPORT) $(BLOCK_REPORT) $(READ_WAVE) $(CODE_SWEEP) $(CBL_SWEEP) \
            $(STROBE_TABLE)
 	@command -v gnuplot >/dev/null || { apt-get update && apt-get install -y --no-install-recommends gnuplot-nox; }
 	@$(TCLSH) scripts/datasheet.tcl
 
-$(SIGNOFF_REPORT): | rtl $(CORE_GDS)
+$(SIGNOFF_REPORT): | rtl $(LAYOUTS)
 	-$(SIGNOFF) run $(CONFIG)
 
-$(SCHEMATIC_REPORT): | rtl $(CORE_GDS)
+$(SCHEMATIC_REPORT): | rtl $(LAYOUTS)
 	-@$(TCLSH) scripts/corners.tcl -config $(CONFIG) $(RUNNING) -schematic 1 \
 	  -benches "$(SCHEMATIC_BENCHES)" -out build/datasheet/schematic
 
 # Block benches that no sign-off row uses, so the sign-off run leaves them out
-$(BLOCK_REPORT): | rtl $(CORE_GDS)
+$(BLOCK_REPORT): | rtl $(LAYOUTS)
 	-@$(TCLSH) scripts/corners.tcl -config $(CONFIG) $(RUNNING) \
 	  -benches "$(BLOCK_BENCHES)" -out build/datasheet/blocks
 
-$(READ_WAVE): | rtl $(CORE_GDS)
+$(READ_WAVE): | rtl $(LAYOUTS)
 	$(SIGNOFF) sim scripts/datasheet.toml read --corner typ --samples 0 -j 1 --out build/datasheet/read
 
-$(CODE_SWEEP): | rtl $(CORE_GDS)
+$(CODE_SWEEP): | rtl $(LAYOUTS)
 	@$(MAKE) --no-print-directory sweep-code
 
-$(CBL_SWEEP): | rtl $(CORE_GDS)
+$(CBL_SWEEP): | rtl $(LAYOUTS)
 	@$(MAKE) --no-print-directory sweep-cbl
 
-$(STROBE_TABLE): | rtl $(CORE_GDS)
+$(STROBE_TABLE): | rtl $(LAYOUTS)
 	-@$(MAKE) --no-print-directory strobe
 
 # Stock OpenROAD flow on the trim logic, slow and fast corners
@@ -152,11 +182,20 @@ script-test:
 # ------------------------------------------------------------------------------
 # Sign-off, every configuration, then the open items
 # ------------------------------------------------------------------------------
-test: rtl rtl-test script-test $(CORE_GDS)
-	@status=0; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  $(SIGNOFF) run $$config || status=1; \
+# The column's configuration runs on seven cores while the drawn blocks' own
+# configurations run on one beside it, so that CI's wall time stays near the
+# CPU time over eight cores. Each configuration's CPU time (user and system,
+# its simulations included) is printed after its verdict.
+TIMED = /usr/bin/time -f "$$config: CPU %U s user, %S s system, %e s elapsed"
+
+test: rtl rtl-test script-test $(LAYOUTS)
+	@status=0; config=$(CONFIG); \
+	$(TIMED) $(SIGNOFF) run $$config -j 7 > build/kairel.log 2>&1 & column=$$!; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml|$(CONFIG)) continue;; esac; \
+	  $(TIMED) $(SIGNOFF) run $$config -j 1 || status=1; \
 	done; \
+	wait $$column || status=1; cat build/kairel.log; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 

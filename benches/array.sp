@@ -48,14 +48,14 @@ Xload  dout_n dout vddb 0 sg13g2_inv_1
 * Unwritten cells hold "1". The hold latch starts at DOUT = 1, the value of the
 * first dummy read (code 0 lies below VREF). No DOUT is judged here, only OUT
 * at the strobe.
-.ic v(xcol.xbl.xcell0.q)={vpl} v(xcol.xbl.xcell0.q_bar)=0
-+   v(xcol.xbl.xcell1.q)={vpl} v(xcol.xbl.xcell1.q_bar)=0
-+   v(xcol.xbl.xcell2.q)={vpl} v(xcol.xbl.xcell2.q_bar)=0
-+   v(xcol.xbl.xcell3.q)={vpl} v(xcol.xbl.xcell3.q_bar)=0
-+   v(xcol.xbl.xcell4.q)={vpl} v(xcol.xbl.xcell4.q_bar)=0
-+   v(xcol.xbl.xcell5.q)={vpl} v(xcol.xbl.xcell5.q_bar)=0
-+   v(xcol.xbl.xcell6.q)={vpl} v(xcol.xbl.xcell6.q_bar)=0
-+   v(xcol.xbl.xcell7.q)={vpl} v(xcol.xbl.xcell7.q_bar)=0
+.ic v(xcol.xbl.xcell0_q)={vpl} v(xcol.xbl.xcell0_q_bar)=0
++   v(xcol.xbl.xcell1_q)={vpl} v(xcol.xbl.xcell1_q_bar)=0
++   v(xcol.xbl.xcell2_q)={vpl} v(xcol.xbl.xcell2_q_bar)=0
++   v(xcol.xbl.xcell3_q)={vpl} v(xcol.xbl.xcell3_q_bar)=0
++   v(xcol.xbl.xcell4_q)={vpl} v(xcol.xbl.xcell4_q_bar)=0
++   v(xcol.xbl.xcell5_q)={vpl} v(xcol.xbl.xcell5_q_bar)=0
++   v(xcol.xbl.xcell6_q)={vpl} v(xcol.xbl.xcell6_q_bar)=0
++   v(xcol.xbl.xcell7_q)={vpl} v(xcol.xbl.xcell7_q_bar)=0
 +   v(xcol.xsa.hold)={vdd}     v(xcol.xsa.hold_n)=0
 
 .control

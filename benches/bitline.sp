@@ -1,6 +1,6 @@
 Kairel bitline: cell writes over the opposite state, then a held plate swing
 * ==============================================================================
-* bitline.sp  cell write and hold testbench
+* bitline.sp  cell write, hold and background testbench
 * ==============================================================================
 
 .include ../cells/kairel_bitline.spice
@@ -74,23 +74,45 @@ XCos   vos 0 cap_cmim w=9.947u l=9.947u  $ 150.0 fF, C_OS and its switches
 * Stands in for the preamplifier's virtual ground
 Rbl    bl  0 100
 
+* ------------------------------------------------------------------------------
+* Background charge and BL capacitance, on a second bitline
+* ------------------------------------------------------------------------------
+* Every WL is low and BL is held at 0 V by Vbgbl, which takes the charge.
+* All cells are written "0" and PL swings 0 to VPL, then all "1" and PL
+* swings again. PL comes from a source, so that both swings are alike. BL
+* then steps by bl_step for its capacitance.
+.param bl_step = 0.1
+Vbgd   bgd_s  0 PWL(0 0 24.9n 0 25n {vdd})
+Vbgwe  bgwe_s 0 PWL(0 0 2n 0 2.1n {vdd} 4.1n {vdd} 4.2n 0 26n 0 26.1n {vdd} 28.1n {vdd} 28.2n 0)
+Vbgpl  bgpl   0 PWL(0 0 8n 0 10n {vpl} 20n {vpl} 22n 0 32n 0 34n {vpl} 44n {vpl} 46n 0)
+Vbgbl  bgbl   0 PWL(0 0 50n 0 51n {bl_step})
+Xbgd   bgd    bgd_s  vddb 0 sg13g2_buf_2
+Xbgwe  bgwe   bgwe_s vddb 0 sg13g2_buf_2
+Xbg    bgbl bgpl 0 0 0 0 0 0 0 0 bgd bgwe bgwe bgwe bgwe bgwe bgwe bgwe bgwe
++      vdd vpl 0 kairel_bitline
+
 * Each latch starts opposite to its datum, so every write must flip it. The
 * shifters of D, WE and the plate driver are decided by their inputs.
-.ic v(xbl.xcell0.q)=0     v(xbl.xcell0.q_bar)={vpl}
-+   v(xbl.xcell1.q)={vpl} v(xbl.xcell1.q_bar)=0
-+   v(xbl.xcell2.q)=0     v(xbl.xcell2.q_bar)={vpl}
-+   v(xbl.xcell3.q)={vpl} v(xbl.xcell3.q_bar)=0
-+   v(xbl.xcell4.q)=0     v(xbl.xcell4.q_bar)={vpl}
-+   v(xbl.xcell5.q)={vpl} v(xbl.xcell5.q_bar)=0
-+   v(xbl.xcell6.q)=0     v(xbl.xcell6.q_bar)={vpl}
-+   v(xbl.xcell7.q)={vpl} v(xbl.xcell7.q_bar)=0
+.ic v(xbl.xcell0_q)=0     v(xbl.xcell0_q_bar)={vpl}
++   v(xbl.xcell1_q)={vpl} v(xbl.xcell1_q_bar)=0
++   v(xbl.xcell2_q)=0     v(xbl.xcell2_q_bar)={vpl}
++   v(xbl.xcell3_q)={vpl} v(xbl.xcell3_q_bar)=0
++   v(xbl.xcell4_q)=0     v(xbl.xcell4_q_bar)={vpl}
++   v(xbl.xcell5_q)={vpl} v(xbl.xcell5_q_bar)=0
++   v(xbl.xcell6_q)=0     v(xbl.xcell6_q_bar)={vpl}
++   v(xbl.xcell7_q)={vpl} v(xbl.xcell7_q_bar)=0
++   v(xbg.xcell0_q)={vpl} v(xbg.xcell0_q_bar)=0 v(xbg.xcell1_q)={vpl} v(xbg.xcell1_q_bar)=0
++   v(xbg.xcell2_q)={vpl} v(xbg.xcell2_q_bar)=0 v(xbg.xcell3_q)={vpl} v(xbg.xcell3_q_bar)=0
++   v(xbg.xcell4_q)={vpl} v(xbg.xcell4_q_bar)=0 v(xbg.xcell5_q)={vpl} v(xbg.xcell5_q_bar)=0
++   v(xbg.xcell6_q)={vpl} v(xbg.xcell6_q_bar)=0 v(xbg.xcell7_q)={vpl} v(xbg.xcell7_q_bar)=0
 
 .control
 save v(vdd) v(vpl) v(pl) v(we0) v(we1) v(we2) v(we3) v(we4) v(we5) v(we6) v(we7)
-+    v(xbl.xcell0.q) v(xbl.xcell0.q_bar) v(xbl.xcell1.q) v(xbl.xcell1.q_bar)
-+    v(xbl.xcell2.q) v(xbl.xcell2.q_bar) v(xbl.xcell3.q) v(xbl.xcell3.q_bar)
-+    v(xbl.xcell4.q) v(xbl.xcell4.q_bar) v(xbl.xcell5.q) v(xbl.xcell5.q_bar)
-+    v(xbl.xcell6.q) v(xbl.xcell6.q_bar) v(xbl.xcell7.q) v(xbl.xcell7.q_bar)
++    v(xbl.xcell0_q) v(xbl.xcell0_q_bar) v(xbl.xcell1_q) v(xbl.xcell1_q_bar)
++    v(xbl.xcell2_q) v(xbl.xcell2_q_bar) v(xbl.xcell3_q) v(xbl.xcell3_q_bar)
++    v(xbl.xcell4_q) v(xbl.xcell4_q_bar) v(xbl.xcell5_q) v(xbl.xcell5_q_bar)
++    v(xbl.xcell6_q) v(xbl.xcell6_q_bar) v(xbl.xcell7_q) v(xbl.xcell7_q_bar)
++    i(vbgbl) v(bgbl) v(xbg.xcell0_q) v(xbg.xcell7_q)
 tran 20p 100n
 
 let half       = v(vpl)[0]/2
@@ -113,10 +135,10 @@ while k lt 8
     meas tran t_rise when v(we0)=$&logic_half rise=1
     meas tran t_fall when v(we0)=$&logic_half fall=1
     let t_judge   = t_fall + 3e-9
-    let node_diff = v(xbl.xcell0.q) - v(xbl.xcell0.q_bar)
-    meas tran q_start   find v(xbl.xcell0.q)     at=$&t_rise
-    meas tran q_k       find v(xbl.xcell0.q)     at=$&t_judge
-    meas tran q_bar_k   find v(xbl.xcell0.q_bar) at=$&t_judge
+    let node_diff = v(xbl.xcell0_q) - v(xbl.xcell0_q_bar)
+    meas tran q_start   find v(xbl.xcell0_q)     at=$&t_rise
+    meas tran q_k       find v(xbl.xcell0_q)     at=$&t_judge
+    meas tran q_bar_k   find v(xbl.xcell0_q_bar) at=$&t_judge
     meas tran diff_low  min  node_diff             from=45n to=98n
     meas tran diff_high max  node_diff             from=45n to=98n
   end
@@ -124,10 +146,10 @@ while k lt 8
     meas tran t_rise when v(we1)=$&logic_half rise=1
     meas tran t_fall when v(we1)=$&logic_half fall=1
     let t_judge   = t_fall + 3e-9
-    let node_diff = v(xbl.xcell1.q) - v(xbl.xcell1.q_bar)
-    meas tran q_start   find v(xbl.xcell1.q)     at=$&t_rise
-    meas tran q_k       find v(xbl.xcell1.q)     at=$&t_judge
-    meas tran q_bar_k   find v(xbl.xcell1.q_bar) at=$&t_judge
+    let node_diff = v(xbl.xcell1_q) - v(xbl.xcell1_q_bar)
+    meas tran q_start   find v(xbl.xcell1_q)     at=$&t_rise
+    meas tran q_k       find v(xbl.xcell1_q)     at=$&t_judge
+    meas tran q_bar_k   find v(xbl.xcell1_q_bar) at=$&t_judge
     meas tran diff_low  min  node_diff             from=45n to=98n
     meas tran diff_high max  node_diff             from=45n to=98n
   end
@@ -135,10 +157,10 @@ while k lt 8
     meas tran t_rise when v(we2)=$&logic_half rise=1
     meas tran t_fall when v(we2)=$&logic_half fall=1
     let t_judge   = t_fall + 3e-9
-    let node_diff = v(xbl.xcell2.q) - v(xbl.xcell2.q_bar)
-    meas tran q_start   find v(xbl.xcell2.q)     at=$&t_rise
-    meas tran q_k       find v(xbl.xcell2.q)     at=$&t_judge
-    meas tran q_bar_k   find v(xbl.xcell2.q_bar) at=$&t_judge
+    let node_diff = v(xbl.xcell2_q) - v(xbl.xcell2_q_bar)
+    meas tran q_start   find v(xbl.xcell2_q)     at=$&t_rise
+    meas tran q_k       find v(xbl.xcell2_q)     at=$&t_judge
+    meas tran q_bar_k   find v(xbl.xcell2_q_bar) at=$&t_judge
     meas tran diff_low  min  node_diff             from=45n to=98n
     meas tran diff_high max  node_diff             from=45n to=98n
   end
@@ -146,10 +168,10 @@ while k lt 8
     meas tran t_rise when v(we3)=$&logic_half rise=1
     meas tran t_fall when v(we3)=$&logic_half fall=1
     let t_judge   = t_fall + 3e-9
-    let node_diff = v(xbl.xcell3.q) - v(xbl.xcell3.q_bar)
-    meas tran q_start   find v(xbl.xcell3.q)     at=$&t_rise
-    meas tran q_k       find v(xbl.xcell3.q)     at=$&t_judge
-    meas tran q_bar_k   find v(xbl.xcell3.q_bar) at=$&t_judge
+    let node_diff = v(xbl.xcell3_q) - v(xbl.xcell3_q_bar)
+    meas tran q_start   find v(xbl.xcell3_q)     at=$&t_rise
+    meas tran q_k       find v(xbl.xcell3_q)     at=$&t_judge
+    meas tran q_bar_k   find v(xbl.xcell3_q_bar) at=$&t_judge
     meas tran diff_low  min  node_diff             from=45n to=98n
     meas tran diff_high max  node_diff             from=45n to=98n
   end
@@ -157,10 +179,10 @@ while k lt 8
     meas tran t_rise when v(we4)=$&logic_half rise=1
     meas tran t_fall when v(we4)=$&logic_half fall=1
     let t_judge   = t_fall + 3e-9
-    let node_diff = v(xbl.xcell4.q) - v(xbl.xcell4.q_bar)
-    meas tran q_start   find v(xbl.xcell4.q)     at=$&t_rise
-    meas tran q_k       find v(xbl.xcell4.q)     at=$&t_judge
-    meas tran q_bar_k   find v(xbl.xcell4.q_bar) at=$&t_judge
+    let node_diff = v(xbl.xcell4_q) - v(xbl.xcell4_q_bar)
+    meas tran q_start   find v(xbl.xcell4_q)     at=$&t_rise
+    meas tran q_k       find v(xbl.xcell4_q)     at=$&t_judge
+    meas tran q_bar_k   find v(xbl.xcell4_q_bar) at=$&t_judge
     meas tran diff_low  min  node_diff             from=45n to=98n
     meas tran diff_high max  node_diff             from=45n to=98n
   end
@@ -168,10 +190,10 @@ while k lt 8
     meas tran t_rise when v(we5)=$&logic_half rise=1
     meas tran t_fall when v(we5)=$&logic_half fall=1
     let t_judge   = t_fall + 3e-9
-    let node_diff = v(xbl.xcell5.q) - v(xbl.xcell5.q_bar)
-    meas tran q_start   find v(xbl.xcell5.q)     at=$&t_rise
-    meas tran q_k       find v(xbl.xcell5.q)     at=$&t_judge
-    meas tran q_bar_k   find v(xbl.xcell5.q_bar) at=$&t_judge
+    let node_diff = v(xbl.xcell5_q) - v(xbl.xcell5_q_bar)
+    meas tran q_start   find v(xbl.xcell5_q)     at=$&t_rise
+    meas tran q_k       find v(xbl.xcell5_q)     at=$&t_judge
+    meas tran q_bar_k   find v(xbl.xcell5_q_bar) at=$&t_judge
     meas tran diff_low  min  node_diff             from=45n to=98n
     meas tran diff_high max  node_diff             from=45n to=98n
   end
@@ -179,10 +201,10 @@ while k lt 8
     meas tran t_rise when v(we6)=$&logic_half rise=1
     meas tran t_fall when v(we6)=$&logic_half fall=1
     let t_judge   = t_fall + 3e-9
-    let node_diff = v(xbl.xcell6.q) - v(xbl.xcell6.q_bar)
-    meas tran q_start   find v(xbl.xcell6.q)     at=$&t_rise
-    meas tran q_k       find v(xbl.xcell6.q)     at=$&t_judge
-    meas tran q_bar_k   find v(xbl.xcell6.q_bar) at=$&t_judge
+    let node_diff = v(xbl.xcell6_q) - v(xbl.xcell6_q_bar)
+    meas tran q_start   find v(xbl.xcell6_q)     at=$&t_rise
+    meas tran q_k       find v(xbl.xcell6_q)     at=$&t_judge
+    meas tran q_bar_k   find v(xbl.xcell6_q_bar) at=$&t_judge
     meas tran diff_low  min  node_diff             from=45n to=98n
     meas tran diff_high max  node_diff             from=45n to=98n
   end
@@ -190,10 +212,10 @@ while k lt 8
     meas tran t_rise when v(we7)=$&logic_half rise=1
     meas tran t_fall when v(we7)=$&logic_half fall=1
     let t_judge   = t_fall + 3e-9
-    let node_diff = v(xbl.xcell7.q) - v(xbl.xcell7.q_bar)
-    meas tran q_start   find v(xbl.xcell7.q)     at=$&t_rise
-    meas tran q_k       find v(xbl.xcell7.q)     at=$&t_judge
-    meas tran q_bar_k   find v(xbl.xcell7.q_bar) at=$&t_judge
+    let node_diff = v(xbl.xcell7_q) - v(xbl.xcell7_q_bar)
+    meas tran q_start   find v(xbl.xcell7_q)     at=$&t_rise
+    meas tran q_k       find v(xbl.xcell7_q)     at=$&t_judge
+    meas tran q_bar_k   find v(xbl.xcell7_q_bar) at=$&t_judge
     meas tran diff_low  min  node_diff             from=45n to=98n
     meas tran diff_high max  node_diff             from=45n to=98n
   end
@@ -278,6 +300,27 @@ echo "write_errors = $&write_errors"
 echo "write_margin_mv = $&write_margin_mv"
 echo "hold_errors = $&hold_errors"
 echo "hold_margin_mv = $&hold_margin_mv"
+
+* background charge from each PL rise, and BL capacitance from its step
+meas tran bg_zero   integ i(vbgbl) from=7n  to=19n
+meas tran bg_one    integ i(vbgbl) from=31n to=43n
+meas tran bl_charge integ i(vbgbl) from=49n to=58n
+meas tran bl_end    find v(bgbl) at=58n
+meas tran bg_q_zero find v(xbg.xcell7_q) at=19n
+meas tran bg_q_one  find v(xbg.xcell0_q) at=43n
+let bg_zero_fc = 1e15*bg_zero
+let bg_one_fc  = 1e15*bg_one
+let bg_diff_fc = bg_one_fc - bg_zero_fc
+let bl_cap_ff  = -1e15*bl_charge/bl_end
+let bg_written = 0
+if bg_q_zero lt half and bg_q_one gt half
+  let bg_written = 1
+end
+echo "bg_written = $&bg_written"
+echo "bg_zero_fc = $&bg_zero_fc"
+echo "bg_one_fc = $&bg_one_fc"
+echo "bg_diff_fc = $&bg_diff_fc"
+echo "bl_cap_ff = $&bl_cap_ff"
 .endc
 
 .end

@@ -53,14 +53,14 @@ Xadd   bl 0 cap_cmim w={wadd} l={wadd}
 * hold latch starts at DOUT = 1, opposite to the first cell read. The shifters
 * of the wordline drivers, the plate driver, the code inputs and the cells are
 * decided by their inputs. Each run of the sweep starts from this state again.
-.ic v(xcol.xbl.xcell0.q)={vpl} v(xcol.xbl.xcell0.q_bar)=0
-+   v(xcol.xbl.xcell1.q)=0     v(xcol.xbl.xcell1.q_bar)={vpl}
-+   v(xcol.xbl.xcell2.q)={vpl} v(xcol.xbl.xcell2.q_bar)=0
-+   v(xcol.xbl.xcell3.q)={vpl} v(xcol.xbl.xcell3.q_bar)=0
-+   v(xcol.xbl.xcell4.q)={vpl} v(xcol.xbl.xcell4.q_bar)=0
-+   v(xcol.xbl.xcell5.q)={vpl} v(xcol.xbl.xcell5.q_bar)=0
-+   v(xcol.xbl.xcell6.q)={vpl} v(xcol.xbl.xcell6.q_bar)=0
-+   v(xcol.xbl.xcell7.q)={vpl} v(xcol.xbl.xcell7.q_bar)=0
+.ic v(xcol.xbl.xcell0_q)={vpl} v(xcol.xbl.xcell0_q_bar)=0
++   v(xcol.xbl.xcell1_q)=0     v(xcol.xbl.xcell1_q_bar)={vpl}
++   v(xcol.xbl.xcell2_q)={vpl} v(xcol.xbl.xcell2_q_bar)=0
++   v(xcol.xbl.xcell3_q)={vpl} v(xcol.xbl.xcell3_q_bar)=0
++   v(xcol.xbl.xcell4_q)={vpl} v(xcol.xbl.xcell4_q_bar)=0
++   v(xcol.xbl.xcell5_q)={vpl} v(xcol.xbl.xcell5_q_bar)=0
++   v(xcol.xbl.xcell6_q)={vpl} v(xcol.xbl.xcell6_q_bar)=0
++   v(xcol.xbl.xcell7_q)={vpl} v(xcol.xbl.xcell7_q_bar)=0
 +   v(xcol.xsa.hold)={vdd}     v(xcol.xsa.hold_n)=0
 
 .control

@@ -25,7 +25,8 @@ Vplb   vplb  0 {vpl}
 * ------------------------------------------------------------------------------
 Vdwl   dwl_s  0 PULSE(0 {vdd} 50n 100p 100p {4*cycle - 5.1n} 1)
 Vwl0   wl0_s  0 PULSE(0 {vdd} {50n + 4*cycle} 100p 100p {t_wl_end - 100p} 1)
-Vwl1   wl1_s  0 PULSE(0 {vdd} {50n + 5*cycle} 100p 100p {t_wl_end - 100p} 1)
+* Cell 1 is read again after cell 5, for the read memory.
+Vwl1   wl1_s  0 PULSE(0 {vdd} {50n + 5*cycle} 100p 100p {t_wl_end - 100p} {5*cycle})
 Vwl2   wl2_s  0 PULSE(0 {vdd} {50n + 6*cycle} 100p 100p {t_wl_end - 100p} 1)
 Vwl3   wl3_s  0 PULSE(0 {vdd} {50n + 7*cycle} 100p 100p {t_wl_end - 100p} 1)
 Vwl4   wl4_s  0 PULSE(0 {vdd} {50n + 8*cycle} 100p 100p {t_wl_end - 100p} 1)
@@ -85,23 +86,23 @@ Xcol   ple ose rst sae vref dwl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 d
 * it. The hold latch starts at DOUT = 1, opposite to the first decision of the
 * search (codes below 8). The shifters of the wordline drivers, the plate
 * driver and the cells are decided by their inputs.
-.ic v(xcol.xbl.xcell0.q)=0     v(xcol.xbl.xcell0.q_bar)={vpl}
-+   v(xcol.xbl.xcell1.q)={vpl} v(xcol.xbl.xcell1.q_bar)=0
-+   v(xcol.xbl.xcell2.q)=0     v(xcol.xbl.xcell2.q_bar)={vpl}
-+   v(xcol.xbl.xcell3.q)=0     v(xcol.xbl.xcell3.q_bar)={vpl}
-+   v(xcol.xbl.xcell4.q)={vpl} v(xcol.xbl.xcell4.q_bar)=0
-+   v(xcol.xbl.xcell5.q)={vpl} v(xcol.xbl.xcell5.q_bar)=0
-+   v(xcol.xbl.xcell6.q)=0     v(xcol.xbl.xcell6.q_bar)={vpl}
-+   v(xcol.xbl.xcell7.q)={vpl} v(xcol.xbl.xcell7.q_bar)=0
+.ic v(xcol.xbl.xcell0_q)=0     v(xcol.xbl.xcell0_q_bar)={vpl}
++   v(xcol.xbl.xcell1_q)={vpl} v(xcol.xbl.xcell1_q_bar)=0
++   v(xcol.xbl.xcell2_q)=0     v(xcol.xbl.xcell2_q_bar)={vpl}
++   v(xcol.xbl.xcell3_q)=0     v(xcol.xbl.xcell3_q_bar)={vpl}
++   v(xcol.xbl.xcell4_q)={vpl} v(xcol.xbl.xcell4_q_bar)=0
++   v(xcol.xbl.xcell5_q)={vpl} v(xcol.xbl.xcell5_q_bar)=0
++   v(xcol.xbl.xcell6_q)=0     v(xcol.xbl.xcell6_q_bar)={vpl}
++   v(xcol.xbl.xcell7_q)={vpl} v(xcol.xbl.xcell7_q_bar)=0
 +   v(xcol.xsa.hold)={vdd}     v(xcol.xsa.hold_n)=0
 
 .control
 save v(out) v(bl) v(pl) v(rst) v(sae) v(dout) v(vref) v(busy) v(done) v(xcol.xdum.storage)
 +    v(code0) v(code1) v(code2) v(code3) v(xcol.xsa.set) v(xcol.xsa.clear)
 +    v(vdda) v(vpla) i(vdda) i(vpla)
-+    v(xcol.xbl.xcell0.q) v(xcol.xbl.xcell1.q) v(xcol.xbl.xcell2.q) v(xcol.xbl.xcell3.q)
-+    v(xcol.xbl.xcell4.q) v(xcol.xbl.xcell5.q) v(xcol.xbl.xcell6.q) v(xcol.xbl.xcell7.q)
-let stop = 50n + 10*cycle
++    v(xcol.xbl.xcell0_q) v(xcol.xbl.xcell1_q) v(xcol.xbl.xcell2_q) v(xcol.xbl.xcell3_q)
++    v(xcol.xbl.xcell4_q) v(xcol.xbl.xcell5_q) v(xcol.xbl.xcell6_q) v(xcol.xbl.xcell7_q)
+let stop = 50n + 11*cycle
 tran 100p $&stop
 
 let supply  = v(vdda)[0]
@@ -109,7 +110,7 @@ let plate   = v(vpla)[0]
 let half    = supply/2
 let plhalf  = plate/2
 let decision = abs(v(xcol.xsa.set) - v(xcol.xsa.clear))
-let pattern = 0*vector(6)
+let pattern = 0*vector(7)
 let pattern[0] = 1
 let pattern[2] = 1
 let pattern[3] = 1
@@ -122,14 +123,14 @@ let written[3] = 1
 let written[6] = 1
 let before = vector(8)
 let stored = vector(8)
-meas tran p0 find v(xcol.xbl.xcell0.q) at=1.4n
-meas tran p1 find v(xcol.xbl.xcell1.q) at=6.4n
-meas tran p2 find v(xcol.xbl.xcell2.q) at=11.4n
-meas tran p3 find v(xcol.xbl.xcell3.q) at=16.4n
-meas tran p4 find v(xcol.xbl.xcell4.q) at=21.4n
-meas tran p5 find v(xcol.xbl.xcell5.q) at=26.4n
-meas tran p6 find v(xcol.xbl.xcell6.q) at=31.4n
-meas tran p7 find v(xcol.xbl.xcell7.q) at=36.4n
+meas tran p0 find v(xcol.xbl.xcell0_q) at=1.4n
+meas tran p1 find v(xcol.xbl.xcell1_q) at=6.4n
+meas tran p2 find v(xcol.xbl.xcell2_q) at=11.4n
+meas tran p3 find v(xcol.xbl.xcell3_q) at=16.4n
+meas tran p4 find v(xcol.xbl.xcell4_q) at=21.4n
+meas tran p5 find v(xcol.xbl.xcell5_q) at=26.4n
+meas tran p6 find v(xcol.xbl.xcell6_q) at=31.4n
+meas tran p7 find v(xcol.xbl.xcell7_q) at=36.4n
 let before[0] = p0 gt plhalf
 let before[1] = p1 gt plhalf
 let before[2] = p2 gt plhalf
@@ -138,14 +139,14 @@ let before[4] = p4 gt plhalf
 let before[5] = p5 gt plhalf
 let before[6] = p6 gt plhalf
 let before[7] = p7 gt plhalf
-meas tran q0 find v(xcol.xbl.xcell0.q) at=48n
-meas tran q1 find v(xcol.xbl.xcell1.q) at=48n
-meas tran q2 find v(xcol.xbl.xcell2.q) at=48n
-meas tran q3 find v(xcol.xbl.xcell3.q) at=48n
-meas tran q4 find v(xcol.xbl.xcell4.q) at=48n
-meas tran q5 find v(xcol.xbl.xcell5.q) at=48n
-meas tran q6 find v(xcol.xbl.xcell6.q) at=48n
-meas tran q7 find v(xcol.xbl.xcell7.q) at=48n
+meas tran q0 find v(xcol.xbl.xcell0_q) at=48n
+meas tran q1 find v(xcol.xbl.xcell1_q) at=48n
+meas tran q2 find v(xcol.xbl.xcell2_q) at=48n
+meas tran q3 find v(xcol.xbl.xcell3_q) at=48n
+meas tran q4 find v(xcol.xbl.xcell4_q) at=48n
+meas tran q5 find v(xcol.xbl.xcell5_q) at=48n
+meas tran q6 find v(xcol.xbl.xcell6_q) at=48n
+meas tran q7 find v(xcol.xbl.xcell7_q) at=48n
 let stored[0] = q0 gt plhalf
 let stored[1] = q1 gt plhalf
 let stored[2] = q2 gt plhalf
@@ -179,7 +180,7 @@ meas tran dummy_out find v(out) at=$&first_strobe
 meas tran reference find v(vref) at=$&first_strobe
 let code = (c0 gt half) + 2*(c1 gt half) + 4*(c2 gt half) + 8*(c3 gt half)
 
-* reads of cells 0 to 5
+* reads of cells 0 to 5, then cell 1 again
 let errors   = 0
 let out_zero = 10
 let out_one  = -10
@@ -191,10 +192,10 @@ let blmin    = 10
 let rstsae   = 100
 let previous = -1
 let read = 0
-let bits = 0*vector(6)
-let levels = vector(6)
+let bits = 0*vector(7)
+let levels = vector(7)
 let k = 0
-while k lt 6
+while k lt 7
   let t0 = 50n + cycle*(4 + k)
   let at_sae = t0 + t_sae
   let at_late = t0 + t_rst_end - 0.5n
@@ -257,12 +258,9 @@ while k lt 6
   let k = k + 1
 end
 
-* Memory of the last read: the "0" reads after a "1" (cells 1 and 4) against
-* the "0" read after a "0" (cell 5)
-let memory = levels[1] - levels[5]
-if abs(levels[4] - levels[5]) gt abs(memory)
-  let memory = levels[4] - levels[5]
-end
+* Memory of the last read: cell 1's "0" read after a "1" (cell 0) against
+* its "0" read after a "0" (cell 5), so that cells that differ do not count
+let memory = levels[1] - levels[6]
 
 * Unselected dummy: its storage node follows PL through the 96 fF
 let reads_from = 50n + 4*cycle

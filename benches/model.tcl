@@ -155,6 +155,16 @@ proc capacitance {text cell pair} {
     return $total
 }
 
+# A cell's storage capacitor to one plate. The schematic has the cell as a
+# subcircuit of its own; the drawn bitline is extracted flat, and cell 0's nets
+# keep their names behind its instance name.
+proc cell_capacitance {text plate} {
+    if {[regexp -nocase -line {^\.subckt\s+kairel_cell\s} $text]} {
+        return [capacitance $text kairel_cell [list storage $plate]]
+    }
+    return [capacitance $text kairel_bitline [list xcell0_storage xcell0_$plate]]
+}
+
 # ------------------------------------------------------------------------------
 # Model run
 # ------------------------------------------------------------------------------
@@ -217,8 +227,8 @@ if {[catch {
     # Capacitors
     set text [results::read_log $netlist]
     set c_f     [expr {[capacitance $text kairel_preamp {bl fb}]}]
-    set c_one   [capacitance $text kairel_cell {storage plate_one}]
-    set c_zero  [capacitance $text kairel_cell {storage plate_zero}]
+    set c_one   [cell_capacitance $text plate_one]
+    set c_zero  [cell_capacitance $text plate_zero]
     set c_dummy [capacitance $text kairel_dummy {storage pl}]
 
     # Transistor read after trim

@@ -79,14 +79,14 @@ XCos  vos  0  cap_cmim  w=9.947u  l=9.947u  $ 150.0 fF, C_OS and its switches
 * Each cell latch starts opposite to its datum, so that every write must flip
 * it and the plate load is that of the written pattern. The shifters of the
 * driver, the data and the write enables are decided by their inputs.
-.ic v(xbitline.xcell0.q)=0     v(xbitline.xcell0.q_bar)={vpl}
-+   v(xbitline.xcell1.q)={vpl} v(xbitline.xcell1.q_bar)=0
-+   v(xbitline.xcell2.q)=0     v(xbitline.xcell2.q_bar)={vpl}
-+   v(xbitline.xcell3.q)=0     v(xbitline.xcell3.q_bar)={vpl}
-+   v(xbitline.xcell4.q)={vpl} v(xbitline.xcell4.q_bar)=0
-+   v(xbitline.xcell5.q)={vpl} v(xbitline.xcell5.q_bar)=0
-+   v(xbitline.xcell6.q)=0     v(xbitline.xcell6.q_bar)={vpl}
-+   v(xbitline.xcell7.q)={vpl} v(xbitline.xcell7.q_bar)=0
+.ic v(xbitline.xcell0_q)=0     v(xbitline.xcell0_q_bar)={vpl}
++   v(xbitline.xcell1_q)={vpl} v(xbitline.xcell1_q_bar)=0
++   v(xbitline.xcell2_q)=0     v(xbitline.xcell2_q_bar)={vpl}
++   v(xbitline.xcell3_q)=0     v(xbitline.xcell3_q_bar)={vpl}
++   v(xbitline.xcell4_q)={vpl} v(xbitline.xcell4_q_bar)=0
++   v(xbitline.xcell5_q)={vpl} v(xbitline.xcell5_q_bar)=0
++   v(xbitline.xcell6_q)=0     v(xbitline.xcell6_q_bar)={vpl}
++   v(xbitline.xcell7_q)={vpl} v(xbitline.xcell7_q_bar)=0
 
 * ------------------------------------------------------------------------------
 * Run and figures

@@ -5,6 +5,8 @@ Kairel sense amplifier offset and decision time
 
 .include ../cells/kairel_sa.spice
 
+.param vin = 0
+
 * ------------------------------------------------------------------------------
 * Supplies
 * ------------------------------------------------------------------------------
@@ -20,10 +22,10 @@ Xstrobe  sae        strobe_in  vdd 0 sg13g2_buf_2
 * ------------------------------------------------------------------------------
 * Preamplifier output stand-in
 * ------------------------------------------------------------------------------
-* Strobe 0 sees +50 mV and clears DOUT, and strobe 1 sees -20 mV for the decision
-* time. From strobe 2 the input falls by 0.5 mV a strobe from +12 mV.
+* Strobe 0 sees +100 mV and clears DOUT, and strobe 1 sees vin, so every run
+* decides from the same cleared state.
 Vbase    base       0          {0.45*vdd}
-Vinput   out_src    base       PWL(0 50m 4.5n 50m 4.6n -20m 15n -20m 15.1n 12m 22n 12m 502n -12m)
+Vinput   out_src    base       PWL(0 100m 4.5n 100m 4.6n {vin})
 Rout     out_src    out        2k
 Cout     out        0          300f
 
@@ -47,16 +49,56 @@ Xload    dout_n     dout       vdd 0 sg13g2_inv_1
 
 .control
 save v(vdd) v(out) v(vref) v(sae) v(dout) i(vsa)
-tran 5p 505n
 
+* ------------------------------------------------------------------------------
+* Offset by bisection
+* ------------------------------------------------------------------------------
+* Ten halvings of +-50 mV leave an interval of 0.1 mV. DOUT is set when OUT
+* is below the trip point.
+set lo = -0.05
+set hi = 0.05
+repeat 10
+  let mid = ($lo + $hi)/2
+  set mid = "$&mid"
+  alterparam vin = $mid
+  reset
+  tran 10p 15.5n
+  meas tran level find v(dout) at=15.5n
+  if level > v(vdd)[0]/2
+    set lo = "$mid"
+  else
+    set hi = "$mid"
+  end
+end
+let offset = 500*($lo + $hi)
+set offset = "$&offset"
+
+* ------------------------------------------------------------------------------
+* Decision time, kickback and energy
+* ------------------------------------------------------------------------------
+* Overdrive is taken below the trip point, so the figures stay measurable on
+* a latch with a large offset.
+let overdrive = $offset/1000 - 0.002
+set overdrive = "$&overdrive"
+alterparam vin = $overdrive
+reset
+tran 5p 22n
 let half = v(vdd)[0]/2
+meas tran t_sae  when v(sae)=$&half  rise=2
+meas tran t_dout when v(dout)=$&half rise=1 from=11n to=21n
+let decision_2mv = (t_dout - t_sae)*1e9
+set decision_2mv = "$&decision_2mv"
 
-* Decision time, strobe 1
+let overdrive = $offset/1000 - 0.02
+set overdrive = "$&overdrive"
+alterparam vin = $overdrive
+reset
+tran 5p 22n
+let half = v(vdd)[0]/2
 meas tran t_sae  when v(sae)=$&half  rise=2
 meas tran t_dout when v(dout)=$&half rise=1 from=11n to=21n
 let decision = (t_dout - t_sae)*1e9
 
-* Kickback and energy, strobe 1
 meas tran out_start find v(out) at=12n
 meas tran out_max   max  v(out) from=12n to=14.9n
 meas tran out_min   min  v(out) from=12n to=14.9n
@@ -64,19 +106,9 @@ let kick = 1000*max(out_max - out_start, out_start - out_min)
 meas tran charge integ i(vsa) from=12n to=22n
 let energy = -charge*v(vdd)[0]*1e12
 
-* Offset, first strobe of the ramp that sets DOUT
-meas tran t_flip when v(dout)=$&half rise=1 from=15n
-let strobe = floor((t_flip - 2e-9)/10e-9)
-let t_hit  = 2e-9 + strobe*10e-9
-let t_miss = t_hit - 10e-9
-meas tran out_hit  find v(out)  at=$&t_hit
-meas tran ref_hit  find v(vref) at=$&t_hit
-meas tran out_miss find v(out)  at=$&t_miss
-meas tran ref_miss find v(vref) at=$&t_miss
-let offset = 500*((out_hit - ref_hit) + (out_miss - ref_miss))
-
+echo "offset_mv = $offset"
 echo "decision_ns = $&decision"
-echo "offset_mv = $&offset"
+echo "decision_2mv_ns = $decision_2mv"
 echo "kick_mv = $&kick"
 echo "energy_pj = $&energy"
 .endc

@@ -75,29 +75,29 @@ Xdown  ple ose rst sae vref 0 wl0 wl1 0 0 0 0 0 0 d
 .ic v(xup.xdrv.pl_level)=0.4                v(xup.xdrv.pl_level_bar)=0
 +   v(xup.xdrv.os_level)=0.4                v(xup.xdrv.os_level_bar)=0
 +   v(xup.xbl.data_level)=0.4               v(xup.xsa.hold_n)=0.4
-+   v(xup.xbl.xcell0.q_bar)=0.4             v(xup.xbl.xcell1.q)=0.4
-+   v(xup.xbl.xcell2.q)=0.4                 v(xup.xbl.xcell3.q)=0.4
-+   v(xup.xbl.xcell4.q)=0.4                 v(xup.xbl.xcell5.q)=0.4
-+   v(xup.xbl.xcell6.q)=0.4                 v(xup.xbl.xcell7.q)=0.4
-+   v(xup.xbl.xcell0.we_level_bar)=0.4      v(xup.xbl.xcell1.we_level_bar)=0.4
-+   v(xup.xbl.xcell2.we_level_bar)=0.4      v(xup.xbl.xcell3.we_level_bar)=0.4
-+   v(xup.xbl.xcell4.we_level_bar)=0.4      v(xup.xbl.xcell5.we_level_bar)=0.4
-+   v(xup.xbl.xcell6.we_level_bar)=0.4      v(xup.xbl.xcell7.we_level_bar)=0.4
++   v(xup.xbl.xcell0_q_bar)=0.4             v(xup.xbl.xcell1_q)=0.4
++   v(xup.xbl.xcell2_q)=0.4                 v(xup.xbl.xcell3_q)=0.4
++   v(xup.xbl.xcell4_q)=0.4                 v(xup.xbl.xcell5_q)=0.4
++   v(xup.xbl.xcell6_q)=0.4                 v(xup.xbl.xcell7_q)=0.4
++   v(xup.xbl.xcell0_we_level_bar)=0.4      v(xup.xbl.xcell1_we_level_bar)=0.4
++   v(xup.xbl.xcell2_we_level_bar)=0.4      v(xup.xbl.xcell3_we_level_bar)=0.4
++   v(xup.xbl.xcell4_we_level_bar)=0.4      v(xup.xbl.xcell5_we_level_bar)=0.4
++   v(xup.xbl.xcell6_we_level_bar)=0.4      v(xup.xbl.xcell7_we_level_bar)=0.4
 +   v(xdown.xdrv.pl_level)=0                v(xdown.xdrv.pl_level_bar)=0.4
 +   v(xdown.xdrv.os_level)=0                v(xdown.xdrv.os_level_bar)=0.4
 +   v(xdown.xbl.data_level_bar)=0.4         v(xdown.xsa.hold_n)=0.4
-+   v(xdown.xbl.xcell0.q_bar)=0.4           v(xdown.xbl.xcell1.q)=0.4
-+   v(xdown.xbl.xcell2.q)=0.4               v(xdown.xbl.xcell3.q)=0.4
-+   v(xdown.xbl.xcell4.q)=0.4               v(xdown.xbl.xcell5.q)=0.4
-+   v(xdown.xbl.xcell6.q)=0.4               v(xdown.xbl.xcell7.q)=0.4
-+   v(xdown.xbl.xcell0.we_level_bar)=0.4    v(xdown.xbl.xcell1.we_level_bar)=0.4
-+   v(xdown.xbl.xcell2.we_level_bar)=0.4    v(xdown.xbl.xcell3.we_level_bar)=0.4
-+   v(xdown.xbl.xcell4.we_level_bar)=0.4    v(xdown.xbl.xcell5.we_level_bar)=0.4
-+   v(xdown.xbl.xcell6.we_level_bar)=0.4    v(xdown.xbl.xcell7.we_level_bar)=0.4
++   v(xdown.xbl.xcell0_q_bar)=0.4           v(xdown.xbl.xcell1_q)=0.4
++   v(xdown.xbl.xcell2_q)=0.4               v(xdown.xbl.xcell3_q)=0.4
++   v(xdown.xbl.xcell4_q)=0.4               v(xdown.xbl.xcell5_q)=0.4
++   v(xdown.xbl.xcell6_q)=0.4               v(xdown.xbl.xcell7_q)=0.4
++   v(xdown.xbl.xcell0_we_level_bar)=0.4    v(xdown.xbl.xcell1_we_level_bar)=0.4
++   v(xdown.xbl.xcell2_we_level_bar)=0.4    v(xdown.xbl.xcell3_we_level_bar)=0.4
++   v(xdown.xbl.xcell4_we_level_bar)=0.4    v(xdown.xbl.xcell5_we_level_bar)=0.4
++   v(xdown.xbl.xcell6_we_level_bar)=0.4    v(xdown.xbl.xcell7_we_level_bar)=0.4
 
 .control
 save v(pl_up) v(pl_down) v(vos_up) v(vos_down) v(dout_up) v(dout_down) v(vdda) v(vpla)
-+    v(xup.xbl.xcell0.q) v(xup.xbl.xcell1.q) v(xdown.xbl.xcell0.q) v(xdown.xbl.xcell1.q)
++    v(xup.xbl.xcell0_q) v(xup.xbl.xcell1_q) v(xdown.xbl.xcell0_q) v(xdown.xbl.xcell1_q)
 
 let errors = 0
 let write_errors = 0
@@ -127,14 +127,14 @@ while run lt 2
 
   * cell 0 is written "1" and cell 1 "0"; each must flip
   let plhalf = v(vpla)[length(v(vpla)) - 1]/2
-  meas tran up0_before find v(xup.xbl.xcell0.q) at=1.2014u
-  meas tran up1_before find v(xup.xbl.xcell1.q) at=1.2064u
-  meas tran down0_before find v(xdown.xbl.xcell0.q) at=1.2014u
-  meas tran down1_before find v(xdown.xbl.xcell1.q) at=1.2064u
-  meas tran up0_after find v(xup.xbl.xcell0.q) at=1.248u
-  meas tran up1_after find v(xup.xbl.xcell1.q) at=1.248u
-  meas tran down0_after find v(xdown.xbl.xcell0.q) at=1.248u
-  meas tran down1_after find v(xdown.xbl.xcell1.q) at=1.248u
+  meas tran up0_before find v(xup.xbl.xcell0_q) at=1.2014u
+  meas tran up1_before find v(xup.xbl.xcell1_q) at=1.2064u
+  meas tran down0_before find v(xdown.xbl.xcell0_q) at=1.2014u
+  meas tran down1_before find v(xdown.xbl.xcell1_q) at=1.2064u
+  meas tran up0_after find v(xup.xbl.xcell0_q) at=1.248u
+  meas tran up1_after find v(xup.xbl.xcell1_q) at=1.248u
+  meas tran down0_after find v(xdown.xbl.xcell0_q) at=1.248u
+  meas tran down1_after find v(xdown.xbl.xcell1_q) at=1.248u
   let unflipped_writes = unflipped_writes + (up0_before gt plhalf) + (down0_before gt plhalf)
   let unflipped_writes = unflipped_writes + (up1_before lt plhalf) + (down1_before lt plhalf)
   let write_errors = write_errors + (up0_after lt plhalf) + (down0_after lt plhalf)

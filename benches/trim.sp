@@ -60,19 +60,19 @@ Xcol   ple ose rst sae vref dwl wl0 wl1 0 0 0 0 0 0 d
 * hold latch starts at DOUT = 1, opposite to the first decision of the search
 * (codes below 8) and to the first cell read. The shifters of the wordline
 * drivers, the plate driver and the cells are decided by their inputs.
-.ic v(xcol.xbl.xcell0.q)={vpl} v(xcol.xbl.xcell0.q_bar)=0
-+   v(xcol.xbl.xcell1.q)=0     v(xcol.xbl.xcell1.q_bar)={vpl}
-+   v(xcol.xbl.xcell2.q)={vpl} v(xcol.xbl.xcell2.q_bar)=0
-+   v(xcol.xbl.xcell3.q)={vpl} v(xcol.xbl.xcell3.q_bar)=0
-+   v(xcol.xbl.xcell4.q)={vpl} v(xcol.xbl.xcell4.q_bar)=0
-+   v(xcol.xbl.xcell5.q)={vpl} v(xcol.xbl.xcell5.q_bar)=0
-+   v(xcol.xbl.xcell6.q)={vpl} v(xcol.xbl.xcell6.q_bar)=0
-+   v(xcol.xbl.xcell7.q)={vpl} v(xcol.xbl.xcell7.q_bar)=0
+.ic v(xcol.xbl.xcell0_q)={vpl} v(xcol.xbl.xcell0_q_bar)=0
++   v(xcol.xbl.xcell1_q)=0     v(xcol.xbl.xcell1_q_bar)={vpl}
++   v(xcol.xbl.xcell2_q)={vpl} v(xcol.xbl.xcell2_q_bar)=0
++   v(xcol.xbl.xcell3_q)={vpl} v(xcol.xbl.xcell3_q_bar)=0
++   v(xcol.xbl.xcell4_q)={vpl} v(xcol.xbl.xcell4_q_bar)=0
++   v(xcol.xbl.xcell5_q)={vpl} v(xcol.xbl.xcell5_q_bar)=0
++   v(xcol.xbl.xcell6_q)={vpl} v(xcol.xbl.xcell6_q_bar)=0
++   v(xcol.xbl.xcell7_q)={vpl} v(xcol.xbl.xcell7_q_bar)=0
 +   v(xcol.xsa.hold)={vdd}     v(xcol.xsa.hold_n)=0
 
 .control
 save v(out) v(vref) v(code0) v(code1) v(code2) v(code3) v(busy) v(vdda) v(vpla)
-+    v(xcol.xbl.xcell0.q) v(xcol.xbl.xcell0.q_bar) v(xcol.xbl.xcell1.q) v(xcol.xbl.xcell1.q_bar)
++    v(xcol.xbl.xcell0_q) v(xcol.xbl.xcell0_q_bar) v(xcol.xbl.xcell1_q) v(xcol.xbl.xcell1_q_bar)
 let stop = 50n + 6*cycle
 tran 100p $&stop
 
@@ -97,10 +97,10 @@ let mid_err_mv = 1000*abs((zero_out + one_out)/2 - reference)
 let mid_signed_mv = 1000*((zero_out + one_out)/2 - reference)
 
 * A lost write reads as the wrong level, so count it apart from the margin.
-meas tran zero_q find v(xcol.xbl.xcell0.q) at=$&zero_at
-meas tran zero_q_bar find v(xcol.xbl.xcell0.q_bar) at=$&zero_at
-meas tran one_q find v(xcol.xbl.xcell1.q) at=$&one_at
-meas tran one_q_bar find v(xcol.xbl.xcell1.q_bar) at=$&one_at
+meas tran zero_q find v(xcol.xbl.xcell0_q) at=$&zero_at
+meas tran zero_q_bar find v(xcol.xbl.xcell0_q_bar) at=$&zero_at
+meas tran one_q find v(xcol.xbl.xcell1_q) at=$&one_at
+meas tran one_q_bar find v(xcol.xbl.xcell1_q_bar) at=$&one_at
 let write_errors = 0
 if zero_q ge plhalf or zero_q_bar le plhalf
   let write_errors = write_errors + 1

@@ -19,8 +19,10 @@ Xsa   OUT VREF SAE DOUT VDD VSS kairel_sa
 * ------------------------------------------------------------------------------
 * Wire loads between blocks
 * ------------------------------------------------------------------------------
-XwBL  BL  VSS cparasitic c=6f   $ est. 40 um from the cells to the preamplifier
-XwPL  PL  VSS cparasitic c=25f  $ est. 150 um wide plate line along the column
+* Estimates until the column is drawn whole. BL and PL along the cells are
+* drawn in the bitline, so only the hops between blocks are left here.
+XwBL  BL  VSS cparasitic c=6f   $ est. 40 um from the array through the dummy to the preamplifier
+XwPL  PL  VSS cparasitic c=3f   $ est. 20 um from the driver to the array and on to the dummy
 XwVOS VOS VSS cparasitic c=12f  $ est. 80 um from the driver to the C_OS array
 XwOUT OUT VSS cparasitic c=4f   $ est. 25 um to the latch
 .ends kairel_column

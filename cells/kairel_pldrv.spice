@@ -8,8 +8,11 @@
 * Input complements
 * ------------------------------------------------------------------------------
 
-Xple_inv  ple_bar  PLE  VDD  VSS  sg13g2_inv_1
-Xose_inv  ose_bar  OSE  VDD  VSS  sg13g2_inv_1
+* The kit's sg13g2_inv_1, drawn as its two transistors
+XMple_inv_n  ple_bar  PLE  VSS  VSS  sg13_lv_nmos  w=0.74u  l=0.13u  as=0.2516p  ad=0.2516p  ps=2.16u  pd=2.16u  $ sg13g2_inv_1 n
+XMple_inv_p  ple_bar  PLE  VDD  VDD  sg13_lv_pmos  w=1.12u  l=0.13u  as=0.3808p  ad=0.3808p  ps=2.92u  pd=2.92u  $ sg13g2_inv_1 p
+XMose_inv_n  ose_bar  OSE  VSS  VSS  sg13_lv_nmos  w=0.74u  l=0.13u  as=0.2516p  ad=0.2516p  ps=2.16u  pd=2.16u  $ sg13g2_inv_1 n
+XMose_inv_p  ose_bar  OSE  VDD  VDD  sg13_lv_pmos  w=1.12u  l=0.13u  as=0.3808p  ad=0.3808p  ps=2.92u  pd=2.92u  $ sg13g2_inv_1 p
 
 * ------------------------------------------------------------------------------
 * VDD-absent detector

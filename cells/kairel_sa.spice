@@ -55,13 +55,4 @@ XNH4 hold_n    hold   VSS       VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.1
 XPO  DOUT      hold_n VDD       VDD sg13_lv_pmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u  $ a few std-cell inputs and wire
 XNO  DOUT      hold_n VSS       VSS sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  $ half of XPO
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-XW1  tail      VSS    cparasitic c=1f
-XW2  set       VSS    cparasitic c=1f
-XW3  clear     VSS    cparasitic c=1f
-XW4  sae_n     VSS    cparasitic c=2f
-XW5  DOUT      VSS    cparasitic c=2f
-
 .ends kairel_sa

@@ -7,12 +7,14 @@ Kairel Design Review Findings
 
 The architecture was reviewed before any circuit was designed, and the landed column was reviewed again
 by running it with cases of its own at the corners and crossings (R10 to R13) and by a review of those
-changes (R14 to R16). The signed-off column and the plan beyond the specification were reviewed last
-(R17 to R23). Of those, the shorter read cycle has taken R21 in its standard-mode part and the
-reviewer's minor finding on the reset time; the rest are listed in section 4 with the step that takes them. Each finding is listed below with the failing case, the fix taken and the run that
-covers it. Status gives what the latest runs show. Unless a status says otherwise, its figures come from
-the sign-off run ``signoff run signoff/kairel.toml``, in which the preamplifier is the extracted core and
-the other blocks are schematics. Single-bench runs are ``signoff sim signoff/kairel.toml BENCH --corner C``.
+changes (R14 to R16). The signed-off column and the plan beyond the specification were reviewed next
+(R17 to R23), and the shorter read cycle last (R24 to R31). The shorter read cycle has taken R21 in its
+standard-mode part and the reviewer's minor finding on the reset time, and the drawn leaves have taken the
+findings of section 4; the rest are listed in section 5 with the step that takes them. Each finding is listed below with the failing case, the fix taken and the run that
+covers it. The statuses of section 1 come from the sign-off run ``signoff run signoff/kairel.toml`` on
+the 41.5 ns cycle before the leaves were drawn, in which the preamplifier is the extracted core and the
+other blocks are schematics, unless a status says otherwise. They have not been rerun with every leaf
+extracted, except where section 4 gives new figures. Single-bench runs are ``signoff sim signoff/kairel.toml BENCH --corner C``.
 
 .. list-table::
    :header-rows: 1
@@ -185,11 +187,76 @@ section on the dummy storage node. No reliability analysis of it was run. The re
 planted faults aim at short rows. The two circuit faults are caught by trim_midpoint, the logic fault by
 logic_bench and the layout fault by the core's LVS, and none of them reruns the mismatch set.
 
-4 Open findings
+4 Findings on the drawn leaves
+==============================
+
+The review of the shorter read cycle (R24 to R31) and the open findings of the review before it are
+taken by three steps: the leaf blocks drawn, the high-signal mode and the column drawn as one macro. The
+first of them has taken the findings below. Their figures come from each block's own sign-off run
+(``signoff run signoff/BLOCK.toml``, the block extracted alone) and from the sign-off run of the column
+with every leaf extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 20 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R17
+     - sf_cold, data read: the unselected dummy's storage node follows the plate to 3.54 V
+     - minor
+     - withdrawn by R26: no capacitor to VSS
+     - dummy bench storage_peak_v at every corner; column bench dummy_peak_v
+     - printed: 2.91 to 3.50 V (dummy bench, extracted dummy); stated in the datasheet
+   * - R18
+     - the latch bench ramped its input over +-12 mV, so a larger offset failed the deck
+     - minor
+     - bisection over +-50 mV in ten steps
+     - sa bench offset_mv, clean and under sa_reference_width
+     - met: 0.64 to 0.73 mV clean (extracted latch); 30.6 to 49.2 mV under the fault at four corners,
+       and at fast_hot the fault takes the offset to the +50 mV end of the range (49.95 mV printed)
+   * - R23
+     - 3.6 V plate: the drawn bitline's background charge moves the trim midpoint
+     - serious
+     - BL shielded by VSS along the array, a cell's two plates at equal distance from BL, a plate_zero
+       finger that matches the storage node's coupling in both states
+     - bitline bench bg_zero_fc, bg_one_fc, bg_diff_fc; background bench mid_err_mv, row
+       background_midpoint (30 mV)
+     - met: background difference at most 0.012 fC (bitline bench); background midpoint BACKGROUND_FIGURES
+   * - R25
+     - drawn bitline: read_memory compared the "0" of different cells
+     - minor
+     - cell 1 is read again after a "0", and its two "0" reads are compared
+     - column bench memory_mv, row read_memory
+     - met: MEMORY_FIGURES
+   * - R26
+     - fast_hot: R17's capacitor costs 0.6 pJ a read against 0.12 pJ left
+     - minor
+     - no capacitor; the stress is stated
+     - dummy bench storage_peak_v; energy_corners
+     - the dummy has no capacitor. energy_corners is not met with every leaf extracted (ENERGY_FIGURES),
+       for reasons of the drawn driver and bitline (design notes, section 9)
+   * - dummy row
+     - the dummy's row of 1 % is 5.8 mV of midpoint
+     - minor
+     - row of 0.3 %
+     - dummy bench charge_err_pct, row dummy_charge
+     - met: -0.12 to +0.07 % (extracted dummy against a kit MIM of its schematic size)
+   * - VOS fall
+     - the driver's row covered the PL rise only
+     - minor
+     - the driver's own run prints the drawn VOS fall; the lowest BL is a row of its own
+     - pldrv_load bench vos_fall_ns; column bench bl_min_mv, row bl_lowest (above -250 mV)
+     - met: PL rise 0.58 to 1.03 ns, VOS fall 2.96 to 4.96 ns (extracted driver); lowest BL BLMIN_FIGURES
+
+5 Open findings
 ===============
 
-The findings of the last review that the shorter read cycle does not take are listed below with the step
-of the plan that takes each. None of them has been built or run yet.
+The findings below are taken by the later steps named beside them and have not been built or run yet.
 
 .. list-table::
    :header-rows: 1
@@ -199,14 +266,6 @@ of the plan that takes each. None of them has been built or run yet.
      - Failing case
      - Severity
      - Taken with
-   * - R17
-     - sf_cold, data read: the unselected dummy's storage node follows the plate to 3.54 V
-     - minor
-     - the leaf blocks drawn: a capacitor of about 96 fF from the dummy's storage node to VSS
-   * - R18
-     - the latch bench ramps its input over +-12 mV, so a larger offset fails the deck
-     - minor
-     - the leaf blocks drawn: bisection over +-50 mV in a fixed number of steps
    * - R19
      - slow_cold, standard mode: an lv switch in series with part of C_F is open in mid-rail
      - serious
@@ -223,7 +282,28 @@ of the plan that takes each. None of them has been built or run yet.
      - slow_cold, high-signal trim: a higher VREF starves the p-input latch
      - serious
      - the high-signal mode: VREF no higher than the latch allows, or a complementary pair
-   * - R23
-     - 3.6 V plate: the drawn bitline's background charge moves the trim midpoint
+   * - R24
+     - slow_cold, 1 pF added on BL: the 13 ns strobe loses up to a fifth of V_SIG
      - serious
-     - the leaf blocks drawn: BL shielded by VSS, the trim bench's background case
+     - the macro: the strobe for each bitline length in the datasheet, ``make sweep-long``
+   * - R27
+     - fast_hot: only the macro's own row would see the wiring between blocks
+     - serious
+     - the macro: the loads between blocks from its extraction in one bench include
+   * - R28
+     - sf_cold or fast_hot: routes between blocks couple PL and VOS onto nodes that the trim does not share
+     - serious
+     - the macro: VOS beside the C_OS array, couplings on the macro against budgets
+   * - R29
+     - the strobe for each bitline length chosen where neither midpoint nor energy binds
+     - serious
+     - the macro: ``make sweep-long`` at all five corners
+   * - R30
+     - CI cannot hold the three steps beyond the specification within its CPU budget
+     - serious
+     - the macro: 13,000 s of CPU, printed for each configuration by ``make test`` (already printed)
+   * - R31
+     - stacking the leaves sets the column pitch at the core's width
+     - serious
+     - the macro: the floorplan first, the core refolded to the column's width if needed. The leaves are
+       drawn at most 20.8 um wide (bitline), against 51.4 um for the core

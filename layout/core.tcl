@@ -40,66 +40,6 @@ proc device_pins {inst terms} {
     return $pins
 }
 
-# A short gate leaves its contact on Metal1 and takes its via clear of the
-# source and drain vias; returns the new pin height.
-proc gate_drop {x y dir} {
-    set y2 [expr {$y + $dir * 0.45}]
-    wire m1 0.2 $x $y $x $y2
-    rect m1 [expr {$x - 0.15}] [expr {$y2 - 0.15}] [expr {$x + 0.15}] [expr {$y2 + 0.15}]
-    cut 1 $x $y2
-    return $y2
-}
-
-# left-edge track packing
-proc pack_tracks {spans} {
-    set ends {}
-    set result {}
-    foreach span [lsort -real -index 1 $spans] {
-        lassign $span net lo hi
-        set placed 0
-        for {set k 0} {$k < [llength $ends]} {incr k} {
-            if {[lindex $ends $k] + 0.45 < $lo} {
-                lset ends $k $hi
-                dict set result $net $k
-                set placed 1
-                break
-            }
-        }
-        if {!$placed} {
-            dict set result $net [llength $ends]
-            lappend ends $hi
-        }
-    }
-    return $result
-}
-
-# riser places
-set risers {}
-proc claim_riser {x_want ylo yhi {lo -1e9} {hi 1e9}} {
-    global risers
-    set steps {0}
-    for {set i 1} {$i <= 60} {incr i} { lappend steps $i -$i }
-    foreach step $steps {
-        set x [expr {round(($x_want + 0.1 * $step) / 0.01) * 0.01}]
-        if {$x < $lo || $x > $hi} continue
-        set clash 0
-        foreach r $risers {
-            lassign $r rx rlo rhi
-            if {abs($rx - $x) < 0.52 && $rlo < $yhi + 0.6 && $ylo < $rhi + 0.6} { set clash 1; break }
-        }
-        if {!$clash} {
-            lappend risers [list $x $ylo $yhi]
-            return $x
-        }
-    }
-    error "no riser room near $x_want in \[$lo, $hi\] over $ylo..$yhi"
-}
-
-proc reserve_riser {x ylo yhi} {
-    global risers
-    lappend risers [list $x $ylo $yhi]
-}
-
 # Rows hold {inst kind params terms}, {gap width} or {at x}; capacity is the track
 # count of each channel; an exit {net channel x} takes a net's track to a
 # riser of the caller's. Returns the track heights by net and channel.

@@ -90,6 +90,24 @@ test capacitance-after-ends {a MIM after the cell's .ends stays out} -body {
         96.0037335 1e-9
 } -result 1
 
+# A cell subcircuit (schematic) and the flat drawn bitline (extraction), with
+# unequal plates so that a swapped plate or cell shows
+set cell_schematic ".subckt kairel_cell BL PL WL\nXCone storage plate_one cap_cmim w=10u l=10u\nXCzero storage plate_zero cap_cmim w=5u l=5u\n.ends\n"
+set cell_flat ".subckt kairel_bitline BL PL\nX1 xcell1_storage xcell1_plate_one cap_cmim w=2u l=2u\nX2 xcell0_storage xcell0_plate_one cap_cmim l=10u w=10u\nC3 xcell0_storage xcell0_plate_one 0.25f\nX4 xcell0_storage xcell0_plate_zero cap_cmim w=5u l=5u\n.ends\n"
+test cell-capacitance-schematic {the cell subcircuit of the schematic} -body {
+    list [within [cell_capacitance $cell_schematic plate_one] [mim_ff 10 10] 1e-9] \
+         [within [cell_capacitance $cell_schematic plate_zero] [mim_ff 5 5] 1e-9]
+} -result {1 1}
+
+test cell-capacitance-extracted {cell 0 of the flat extracted bitline, with its strays} -body {
+    list [within [cell_capacitance $cell_flat plate_one] [expr {[mim_ff 10 10] + 0.25}] 1e-9] \
+         [within [cell_capacitance $cell_flat plate_zero] [mim_ff 5 5] 1e-9]
+} -result {1 1}
+
+test cell-capacitance-missing {a bitline without cell 0's capacitor is an error} -body {
+    catch {cell_capacitance ".subckt kairel_bitline BL PL\n.ends\n" plate_one}
+} -result 1
+
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------

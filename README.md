@@ -17,70 +17,106 @@ The column is shown below. Clocks, wordlines and VREF come from the testbench th
    RST OSE PLE          WL[7:0] D WE[7:0]       DWL                  SAE        VREF
     |   |   |               |                    |                    |           |
     |  +v---v-----------+   |  +--------------+  |  +--------------+  |  +--------v--+
-    |  | kairel_pldrv   |PL-+->| kairel_bitline|  +->| kairel_dummy |  +->| kairel_sa  |--> DOUT
-    |  | shifters, hv   |--+-->| 8 FE cells    |     | 96 fF        |     | StrongARM, |
+    |  | kairel_pldrv * |PL-+->| kairel_bitline|  +->| kairel_dummy*|  +->| kairel_sa *|--> DOUT
+    |  | shifters, hv   |--+-->| 8 FE cells  * |     | 96 fF        |     | StrongARM, |
     |  | tapered chains |  |   +------+-------+     +------+-------+     | p-input    |
     |  +----------------+  |VOS       | BL                 | BL          +-----^------+
     |                      |   +------v--------------------v---------+         | OUT
-    +----------------------+-->| kairel_preamp                       |---------+
+    +----------------------+-->| kairel_preamp *                     |---------+
                                | inverter, reset, C_C, C_F, BL reset |
                                | C_OS base, 4 binary bits, half step |<-- CODE[3:0], BUSY -- kairel_trim
                                | hv switches, level shifters         |       (SAR, SystemVerilog)
                                +-------------------------------------+
+   * drawn in Magic Tcl, with its own sign-off configuration and LEF
 ```
 
-Each block is one SPICE subcircuit in `cells/`, and `cells/kairel_column.spice` wires them with their
-wire loads. The trim logic is `rtl/kairel_trim.sv`, co-simulated in ngspice through d_cosim on Icarus. The
-preamplifier with its trim array is drawn in Magic Tcl (`layout/core.tcl`) from the kit's device
-generators, 51.4 by 50.6 um (2,602 um2), and every sign-off row simulates its extracted netlist. The
+Each block is one SPICE subcircuit in `cells/`, and `cells/kairel_column.spice` wires them with the
+estimated wire loads between them, which stay until the column is drawn whole. The trim logic is
+`rtl/kairel_trim.sv`, co-simulated in ngspice through d_cosim on Icarus. Every analog leaf is drawn by a
+short Magic Tcl script in `layout/` from the kit's device generators, sourcing the drawing primitives of
+`layout/primitives.tcl`, and every sign-off row of the column simulates their extracted netlists. The
 real-number model of the column is `model/kairel_column.sv`, whose parameters come from block benches at
 each corner, and the datasheet is `doc/datasheet.rst`, built by `make datasheet` from the runs.
 
-![Drawn core](doc/plots/core_layout.png)
+Each drawn block is signed off on its own by `signoff run signoff/BLOCK.toml` (kind analog, the five
+corners, the block extracted alone), which checks KLayout DRC, LVS in netgen, the LEF abstract that Magic
+writes from the same layout, and one row on the block. The sizes are Magic's (`make layout`), and every
+configuration ends SIGNOFF PASS, each in the run of the table.
+
+| Block | Configuration | Size (um) | Area (um2) | Row on the block alone | Figure, extracted, five corners |
+|---|---|---|---|---|---|
+| kairel_pldrv | pldrv.toml | 19.72 x 56.72 | 1,119 | PL 10 to 90 % rise into 500 fF, at most 1.5 ns | 0.58 to 1.03 ns |
+| kairel_bitline | bitline.toml | 20.80 x 108.10 | 2,248 | write errors, cells preset opposite, WE cut to 1.4 ns | 0 |
+| kairel_dummy | dummy.toml | 12.56 x 12.00 | 151 | charge at the PL edge against a kit MIM of 96 fF, within 0.3 % | -0.12 to +0.07 % |
+| kairel_preamp | core.toml | 51.39 x 50.64 | 2,602 | closed-loop step for 96 fF x VPL, at least 400 mV | 415.5 to 481.4 mV |
+| kairel_sa | sa.toml | 13.20 x 15.79 | 208 | systematic offset by bisection, within +-2 mV | +0.64 to +0.73 mV |
+
+The block runs print more. The driver's VOS fall into 150 fF takes 2.96 to 4.96 ns. The drawn bitline
+has 23.8 to 24.0 fF on BL against the 25 fF of the plan, and a PL swing puts 4.7 to 5.7 fC onto a held BL
+from the unselected cells, the same within 0.012 fC whether they hold "0" or "1". The latch decides 20 mV
+in 0.43 to 1.38 ns and 2 mV in 0.53 to 1.99 ns, and the unselected dummy's storage node peaks at 2.91 to
+3.50 V. The latch's planted layout fault, which moves the Metal3 that balances drain_out onto drain_ref,
+is caught by its row at four corners (1.90 to 2.88 mV), and the dummy's planted fault by its row.
+
+![Drawn blocks, from the left: driver, bitline, dummy, core, latch](doc/plots/blocks_layout.png)
+
 
 ## 2 Results
 
-The table below gives most figures at the five corners twice. The extracted figures come from the sign-off
-run `signoff run signoff/kairel.toml`, in which the preamplifier is the extracted core and the other
-blocks are schematics. The schematic figures come from `signoff sim signoff/kairel.toml BENCH --corner C
---schematic` on the same sources (the schematic corner set of `make datasheet`). The limits are those of
-the specification, except the energy at every corner and the read memory, which are rows of the
-project's own in `signoff/kairel.toml`.
+The table below gives most figures at the five corners. The extracted figures come from the sign-off run
+`signoff run signoff/kairel.toml` on the current sources, in which every leaf (the plate-line driver, the
+bitline, the dummy, the preamplifier core and the latch) is its extracted layout and the wiring between
+them is estimated. The core-only figures come from the same run before the leaves were drawn (commit
+7a2a4d5, the preamplifier extracted and the other blocks schematics). The schematic figures come from
+`signoff sim signoff/kairel.toml BENCH --corner C --schematic` on the current sources. The limits are
+those of the specification, except the energy at every corner, the read memory, the lowest BL, the
+background midpoint and the start-up peaks, which are rows of the project's own in
+`signoff/kairel.toml`.
 
 | Figure | Netlist | typ | slow_cold | fast_hot | sf_cold | fs_hot | Limit |
 |---|---|---|---|---|---|---|---|
 | Read errors, pattern 1,0,1,1,0,0 | extracted | 0 | 0 | 0 | 0 | 0 | 0 |
-| | schematic | 0 | 0 | 0 | 0 | 0 | |
-| V_SIG (mV) | extracted | 484.4 | 435.7 | 513.4 | 529.9 | 431.7 | at least 400 |
-| | schematic | 488.2 | 442.0 | 517.8 | 534.2 | 436.9 | |
-| Read time, PL edge to latched data (ns) | extracted | 12.50 | 12.90 | 12.33 | 12.77 | 12.27 | at most 25 (stretch 15) |
-| | schematic | 12.50 | 12.90 | 12.33 | 12.77 | 12.28 | |
-| Energy per read (pJ) | extracted | 12.2 | 9.4 | 15.9 | 13.5 | 9.7 | at most 16 (typ: specification; every corner: own row) |
-| | schematic | 11.3 | 8.7 | 14.7 | 12.5 | 8.9 | |
-| Read memory, "0" after "1" (mV) | extracted | 0.00 | 1.58 | 0.01 | 0.09 | 0.27 | at most 2 (own row) |
-| | schematic | 0.01 | 1.37 | 0.01 | 0.08 | 0.13 | |
-| Trim code | extracted | 5 | 5 | 5 | 4 | 6 |  |
-| | schematic | 6 | 6 | 6 | 5 | 7 | |
-| Midpoint error after trim (mV) | extracted | 6.0 | 3.3 | 6.2 | 10.5 | 4.6 | at most 30 |
-| | schematic | 8.9 | 3.5 | 0.7 | 7.8 | 5.1 | |
-| V_SIG change, 0 to 200 fF added (%) | extracted | 1.33 | 3.11 | 1.50 | 1.43 | 2.36 | at most 8 |
-| Phase margin, 200 fF added (deg) | extracted | 102.3 | 99.6 | 104.0 | 100.5 | 102.6 | at least 55 |
-| | schematic | 104.4 | 100.7 | 106.5 | 101.9 | 104.5 | |
-| Phase margin, nothing added (deg) | extracted | 106.1 | 102.7 | 107.2 | 103.7 | 106.1 |  |
-| | schematic | 111.0 | 105.8 | 112.1 | 107.5 | 110.9 | |
-| Lowest BL after the VOS fall (mV) | extracted | -113 | -153 | -95 | -170 | -102 | above -250 |
-| | schematic | -154 | -200 | -129 | -219 | -134 | |
+| | core only | 0 | 0 | 0 | 0 | 0 | |
+| | schematic | SCH_ERRORS |
+| V_SIG (mV) | extracted | 481.1 | 430.6 | 507.9 | 526.3 | 426.8 | at least 400 |
+| | core only | 484.4 | 435.7 | 513.4 | 529.9 | 431.7 | |
+| | schematic | SCH_VSIG |
+| Read time, PL edge to latched data (ns) | extracted | 12.29 | 12.88 | 12.07 | 12.69 | 11.95 | at most 25 (stretch 15) |
+| | core only | 12.50 | 12.90 | 12.33 | 12.77 | 12.27 | |
+| Energy per read (pJ) | extracted | 13.6 | 10.6 | 17.5 | 15.3 | 10.8 | at most 16 (typ: specification; every corner: own row, unmet) |
+| | core only | 12.2 | 9.4 | 15.9 | 13.5 | 9.7 | |
+| | schematic | SCH_ENERGY |
+| Read memory, one cell's "0" after "1" (mV) | extracted | 0.01 | 1.64 | 0.01 | 0.10 | 0.11 | at most 2 (own row) |
+| Trim code | extracted | 6 | 5 | 5 | 5 | 7 |  |
+| | schematic | SCH_CODE |
+| Midpoint error after trim (mV) | extracted | 1.3 | 9.4 | 12.1 | 6.1 | 1.5 | at most 30 |
+| | core only | 6.0 | 3.3 | 6.2 | 10.5 | 4.6 | |
+| | schematic | SCH_MID |
+| Midpoint error, background changed after trim (mV) | extracted | 0.9 | 9.1 | 11.7 | 5.7 | 1.2 | at most 30 (own row) |
+| V_SIG change, 0 to 200 fF added (%) | extracted | 1.38 | 3.53 | 1.50 | 1.51 | 2.70 | at most 8 |
+| Phase margin, 200 fF added (deg) | extracted | 102.2 | 99.6 | 103.8 | 100.5 | 102.5 | at least 55 |
+| Phase margin, nothing added (deg) | extracted | 105.7 | 102.6 | 106.7 | 103.5 | 105.8 |  |
+| Lowest BL after the VOS fall (mV) | extracted | -112 | -148 | -92 | -164 | -101 | above -250 (own row) |
+| | schematic | SCH_BLMIN |
 | Start-up read errors | extracted | 0 | 0 | 0 | 0 | 0 | 0 |
-| Model V_SIG against transistors (%) | extracted | 0.04 | 1.67 | 0.21 | 0.07 | 1.06 | at most 10 |
-| Unselected dummy node peak (V) | extracted | 3.24 | 2.95 | 3.53 | 3.54 | 2.93 |  |
+| PL peak, VPL first (mV) | extracted | 240.5 | 321.0 | 135.6 | 286.8 | 154.6 | at most 300 (own row, unmet) |
+| VOS peak, VPL first (mV) | extracted | 129.5 | 140.2 | 111.3 | 136.4 | 114.2 | at most 300 (own row) |
+| Model V_SIG against transistors (%) | extracted | 0.08 | 2.36 | 0.23 | 0.01 | 1.42 | at most 10 |
+| Unselected dummy node peak (V) | extracted | 3.18 | 2.89 | 3.45 | 3.48 | 2.85 |  |
+
+The drawn leaves cost the column 3 to 5 mV of V_SIG and 1.3 to 1.9 pJ a read, against the core-only
+run. At fast_hot the energy is 17.5 pJ against the project's row of 16 pJ, and the PL peak during a VPL
+ramp at slow_cold is 321 mV against 300 mV, so the sign-off run ends SIGNOFF OPEN with both rows in
+`signoff/pending` (design notes, section 9). Every row of the specification is met. The read memory now
+compares cell 1's "0" read after a "1" with its "0" read after a "0", where it compared different cells
+before.
 
 The model rows compare the model's V_SIG after its own trim search with a transistor trim and read at
-the same corner (model bench in the sign-off run, extracted core), and the trim codes agree except at
-sf_cold (model 5, transistors 4) and fs_hot (model 7, transistors 6). The model takes the outputs as
-settled, while at the 13 ns strobe the transistors' "1" at slow_cold still stands 8 mV above its settled
-level (section 3). The unselected
-dummy's storage node follows the plate, and at a 3.6 V plate it reaches 3.54 V, above the 3.3 V for which
-the kit gives its thick-oxide devices. The datasheet states this stress.
+the same corner (model bench in the sign-off run, every leaf extracted), and the trim codes agree at
+every corner. The model takes the outputs as settled, while at the 13 ns strobe the transistors' "1" at
+slow_cold still stands above its settled level (section 3). The unselected dummy's storage node follows
+the plate, and at a 3.6 V plate it reaches 3.48 V, above the 3.3 V for which the kit gives its
+thick-oxide devices. The datasheet states this stress.
 
 The trim logic has its own rows, which run once with no corner. In the sign-off run its testbench around
 the model runs 115
@@ -90,21 +126,24 @@ output unknown. The kit's stock OpenROAD flow places and routes it at a 10 ns cl
 flow bench, which `make flow` also runs: 76 cells and the flow's fill in a 100 by 102 um core) with a setup slack of 6.63 ns and a hold slack of 0.116 ns,
 the worst of the slow and fast corners with a 5 % derate, and no routing violation.
 
-Four planted faults, each a patch in `tests/faults/`, are caught in the sign-off runs.
+Five planted faults, each a patch in `tests/faults/`, are caught in the sign-off runs. The two circuit
+faults change the schematic and the layout together, so that LVS still matches.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| dummy_cap_size | the dummy capacitor given the 150 fF side | trim_midpoint |
+| dummy_cap_size (kairel.toml, dummy.toml) | the dummy capacitor given the 150 fF side | trim_midpoint; dummy_charge |
 | sa_reference_width | the latch's reference input device at half width, which moves the model's V_OFF | trim_midpoint |
 | trim_next_bit | the search never sets the next trial bit | logic_bench |
 | missing_cc_tab_via (core.toml) | a missing via on C_C's tab | lvs |
+| sa_pair_balance_on_ref (sa.toml) | the Metal3 that balances drain_out drawn on drain_ref | sa_offset |
 
-The read time meets its stretch row of 15 ns at every corner, at 12.3 to 12.9 ns. The V_SIG stretch row
-is not met, with at least 431.7 mV against 550 mV. Over the sign-off run's 40 mismatch samples at
-slow_cold the read margin after trim has a mean of 216.0 mV and a sigma of 2.30 mV, so the mean less 4.5
-sigma is 205.6 mV against a bound of 50 mV, and no sample lost a write. Every part of the specification
-is built. What is not met, the V_SIG stretch figure, is listed in `signoff/pending`, which `make test`
-prints.
+The read time meets its stretch row of 15 ns at every corner, at 12.0 to 12.9 ns. The V_SIG stretch row
+is not met, with at least 426.8 mV against 550 mV. Over the sign-off run's 40 mismatch samples at
+slow_cold the read margin after trim has a mean of 209.2 mV and a sigma of 2.36 mV, so the mean less 4.5
+sigma is 198.5 mV against a bound of 50 mV (205.6 mV in the core-only run), and no sample lost a write.
+Every part of the specification is built. What is not met is listed in `signoff/pending`, which
+`make test` prints: the V_SIG stretch figure, and the energy at fast_hot and the PL peak at slow_cold on
+rows of the project's own.
 
 The drawn core is signed off on its own by `signoff run signoff/core.toml`, which ends SIGNOFF PASS with
 no KLayout DRC error, an LVS match, its planted layout fault caught, and the closed-loop output step for
@@ -124,12 +163,12 @@ a 96 fF x VPL charge given below (extracted core alone, its own row of at least 
 | Half step against half a unit | -0.08 fF | 0.3 fF |
 
 V_SIG against added bitline capacitance comes from `make sweep-cbl` (extracted core, other blocks
-schematic).
+schematic, run before the leaves were drawn and not rerun since).
 
 ![V_SIG against added bitline capacitance](doc/plots/vsig_cbl.png)
 
 `make mc SEED=7` draws a second set of 40 mismatch samples at slow_cold with seed 7 and reruns the trim
-search and both reads for each (extracted core, other blocks schematic). The read margin has a mean of
+search and both reads for each (extracted core, other blocks schematic, before the leaves were drawn). The read margin has a mean of
 215.2 mV and a sample sigma of 2.01 mV, so the mean less 4.5 sigma is 206.2 mV, and no sample lost a
 write.
 
@@ -143,12 +182,13 @@ run on the former 50 ns cycle with its 19 ns strobe and has not been run on the 
 
 | Set | Samples | Mean (mV) | Sigma (mV) | Mean - 4.5 sigma (mV) | Lost writes |
 |---|---|---|---|---|---|
-| sign-off run | 40 | 216.0 | 2.30 | 205.6 | 0 |
-| `make mc SEED=7` | 40 | 215.2 | 2.01 | 206.2 | 0 |
+| sign-off run, every leaf extracted | 40 | 209.2 | 2.36 | 198.5 | 0 |
+| sign-off run, core only | 40 | 216.0 | 2.30 | 205.6 | 0 |
+| `make mc SEED=7`, core only | 40 | 215.2 | 2.01 | 206.2 | 0 |
 
 The trim rounds to within half a code because of the half step. `make vref-step` moves VREF by 2 mV
 from -12 to +12 mV at sf_cold (3.6 V plate, the largest code step) and reruns the trim bench each time
-(extracted core, other blocks schematic). The code changes from 4 to 5 between 0 and +2 mV, and the
+(extracted core, other blocks schematic, before the leaves were drawn). The code changes from 4 to 5 between 0 and +2 mV, and the
 midpoint error steps from -10.5 to +10.5 mV there, so one code is 20.9 mV. The largest error over the
 sweep is 10.5 mV, within half a step plus the offset terms of the midpoint budget.
 
@@ -158,7 +198,8 @@ sweep is 10.5 mV, within half a step plus the offset terms of the midpoint budge
 | Midpoint - VREF (mV) | 1.5 | -2.5 | -6.5 | -10.5 | 10.5 | 6.5 | 2.5 | 0.5 |
 
 Each block's shortest bench and the trim bench were run by `make crossings` at ten crossings of supply,
-temperature and passives (extracted core, other blocks schematic), on the 41.5 ns cycle. No block failed
+temperature and passives (extracted core, other blocks schematic), on the 41.5 ns cycle, before the
+leaves were drawn; they have not been rerun on the extracted leaves. No block failed
 there. The trim results are given below, and every bench's figures are in `doc/crossings.rst`. The
 bitline bench wrote both ways with WE cut to 1.4 ns at every crossing with no write error, the plate line
 rose in 0.62 to 1.13 ns, and the latch decided in 0.34 to 1.06 ns.
@@ -181,8 +222,8 @@ rose in 0.62 to 1.13 ns, and the latch decided in 0.34 to 1.06 ns.
 One 41.5 ns cycle serves every corner. RST is high for 21 ns of it, and SAE rises 13 ns after PLE. The
 edges below are those of the testbench sources (`benches/kairel_tb_timing.inc`), as the sign-off run's
 column bench drives them, counted from the start of a cycle. The block pins follow them through kit
-buffers. In that run a read takes 12.3 to 12.9 ns and 9.4 to 15.9 pJ, the most at fast_hot, and each
-corner's figures are in the table of section 2 (extracted core).
+buffers. In that run a read takes 12.0 to 12.9 ns and 10.6 to 17.5 pJ, the most at fast_hot, and each
+corner's figures are in the table of section 2 (every leaf extracted).
 
 | Time (ns) | Event |
 |---|---|
@@ -231,7 +272,9 @@ The commands below cover daily work. Each runs from a clean clone.
 |---|---|
 | `make typ` | builds the core, writes 1,0,1,1,0,0, runs the trim search, reads back; prints the bits, V_SIG, read time |
 | `make trim` | runs the trim search at typical and prints the code |
-| `make core` | draws the core in Magic, signs it off (KLayout DRC, netgen LVS, extraction), prints its couplings, then reads the pattern through it |
+| `make layout` | draws every block in Magic into `build/BLOCK/` (GDS and LEF) and prints Magic's DRC count, size and area of each |
+| `make blocks` | runs each drawn block's own sign-off configuration and prints its verdict, one line a block |
+| `make core` | signs off the core (KLayout DRC, netgen LVS, extraction), prints its couplings, then reads the pattern |
 | `make corners` | every bench at the five corners, one table |
 | `make mc SEED=7` | the trim bench's 40 mismatch samples at slow_cold with that seed: mean, sigma, mean less 4.5 sigma |
 | `make sweep-cbl` | V_SIG against added bitline capacitance at the five corners, and `doc/plots/vsig_cbl.png` |
@@ -242,7 +285,7 @@ The commands below cover daily work. Each runs from a clean clone.
 | `make flow` | the kit's stock OpenROAD flow on the trim logic, with its slacks and routing violations |
 | `make datasheet` | builds `doc/datasheet.rst` and its plots from the sign-off run, schematic runs and sweeps, making each run that is missing |
 | `make crossings` | block benches and the trim bench at the supply, temperature and passive crossings, into `doc/crossings.rst` (outside CI) |
-| `make test` | builds the logic and the core, runs the Icarus and script tests, then `signoff run` on each configuration |
+| `make test` | builds the logic and every block, runs the Icarus and script tests, then `signoff run` on each configuration with its CPU time |
 
 `make corners` judges every row at each of the five corners, the energy row of the specification too,
 and ends with exit status 0. Its only unmet row is the V_SIG stretch row.
@@ -252,7 +295,7 @@ and ends with exit status 0. Its only unmet row is the V_SIG stretch row.
 The project needs these tools on the PATH: ngspice 45 with the kit's OSDI models and d_cosim, Icarus
 Verilog 13, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Magic, netgen, KLayout, tclsh
 with tcllib, GNU make, and `signoff`, the sign-off command. The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2`. `make sweep-cbl` installs gnuplot-nox from
-Debian's packages where gnuplot is missing, as do `make sweep-code` and `make datasheet`, and `make core-picture` draws the layout picture with KLayout's
+Debian's packages where gnuplot is missing, as do `make sweep-code` and `make datasheet`, and `make core-picture` draws the layout pictures with KLayout's
 Python module (`$PYTHON_EXE`). `.ci/run` installs what is missing from Debian's packages and runs
 `make test`.
 

@@ -229,3 +229,58 @@ and 2.30 mV, because the residue follows each sample's loop speed. The bitline s
 outputs as settled, now differs from the transistors by 1.67 % there in place of 0.20 % (sign-off runs,
 extracted core). Every row is still met. A 14 ns strobe would have kept 0.7 % more of V_SIG at slow_cold,
 but it reads 15.99 pJ at fast_hot against the 16 pJ row (``make strobe``).
+
+## 9 Drawn leaves
+
+The figures of this section come from each block's own sign-off run (``signoff run
+signoff/BLOCK.toml``, the block extracted alone) unless they name another run.
+
+**The first latch layout carried up to 14.6 mV of offset.** The first extraction gave -3.5 to -14.6 mV.
+Each drain and each of set and clear sat on its own track with different neighbours, the A fingers' drains
+faced the VDD dummies, and the reset drains faced the strobe NMOS on one side only. 0.5 fF on one drain
+node moves the offset by about 9 mV at typ (schematic sa bench with an added capacitor). The fingers now
+face drain to drain, drain_out and drain_ref share two tracks and change places at the pair's axis, as
+set and clear do, and the reset NMOS devices are flipped so that both drains face a VSS source. A set over
+clear crossing on Metal4 added 3.6 mV, so it stays on Metal2, and swapping hold and hold_n at the axis
+added about 4 mV, because only set sees hold_n fall during a decision from a cleared latch, so they are
+not swapped. The last -1.0 to -1.8 mV was taken out by shortening drain_out's low Metal3 piece from 2.46
+to 1.0 um. The extracted offset is now 0.64 to 0.73 mV at the five corners.
+
+**The latch's layout fault has a thin margin.** The planted slip moves the balancing Metal3 from drain_out
+to drain_ref and gives 1.90 to 2.88 mV, outside the 2 mV row at four corners of five. It is caught in
+every sign-off run, by 0.1 to 0.9 mV.
+
+**The dummy gave 0.97 % too much charge.** The extraction adds 0.72 fF from the storage node to PL, mostly
+the fringe of the generator's top-plate pad, and 0.13 fF from BL to PL. The MIM is drawn at 7.91 um
+against the schematic's 7.947 um, within LVS's 1 %, and the charge is now within -0.12 to +0.07 % of a kit
+MIM of the schematic's size on the same edge (dummy bench).
+
+**Long risers in the driver cost 1.4 pJ at fast_hot.** With the shifter holds in the detector row, the
+level nets ran 52 um risers. Moving each hold into its shifter's row cut the driver's extra energy over
+its schematic to 0.7 to 0.9 pJ (pldrv_load bench), about 80 fF of wiring on the switching VPL nets.
+
+**The first bitline coupled 0.28 fF from each storage node to BL.** That is about 4 fC of background
+difference at 3.6 V. Most of it was the access device's Metal2 stripe on the storage side, which is now
+one via pair at its foot, leaving 0.198 fF. A 1.05 um Metal2 finger of plate_zero beside BL gives a "0"
+cell the same charge back, and the difference between an all-"0" and an all-"1" background is now at
+most 0.012 fC (bitline bench).
+
+**Testbench presets missed the extracted latches.** The column decks preset the cell latches as
+v(xcol.xbl.xcell0.q). signoff renames such a node to the flat extraction's xcell0_q only under an instance
+in the deck itself, so under the column's instance ngspice found no node and stopped. The cell's q and
+q_bar are now ports, which the bitline names xcell0_q and xcell0_q_bar, and the decks preset those names,
+which both netlists have.
+
+**The drawn leaves take the energy past 16 pJ at fast_hot.** With every leaf extracted a read at fast_hot
+took 17.79 pJ against 15.88 pJ with the core alone extracted, and 13.85 against 12.10 pJ at typ (column
+bench). The driver's wiring gives about 0.8 pJ of it. In the bitline each plate net carries 7 to 12 fF
+of strays to the cell's own devices and lines, and PL 50 fF of its own, against 1 fF a cell in the
+schematic. Every cell's chosen plate follows PL whether or not the cell is selected, so these strays
+switch in every read. The estimated PL wire between blocks went from 25 to 3 fF, because the run along
+the cells is now drawn. The row stays unmet (signoff/pending).
+
+**The drawn driver lets PL follow a VPL ramp further.** With VPL ramped first and VDD absent, PL peaks
+at 321 mV at slow_cold against 223 mV with the driver as a schematic, above the 300 mV of the start-up
+review (startup bench, every leaf extracted, against the datasheet's run before the leaves were drawn).
+VOS stays within 140 mV, and every read after the ramps is correct. The path has not been traced; the
+row startup_pl_peak is listed in signoff/pending.
