@@ -9,7 +9,7 @@
 * for 21 ns, 11 ns at the end of a cycle and 10 ns at the start of the next.
 * The auto-zero switch is sized for 20 ns at slow_cold, but 20 ns there left
 * 2.2 mV of the previous read on the next one.
-.param strobe    = 13n
+.param strobe    = 14n
 .param t_ose     = 2n
 .param t_rst     = 10n
 .param t_ose_end = 12n

@@ -226,19 +226,19 @@ with every leaf extracted.
        finger that matches the storage node's coupling in both states
      - bitline bench bg_zero_fc, bg_one_fc, bg_diff_fc; background bench mid_err_mv, row
        background_midpoint (30 mV)
-     - met: background difference at most 0.012 fC (bitline bench); background midpoint BACKGROUND_FIGURES
+     - met: background difference at most 0.012 fC (bitline bench); background midpoint at most 11.7 mV (fast_hot) at the five corners, against at most 12.1 mV with one background (trim bench)
    * - R25
      - drawn bitline: read_memory compared the "0" of different cells
      - minor
      - cell 1 is read again after a "0", and its two "0" reads are compared
      - column bench memory_mv, row read_memory
-     - met: MEMORY_FIGURES
+     - met: at most 1.64 mV (slow_cold), within 0.11 mV at the other corners
    * - R26
      - fast_hot: R17's capacitor costs 0.6 pJ a read against 0.12 pJ left
      - minor
      - no capacitor; the stress is stated
      - dummy bench storage_peak_v; energy_corners
-     - the dummy has no capacitor. energy_corners is not met with every leaf extracted (ENERGY_FIGURES),
+     - the dummy has no capacitor. energy_corners is not met with every leaf extracted (17.53 pJ at fast_hot, listed in signoff/pending),
        for reasons of the drawn driver and bitline (design notes, section 9)
    * - dummy row
      - the dummy's row of 1 % is 5.8 mV of midpoint
@@ -251,7 +251,7 @@ with every leaf extracted.
      - minor
      - the driver's own run prints the drawn VOS fall; the lowest BL is a row of its own
      - pldrv_load bench vos_fall_ns; column bench bl_min_mv, row bl_lowest (above -250 mV)
-     - met: PL rise 0.58 to 1.03 ns, VOS fall 2.96 to 4.96 ns (extracted driver); lowest BL BLMIN_FIGURES
+     - met: PL rise 0.58 to 1.03 ns, VOS fall 2.96 to 4.96 ns (extracted driver); lowest BL -92 to -164 mV (sf_cold)
 
 5 Open findings
 ===============

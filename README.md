@@ -36,7 +36,9 @@ estimated wire loads between them, which stay until the column is drawn whole. T
 short Magic Tcl script in `layout/` from the kit's device generators, sourcing the drawing primitives of
 `layout/primitives.tcl`, and every sign-off row of the column simulates their extracted netlists. The
 real-number model of the column is `model/kairel_column.sv`, whose parameters come from block benches at
-each corner, and the datasheet is `doc/datasheet.rst`, built by `make datasheet` from the runs.
+each corner, and the datasheet is `doc/datasheet.rst`, built by `make datasheet` from the runs. The
+datasheet was last built before the leaves were drawn, from the runs with the core alone extracted, and
+has not been rebuilt since.
 
 Each drawn block is signed off on its own by `signoff run signoff/BLOCK.toml` (kind analog, the five
 corners, the block extracted alone), which checks KLayout DRC, LVS in netgen, the LEF abstract that Magic
@@ -77,27 +79,27 @@ background midpoint and the start-up peaks, which are rows of the project's own 
 |---|---|---|---|---|---|---|---|
 | Read errors, pattern 1,0,1,1,0,0 | extracted | 0 | 0 | 0 | 0 | 0 | 0 |
 | | core only | 0 | 0 | 0 | 0 | 0 | |
-| | schematic | SCH_ERRORS |
+| | schematic | 0 | 0 | 0 | 0 | 0 | |
 | V_SIG (mV) | extracted | 481.1 | 430.6 | 507.9 | 526.3 | 426.8 | at least 400 |
 | | core only | 484.4 | 435.7 | 513.4 | 529.9 | 431.7 | |
-| | schematic | SCH_VSIG |
+| | schematic | 488.5 | 442.6 | 518.2 | 534.5 | 437.3 | |
 | Read time, PL edge to latched data (ns) | extracted | 12.29 | 12.88 | 12.07 | 12.69 | 11.95 | at most 25 (stretch 15) |
 | | core only | 12.50 | 12.90 | 12.33 | 12.77 | 12.27 | |
 | Energy per read (pJ) | extracted | 13.6 | 10.6 | 17.5 | 15.3 | 10.8 | at most 16 (typ: specification; every corner: own row, unmet) |
 | | core only | 12.2 | 9.4 | 15.9 | 13.5 | 9.7 | |
-| | schematic | SCH_ENERGY |
+| | schematic | 10.9 | 8.4 | 14.4 | 12.1 | 8.7 | |
 | Read memory, one cell's "0" after "1" (mV) | extracted | 0.01 | 1.64 | 0.01 | 0.10 | 0.11 | at most 2 (own row) |
 | Trim code | extracted | 6 | 5 | 5 | 5 | 7 |  |
-| | schematic | SCH_CODE |
+| | schematic | 6 | 6 | 6 | 5 | 7 | |
 | Midpoint error after trim (mV) | extracted | 1.3 | 9.4 | 12.1 | 6.1 | 1.5 | at most 30 |
 | | core only | 6.0 | 3.3 | 6.2 | 10.5 | 4.6 | |
-| | schematic | SCH_MID |
+| | schematic | 9.1 | 3.1 | 0.8 | 8.0 | 5.4 | |
 | Midpoint error, background changed after trim (mV) | extracted | 0.9 | 9.1 | 11.7 | 5.7 | 1.2 | at most 30 (own row) |
 | V_SIG change, 0 to 200 fF added (%) | extracted | 1.38 | 3.53 | 1.50 | 1.51 | 2.70 | at most 8 |
 | Phase margin, 200 fF added (deg) | extracted | 102.2 | 99.6 | 103.8 | 100.5 | 102.5 | at least 55 |
 | Phase margin, nothing added (deg) | extracted | 105.7 | 102.6 | 106.7 | 103.5 | 105.8 |  |
 | Lowest BL after the VOS fall (mV) | extracted | -112 | -148 | -92 | -164 | -101 | above -250 (own row) |
-| | schematic | SCH_BLMIN |
+| | schematic | -154 | -202 | -130 | -221 | -134 | |
 | Start-up read errors | extracted | 0 | 0 | 0 | 0 | 0 | 0 |
 | PL peak, VPL first (mV) | extracted | 240.5 | 321.0 | 135.6 | 286.8 | 154.6 | at most 300 (own row, unmet) |
 | VOS peak, VPL first (mV) | extracted | 129.5 | 140.2 | 111.3 | 136.4 | 114.2 | at most 300 (own row) |
@@ -307,6 +309,9 @@ not been run on the shorter cycle. Its last line was:
 SIGNOFF PASS kairel: 4 passed; not applicable: logic, liberty, arcs, reference, rebuilt
 ```
 
-`signoff run` ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN would mean that
-everything that failed stands in `signoff/pending`. Both configurations end SIGNOFF PASS today, and
-`signoff/pending` holds only the V_SIG stretch figure, which is printed and gates nothing.
+`signoff run` ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed stands in `signoff/pending`, so it is not signed off. The five block
+configurations end SIGNOFF PASS today. `signoff/kairel.toml` ends SIGNOFF OPEN, because two rows of the
+project's own are unmet with every leaf extracted (energy at fast_hot and the PL peak during a VPL ramp
+at slow_cold); `signoff/pending` lists them beside the V_SIG stretch figure, which is printed and gates
+nothing.
