@@ -155,11 +155,14 @@ extracted, except where section 4 gives new figures. Single-bench runs are ``sig
        19 ns strobe; the "1" settles last and the 19 ns value is itself short of the settled one
      - serious
      - the strobe is the earliest at which V_SIG lies within 2 % of its value with a strobe 40 ns after
-       PLE, and the trim midpoint within 30 mV, at every corner; 13 ns, in a 41.5 ns cycle
+       PLE, and the trim midpoint within 30 mV, at every corner; 13 ns in a 41.5 ns cycle with the core
+       alone drawn, 14 ns in a 42.5 ns cycle with every leaf drawn
      - ``make strobe`` (column bench with the strobe stepped from 10 to 40 ns at the five corners,
        ``doc/strobe.rst``); t_read_stretch and trim_midpoint in the sign-off run
      - standard mode met: V_SIG at most 1.94 % short at 13 ns (slow_cold) and 2.41 % at 12.5 ns;
-       read 12.3 to 12.9 ns; midpoint at most 10.5 mV. The high-signal part is planned for that mode
+       read 12.3 to 12.9 ns; midpoint at most 10.5 mV. With every leaf extracted, 1.74 % at 14 ns and
+       2.15 % at 13.5 ns (strobe script at 12.5 to 14 and 40 ns, design notes, section 9). The
+       high-signal part is planned for that mode
    * - R21, reset
      - slow_cold: a 35 ns cycle leaves about 14 ns of reset against the 20 ns for which the auto-zero
        switch is sized
@@ -226,7 +229,7 @@ with every leaf extracted.
        finger that matches the storage node's coupling in both states
      - bitline bench bg_zero_fc, bg_one_fc, bg_diff_fc; background bench mid_err_mv, row
        background_midpoint (30 mV)
-     - met: background difference at most 0.012 fC (bitline bench); background midpoint at most 11.7 mV (fast_hot) at the five corners, against at most 12.1 mV with one background (trim bench)
+     - met: background difference at most 0.012 fC (bitline bench); background midpoint at most 11.6 mV (fast_hot) at the five corners, against at most 12.1 mV with one background (trim bench)
    * - R25
      - drawn bitline: read_memory compared the "0" of different cells
      - minor
@@ -238,7 +241,7 @@ with every leaf extracted.
      - minor
      - no capacitor; the stress is stated
      - dummy bench storage_peak_v; energy_corners
-     - the dummy has no capacitor. energy_corners is not met with every leaf extracted (17.53 pJ at fast_hot, listed in signoff/pending),
+     - the dummy has no capacitor. energy_corners is not met with every leaf extracted (17.64 pJ at fast_hot, listed in signoff/pending),
        for reasons of the drawn driver and bitline (design notes, section 9)
    * - dummy row
      - the dummy's row of 1 % is 5.8 mV of midpoint

@@ -66,11 +66,12 @@ is caught by its row at four corners (1.90 to 2.88 mV), and the dummy's planted 
 ## 2 Results
 
 The table below gives most figures at the five corners. The extracted figures come from the sign-off run
-`signoff run signoff/kairel.toml` on the current sources, in which every leaf (the plate-line driver, the
+`signoff run signoff/kairel.toml` on the current sources (14 ns strobe, in `.ci/run` on a clean clone), in which every leaf (the plate-line driver, the
 bitline, the dummy, the preamplifier core and the latch) is its extracted layout and the wiring between
 them is estimated. The core-only figures come from the same run before the leaves were drawn (commit
-7a2a4d5, the preamplifier extracted and the other blocks schematics). The schematic figures come from
-`signoff sim signoff/kairel.toml BENCH --corner C --schematic` on the current sources. The limits are
+7a2a4d5, 13 ns strobe, the preamplifier extracted and the other blocks schematics). The schematic figures
+come from `signoff sim signoff/kairel.toml BENCH --corner C --schematic` on the leaves' final schematics
+with the 13 ns strobe, before the strobe moved. The limits are
 those of the specification, except the energy at every corner, the read memory, the lowest BL, the
 background midpoint and the start-up peaks, which are rows of the project's own in
 `signoff/kairel.toml`.
@@ -80,22 +81,22 @@ background midpoint and the start-up peaks, which are rows of the project's own 
 | Read errors, pattern 1,0,1,1,0,0 | extracted | 0 | 0 | 0 | 0 | 0 | 0 |
 | | core only | 0 | 0 | 0 | 0 | 0 | |
 | | schematic | 0 | 0 | 0 | 0 | 0 | |
-| V_SIG (mV) | extracted | 481.1 | 430.6 | 507.9 | 526.3 | 426.8 | at least 400 |
+| V_SIG (mV) | extracted | 481.5 | 434.6 | 508.0 | 526.7 | 429.7 | at least 400 |
 | | core only | 484.4 | 435.7 | 513.4 | 529.9 | 431.7 | |
 | | schematic | 488.5 | 442.6 | 518.2 | 534.5 | 437.3 | |
-| Read time, PL edge to latched data (ns) | extracted | 12.29 | 12.88 | 12.07 | 12.69 | 11.95 | at most 25 (stretch 15) |
+| Read time, PL edge to latched data (ns) | extracted | 13.29 | 13.88 | 13.07 | 13.69 | 12.95 | at most 25 (stretch 15) |
 | | core only | 12.50 | 12.90 | 12.33 | 12.77 | 12.27 | |
-| Energy per read (pJ) | extracted | 13.6 | 10.6 | 17.5 | 15.3 | 10.8 | at most 16 (typ: specification; every corner: own row, unmet) |
+| Energy per read (pJ) | extracted | 13.7 | 10.6 | 17.6 | 15.4 | 10.9 | at most 16 (typ: specification; every corner: own row, unmet) |
 | | core only | 12.2 | 9.4 | 15.9 | 13.5 | 9.7 | |
 | | schematic | 10.9 | 8.4 | 14.4 | 12.1 | 8.7 | |
 | Read memory, one cell's "0" after "1" (mV) | extracted | 0.01 | 1.64 | 0.01 | 0.10 | 0.11 | at most 2 (own row) |
 | Trim code | extracted | 6 | 5 | 5 | 5 | 7 |  |
 | | schematic | 6 | 6 | 6 | 5 | 7 | |
-| Midpoint error after trim (mV) | extracted | 1.3 | 9.4 | 12.1 | 6.1 | 1.5 | at most 30 |
+| Midpoint error after trim (mV) | extracted | 1.4 | 11.5 | 12.1 | 6.4 | 1.8 | at most 30 |
 | | core only | 6.0 | 3.3 | 6.2 | 10.5 | 4.6 | |
 | | schematic | 9.1 | 3.1 | 0.8 | 8.0 | 5.4 | |
-| Midpoint error, background changed after trim (mV) | extracted | 0.9 | 9.1 | 11.7 | 5.7 | 1.2 | at most 30 (own row) |
-| V_SIG change, 0 to 200 fF added (%) | extracted | 1.38 | 3.53 | 1.50 | 1.51 | 2.70 | at most 8 |
+| Midpoint error, background changed after trim (mV) | extracted | 1.0 | 11.2 | 11.6 | 5.9 | 1.4 | at most 30 (own row) |
+| V_SIG change, 0 to 200 fF added (%) | extracted | 1.29 | 2.87 | 1.49 | 1.36 | 2.25 | at most 8 |
 | Phase margin, 200 fF added (deg) | extracted | 102.2 | 99.6 | 103.8 | 100.5 | 102.5 | at least 55 |
 | Phase margin, nothing added (deg) | extracted | 105.7 | 102.6 | 106.7 | 103.5 | 105.8 |  |
 | Lowest BL after the VOS fall (mV) | extracted | -112 | -148 | -92 | -164 | -101 | above -250 (own row) |
@@ -103,11 +104,11 @@ background midpoint and the start-up peaks, which are rows of the project's own 
 | Start-up read errors | extracted | 0 | 0 | 0 | 0 | 0 | 0 |
 | PL peak, VPL first (mV) | extracted | 240.5 | 321.0 | 135.6 | 286.8 | 154.6 | at most 300 (own row, unmet) |
 | VOS peak, VPL first (mV) | extracted | 129.5 | 140.2 | 111.3 | 136.4 | 114.2 | at most 300 (own row) |
-| Model V_SIG against transistors (%) | extracted | 0.08 | 2.36 | 0.23 | 0.01 | 1.42 | at most 10 |
+| Model V_SIG against transistors (%) | extracted | 0.01 | 1.40 | 0.24 | 0.09 | 0.76 | at most 10 |
 | Unselected dummy node peak (V) | extracted | 3.18 | 2.89 | 3.45 | 3.48 | 2.85 |  |
 
-The drawn leaves cost the column 3 to 5 mV of V_SIG and 1.3 to 1.9 pJ a read, against the core-only
-run. At fast_hot the energy is 17.5 pJ against the project's row of 16 pJ, and the PL peak during a VPL
+The drawn leaves cost the column 1 to 5 mV of V_SIG and 1.2 to 1.8 pJ a read against the core-only run,
+with the strobe 1 ns later. At fast_hot the energy is 17.5 pJ against the project's row of 16 pJ, and the PL peak during a VPL
 ramp at slow_cold is 321 mV against 300 mV, so the sign-off run ends SIGNOFF OPEN with both rows in
 `signoff/pending` (design notes, section 9). Every row of the specification is met. The read memory now
 compares cell 1's "0" read after a "1" with its "0" read after a "0", where it compared different cells
@@ -115,7 +116,7 @@ before.
 
 The model rows compare the model's V_SIG after its own trim search with a transistor trim and read at
 the same corner (model bench in the sign-off run, every leaf extracted), and the trim codes agree at
-every corner. The model takes the outputs as settled, while at the 13 ns strobe the transistors' "1" at
+every corner. The model takes the outputs as settled, while at the 14 ns strobe the transistors' "1" at
 slow_cold still stands above its settled level (section 3). The unselected dummy's storage node follows
 the plate, and at a 3.6 V plate it reaches 3.48 V, above the 3.3 V for which the kit gives its
 thick-oxide devices. The datasheet states this stress.
@@ -139,10 +140,10 @@ faults change the schematic and the layout together, so that LVS still matches.
 | missing_cc_tab_via (core.toml) | a missing via on C_C's tab | lvs |
 | sa_pair_balance_on_ref (sa.toml) | the Metal3 that balances drain_out drawn on drain_ref | sa_offset |
 
-The read time meets its stretch row of 15 ns at every corner, at 12.0 to 12.9 ns. The V_SIG stretch row
-is not met, with at least 426.8 mV against 550 mV. Over the sign-off run's 40 mismatch samples at
-slow_cold the read margin after trim has a mean of 209.2 mV and a sigma of 2.36 mV, so the mean less 4.5
-sigma is 198.5 mV against a bound of 50 mV (205.6 mV in the core-only run), and no sample lost a write.
+The read time meets its stretch row of 15 ns at every corner, at 13.0 to 13.9 ns. The V_SIG stretch row
+is not met, with at least 429.7 mV against 550 mV. Over the sign-off run's 40 mismatch samples at
+slow_cold the read margin after trim has a mean of 209.7 mV and a sigma of 3.30 mV, so the mean less 4.5
+sigma is 194.9 mV against a bound of 50 mV (205.6 mV in the core-only run), and no sample lost a write.
 Every part of the specification is built. What is not met is listed in `signoff/pending`, which
 `make test` prints: the V_SIG stretch figure, and the energy at fast_hot and the PL peak at slow_cold on
 rows of the project's own.
@@ -184,7 +185,7 @@ run on the former 50 ns cycle with its 19 ns strobe and has not been run on the 
 
 | Set | Samples | Mean (mV) | Sigma (mV) | Mean - 4.5 sigma (mV) | Lost writes |
 |---|---|---|---|---|---|
-| sign-off run, every leaf extracted | 40 | 209.2 | 2.36 | 198.5 | 0 |
+| sign-off run, every leaf extracted | 40 | 209.7 | 3.30 | 194.9 | 0 |
 | sign-off run, core only | 40 | 216.0 | 2.30 | 205.6 | 0 |
 | `make mc SEED=7`, core only | 40 | 215.2 | 2.01 | 206.2 | 0 |
 
@@ -221,10 +222,10 @@ rose in 0.62 to 1.13 ns, and the latch decided in 0.34 to 1.06 ns.
 
 ## 3 Read Cycle
 
-One 41.5 ns cycle serves every corner. RST is high for 21 ns of it, and SAE rises 13 ns after PLE. The
+One 42.5 ns cycle serves every corner. RST is high for 21 ns of it, and SAE rises 14 ns after PLE. The
 edges below are those of the testbench sources (`benches/kairel_tb_timing.inc`), as the sign-off run's
 column bench drives them, counted from the start of a cycle. The block pins follow them through kit
-buffers. In that run a read takes 12.0 to 12.9 ns and 10.6 to 17.5 pJ, the most at fast_hot, and each
+buffers. In that run a read takes 13.0 to 13.9 ns and 10.6 to 17.6 pJ, the most at fast_hot, and each
 corner's figures are in the table of section 2 (every leaf extracted).
 
 | Time (ns) | Event |
@@ -234,20 +235,21 @@ corner's figures are in the table of section 2 (every leaf extracted).
 | 10 | RST falls and the loop closes |
 | 12 | OSE falls; VOS falls and puts the C_OS charge onto BL |
 | 15 | PLE rises; PL rises and the read time counts from its 50 % point |
-| 28 | SAE rises and DOUT is latched |
-| 30.5 | RST rises and grounds BL again |
-| 32 | CLK rises; the trim logic takes its decision |
-| 32.5 | PLE falls |
-| 36.5 | WL or DWL falls |
-| 38.5 | SAE falls |
-| 41.5 | the next cycle starts |
+| 29 | SAE rises and DOUT is latched |
+| 31.5 | RST rises and grounds BL again |
+| 33 | CLK rises; the trim logic takes its decision |
+| 33.5 | PLE falls |
+| 37.5 | WL or DWL falls |
+| 39.5 | SAE falls |
+| 42.5 | the next cycle starts |
 
 The strobe is the earliest at which V_SIG at every corner lies within 2 % of its value with a strobe 40 ns
 after PLE, with the midpoint within 30 mV, at that strobe and at every later one. `make strobe` reads the
 pattern with the strobe stepped from 10 to 40 ns at the five corners, in a cycle that grows with the
-strobe, and writes `doc/strobe.rst` (extracted core, other blocks schematic). Its shortfall of V_SIG
-from the 40 ns value, in percent, is given below. The "1" settles last, with a time constant of about
-2.35 ns at slow_cold (read bench at a 40 ns strobe, extracted core), so slow_cold sets the strobe at 13 ns.
+strobe, and writes `doc/strobe.rst` (extracted core, other blocks schematic, before the leaves were
+drawn). Its shortfall of V_SIG from the 40 ns value, in percent, is given below. The "1" settles last,
+with a time constant of about 2.35 ns at slow_cold (read bench at a 40 ns strobe, extracted core), so
+slow_cold set the strobe at 13 ns then.
 
 | Strobe (ns) | typ | slow_cold | fast_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
@@ -260,11 +262,26 @@ from the 40 ns value, in percent, is given below. The "1" settles last, with a t
 | 16 | 0.01 | 0.53 | -0.01 | 0.01 | 0.24 |
 | 19 | 0.00 | 0.14 | -0.01 | 0.00 | 0.05 |
 
-The shorter strobe costs V_SIG its last 1 to 2 % at the slow corners. The worst V_SIG, at fs_hot, is
-431.7 mV against 435.9 mV with the former 19 ns strobe (sign-off runs of both cycles, extracted core),
-which leaves 31.7 mV over the specification's 400 mV. A 14 ns strobe would keep 0.7 % more of V_SIG at
-slow_cold and 0.4 % more at fs_hot, but it reads 15.99 pJ at fast_hot against the project's row of 16 pJ
-(`make strobe`).
+With every leaf extracted the same sweep was rerun at 12.5, 13, 13.5, 14 and 40 ns only
+(`tclsh scripts/strobe.tcl -strobes "12.5 13 14 40"` and `-strobes 13.5`, the same script as `make
+strobe`), and its shortfall is given below. The drawn driver brings PL up later after PLE (1.73 ns
+against 1.36 ns at typ, pldrv_load bench), and the drawn bitline adds capacitance on BL, so slow_cold is
+2.67 % short at 13 ns and 2.15 % at 13.5 ns. The strobe is therefore 14 ns, the earliest step that meets
+the rule, and the cycle is 42.5 ns. The steps of 16 and 19 ns were not rerun, and `doc/strobe.rst` still
+holds the sweep made before the leaves were drawn.
+
+| Strobe (ns) | typ | slow_cold | fast_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| 12.5 | 0.21 | 3.30 | 0.02 | 0.25 | 2.18 |
+| 13 | 0.15 | 2.67 | 0.01 | 0.18 | 1.71 |
+| 13.5 | 0.11 | 2.15 | 0.00 | 0.13 | 1.34 |
+| 14 | 0.07 | 1.74 | 0.00 | 0.09 | 1.05 |
+
+The shorter strobe costs V_SIG its last 1 to 2 % at the slow corners. With the core alone extracted, the
+worst V_SIG, at fs_hot, was 431.7 mV at 13 ns against 435.9 mV with the former 19 ns strobe (sign-off
+runs of both cycles), and a 14 ns strobe read 15.99 pJ at fast_hot (`make strobe`). With every leaf
+extracted the strobe is 14 ns, and the energy at fast_hot is over the project's row of 16 pJ at any
+strobe of the sweep (section 2).
 
 ## 4 Use
 

@@ -277,10 +277,18 @@ bench). The driver's wiring gives about 0.8 pJ of it. In the bitline each plate 
 of strays to the cell's own devices and lines, and PL 50 fF of its own, against 1 fF a cell in the
 schematic. Every cell's chosen plate follows PL whether or not the cell is selected, so these strays
 switch in every read. The estimated PL wire between blocks went from 25 to 3 fF, because the run along
-the cells is now drawn. The row stays unmet (signoff/pending).
+the cells is now drawn. With that and the 14 ns strobe the sign-off run reads 17.64 pJ at fast_hot. The
+row stays unmet (signoff/pending).
 
 **The drawn driver lets PL follow a VPL ramp further.** With VPL ramped first and VDD absent, PL peaks
 at 321 mV at slow_cold against 223 mV with the driver as a schematic, above the 300 mV of the start-up
 review (startup bench, every leaf extracted, against the datasheet's run before the leaves were drawn).
 VOS stays within 140 mV, and every read after the ramps is correct. The path has not been traced; the
 row startup_pl_peak is listed in signoff/pending.
+
+**The drawn leaves moved the strobe from 13 to 14 ns.** With every leaf extracted, V_SIG at slow_cold is
+2.67 % short of its 40 ns value at 13 ns and 2.15 % at 13.5 ns, against 1.94 % at 13 ns with the core
+alone extracted (strobe script at 12.5, 13, 13.5, 14 and 40 ns, five corners). The drawn driver takes
+1.73 ns from PLE to the 50 % point of PL at typ against 1.36 ns on its schematic (pldrv_load bench), so
+the loop has less time after the plate edge, and the drawn bitline adds capacitance on BL. The strobe is
+now 14 ns (1.74 % at slow_cold) and the cycle 42.5 ns, which adds about 0.11 pJ a read at fast_hot.
