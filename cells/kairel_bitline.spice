@@ -16,13 +16,24 @@ XMaccess  BL       WL          storage   VSS  sg13_hv_nmos  w=2u      l=0.45u   
 XCone     storage  plate_one                  cap_cmim      w=9.745u  l=9.745u                                      $ 144.0 fF
 XCzero    storage  plate_zero                 cap_cmim      w=5.604u  l=5.604u                                      $ 48.0 fF
 
+* Plate feed
+* The cell's plates follow PL only while its wordline is up, as a plate line
+* of one row would. An unselected cell's chosen plate would otherwise drive
+* its capacitor into the floating storage node, about 40 fF from PL in each
+* of the seven, 4.5 pJ a read at a 3.6 V plate.
+XMwl_inv_p  wl_bar   WL      VPL  VPL  sg13_hv_pmos  w=0.5u  l=0.45u  as=0.2p   ad=0.2p   ps=1.8u  pd=1.8u  $ two gates, WL settles 15 ns before PL
+XMwl_inv_n  wl_bar   WL      VSS  VSS  sg13_hv_nmos  w=0.6u  l=0.45u  as=0.24p  ad=0.24p  ps=2u    pd=2u    $ as the p
+XMfeed_p    plate_feed  wl_bar  PL   VPL  sg13_hv_pmos  w=3u    l=0.45u  as=1.2p   ad=1.2p   ps=6.8u  pd=6.8u  $ twice the plate switch it feeds
+XMfeed_n    plate_feed  WL      PL   VSS  sg13_hv_nmos  w=0.6u  l=0.45u  as=0.24p  ad=0.24p  ps=2u    pd=2u    $ low end of the swing only
+XMfeed_gnd  plate_feed  wl_bar  VSS  VSS  sg13_hv_nmos  w=0.6u  l=0.45u  as=0.24p  ad=0.24p  ps=2u    pd=2u    $ holds both plates low when unselected
+
 * Plate switches
-XMone_n     plate_one   q      PL   VSS  sg13_hv_nmos  w=0.6u  l=0.45u  as=0.24p  ad=0.24p  ps=2u    pd=2u    $ low end of the swing only
-XMone_p     plate_one   q_bar  PL   VPL  sg13_hv_pmos  w=1.5u  l=0.45u  as=0.6p   ad=0.6p   ps=3.8u  pd=3.8u  $ 2 ns plate edge, light on PL
-XMone_gnd   plate_one   q_bar  VSS  VSS  sg13_hv_nmos  w=1u    l=0.45u  as=0.4p   ad=0.4p   ps=2.8u  pd=2.8u  $ holds the idle plate
-XMzero_n    plate_zero  q_bar  PL   VSS  sg13_hv_nmos  w=0.6u  l=0.45u  as=0.24p  ad=0.24p  ps=2u    pd=2u    $ low end of the swing only
-XMzero_p    plate_zero  q      PL   VPL  sg13_hv_pmos  w=1.5u  l=0.45u  as=0.6p   ad=0.6p   ps=3.8u  pd=3.8u  $ as the one plate
-XMzero_gnd  plate_zero  q      VSS  VSS  sg13_hv_nmos  w=1u    l=0.45u  as=0.4p   ad=0.4p   ps=2.8u  pd=2.8u  $ holds the idle plate
+XMone_n     plate_one   q      plate_feed  VSS  sg13_hv_nmos  w=0.6u  l=0.45u  as=0.24p  ad=0.24p  ps=2u    pd=2u    $ low end of the swing only
+XMone_p     plate_one   q_bar  plate_feed  VPL  sg13_hv_pmos  w=3u    l=0.45u  as=1.2p   ad=1.2p   ps=6.8u  pd=6.8u  $ two fingers, in series with the feed
+XMone_gnd   plate_one   q_bar  VSS         VSS  sg13_hv_nmos  w=1u    l=0.45u  as=0.4p   ad=0.4p   ps=2.8u  pd=2.8u  $ holds the idle plate
+XMzero_n    plate_zero  q_bar  plate_feed  VSS  sg13_hv_nmos  w=0.6u  l=0.45u  as=0.24p  ad=0.24p  ps=2u    pd=2u    $ low end of the swing only
+XMzero_p    plate_zero  q      plate_feed  VPL  sg13_hv_pmos  w=3u    l=0.45u  as=1.2p   ad=1.2p   ps=6.8u  pd=6.8u  $ as the one plate
+XMzero_gnd  plate_zero  q      VSS         VSS  sg13_hv_nmos  w=1u    l=0.45u  as=0.4p   ad=0.4p   ps=2.8u  pd=2.8u  $ holds the idle plate
 
 * Data latch
 XMq_p      q      q_bar  VPL  VPL  sg13_hv_pmos  w=0.5u  l=1u     as=0.2p   ad=0.2p   ps=1.8u  pd=1.8u  $ holds q through the PL fall, a tenth of XMwrite_q

@@ -60,6 +60,13 @@ XMpl3_hold  pl_stage3  vdd_good   VPL  VPL  sg13_hv_pmos  w=3u    l=0.45u  as=1.
 XMpl4_p  PL  pl_stage3  VPL  VPL  sg13_hv_pmos  w=12u  l=0.45u  as=4.8p  ad=4.8p  ps=24.8u  pd=24.8u  $ 500 fF in 1.1 ns at fs_hot
 XMpl4_n  PL  pl_stage3  VSS  VSS  sg13_hv_nmos  w=2u   l=0.45u  as=0.8p  ad=0.8p  ps=4.8u   pd=4.8u   $ PL falls in reset, not timed
 
+* With VDD absent, no NMOS on PL conducts until VPL passes a threshold, and PL
+* follows the ramp through the wells and gates of its PMOS devices, about 0.4
+* of it with the bitline attached. vdd_missing follows the ramp from its start,
+* and XCpl_hold divides the coupling down until the clamp takes over.
+XMpl_clamp  PL  vdd_missing  VSS  VSS  sg13_hv_nmos  w=1u  l=0.45u  as=0.4p  ad=0.4p  ps=2.8u  pd=2.8u  $ holds PL low from about one threshold of VPL
+XCpl_hold   PL  VSS                       cap_cmim      w=3.6u  l=3.6u                                        $ 20 fF, 0.26 pJ a read at 3.6 V
+
 * ------------------------------------------------------------------------------
 * VOS level shifter
 * ------------------------------------------------------------------------------

@@ -18,10 +18,12 @@ source [file join [file dirname [info script]] primitives.tcl]
 # between them. Drains and sources climb to Metal4 at the device and reach
 # their track on a Metal4 riser; sources on a rail go straight to their tap
 # strip in Metal1. BL is a Metal2 line with a VSS line on either side, and
-# the long nets run the column in Metal4.
+# the long nets run the column in Metal4. PL runs at the cell's far edge
+# from BL, where each cell's feed switches take it; the plate switches
+# beside BL reach only their own cell's plate_feed.
 
 set pitch      12.0
-set width      20.9
+set width      25.2
 set bl_x       12.45
 set shield_off 1.45
 set plate_off  1.50
@@ -34,11 +36,12 @@ set rail_y     10.80
 # channel tracks above the base of the cell or driver being drawn
 set base 0.0
 set track [dict create \
-    WL 3.85 q 4.40 we_bar 4.95 q_bar 4.95 WE 5.50 we_level 5.50 we_level_bar 6.05 write 6.60]
+    WL 3.85 q 4.40 wl_bar 4.40 we_bar 4.95 q_bar 4.95 WE 5.50 we_level 5.50 plate_feed 5.50 \
+    we_level_bar 6.05 write 6.60]
 
 # long Metal4 lines
-set line [dict create data 0.95 VDD 3.2 plate_one 9.76 pl_left 10.59 \
-              pl_right 14.31 plate_zero 15.14 VPL 16.1 data_bar 20.26]
+set line [dict create data 0.95 VDD 3.2 plate_one 9.76 feed_left 10.59 \
+              feed_right 14.31 plate_zero 15.14 VPL 16.1 data_bar 20.26 PL 23.16]
 
 # ------------------------------------------------------------------------------
 # Wiring helpers
@@ -108,6 +111,18 @@ proc gate_join {inst term net x_first} {
     set dir [expr {$ty > $y ? 1 : -1}]
     wire m2 0.2 $x [expr {$y - $dir * 0.05}] $x $ty
     rect m2 [expr {min($x, $x_first) - 0.1}] [expr {$ty - 0.25}] [expr {max($x, $x_first) + 0.1}] [expr {$ty + 0.25}]
+}
+
+# two-finger gate joined on Metal1, dropping to its track at x_via
+proc paired_gate {inst net x_via} {
+    lassign [pin $inst G0] x0 y
+    lassign [pin $inst G1] x1
+    rect m1 [expr {$x0 - 0.15}] [expr {$y - 0.1}] [expr {$x1 + 0.15}] [expr {$y + 0.1}]
+    set yv [gate_drop $x_via $y -1]
+    set ty [track_y $net]
+    wire m2 0.2 $x_via [expr {$yv + 0.05}] $x_via [expr {$ty - 0.05}]
+    cut 2 $x_via $ty
+    reach $net $x_via
 }
 
 # source straight to a tap strip on Metal1
@@ -268,17 +283,17 @@ place accN   sg13_hv_nmos [concat {w 2 l 0.45 viagate 0 viasrc 0} $lower] 12.30 
 place zeroN  sg13_hv_nmos [concat {w 0.6 l 0.45} $lower]                14.16 $row_n
 place zgnN   sg13_hv_nmos [concat {w 1 l 0.45 viasrc 0} $lower]         15.59 $row_n
 place latN   sg13_hv_nmos [concat {w 0.6 l 0.45 nf 2 viasrc 0} $lower]  17.02 $row_n
-place oneP   sg13_hv_pmos [concat {w 1.5 l 0.45} $upper]                 8.99 $row_p
-place zeroP  sg13_hv_pmos [concat {w 1.5 l 0.45} $upper]                14.37 $row_p
+place oneP   sg13_hv_pmos [concat {w 1.5 l 0.45 nf 2 viagate 0} $upper]  8.99 $row_p
+place zeroP  sg13_hv_pmos [concat {w 1.5 l 0.45 nf 2 viagate 0} $upper] 12.71 $row_p
 place qP     sg13_hv_pmos [concat {w 0.5 l 1 viasrc 0} $upper]          15.84 $row_p
 place qbP    sg13_hv_pmos [concat {w 0.5 l 1 viasrc 0} $upper]          17.86 $row_p
 
 gate ognN G q_bar
 gate oneN G q
-gate oneP G q_bar
+paired_gate oneP q_bar [dict get $line feed_left]
 gate zeroN G q_bar
 gate zgnN G q
-gate zeroP G q
+paired_gate zeroP q [dict get $line feed_right]
 gate latN G1 q
 gate qP G q_bar
 gate_join latN G0 q_bar [lindex [pin qP G] 0]
@@ -308,6 +323,45 @@ to_rail zgnN S $tap_y
 to_rail latN S1 $tap_y
 foreach inst {qP qbP} { to_rail $inst S $ntap_y }
 
+# ------------------------------------------------------------------------------
+# Plate feed
+# ------------------------------------------------------------------------------
+#
+# At the cell's far edge from BL: the wordline's inverter, and the feed
+# switches, whose PL sources sit on the PL line and whose drains share a
+# riser with the device above or below.
+
+place wlinvN  sg13_hv_nmos [concat {w 0.6 l 0.45 viasrc 0} $lower]   20.71 $row_n
+place feedN   sg13_hv_nmos [concat {w 0.6 l 0.45} $lower]            22.18 $row_n
+place feedgN  sg13_hv_nmos [concat {w 0.6 l 0.45 viasrc 0} $lower]   23.84 $row_n
+place wlinvP  sg13_hv_pmos [concat {w 0.5 l 0.45 viasrc 0} $upper]   20.09 $row_p
+place feedP   sg13_hv_pmos [concat {w 1.5 l 0.45 nf 2} $upper]       21.56 $row_p
+
+gate wlinvN G WL
+gate wlinvP G WL
+gate feedN G WL
+gate feedgN G wl_bar
+gate feedP G0 wl_bar
+gate feedP G1 wl_bar
+
+lift {*}[pin wlinvN D]
+lift {*}[pin wlinvP D]
+riser wl_bar [lindex [pin wlinvN D] 0] [lindex [pin wlinvN D] 1] [lindex [pin wlinvP D] 1]
+lift {*}[pin feedN D]
+lift {*}[pin feedP D0]
+riser plate_feed [lindex [pin feedN D] 0] [lindex [pin feedN D] 1] [lindex [pin feedP D0] 1]
+lift {*}[pin feedgN D]
+lassign [pin feedP D0] x0 y0
+lassign [pin feedP S1] xs ys
+set x_d2 [expr {2 * $xs - $x0}]
+lift $x_d2 $y0
+riser plate_feed $x_d2 [lindex [pin feedgN D] 1] $y0
+lift {*}[pin feedN S]
+lift {*}[pin feedP S1]
+to_rail wlinvN S $tap_y
+to_rail feedgN S $tap_y
+to_rail wlinvP S $ntap_y
+
 # The plate nets mirror each other about BL, so that the plate that rises
 # in a "1" cell and the one that rises in a "0" cell couple alike to BL.
 set y_low  [lindex [pin oneN D] 1]
@@ -327,27 +381,41 @@ via 2 $x $y
 jog $x $y $x_zero $y
 foreach x [list $x_one $x_zero] { rect m4 [expr {$x - 0.1}] 0.06 [expr {$x + 0.1}] 8.27 }
 
-set x_left  [dict get $line pl_left]
-set x_right [dict get $line pl_right]
+set x_left  [dict get $line feed_left]
+set x_right [dict get $line feed_right]
 lift $x_left $y_low
 lift $x_left $y_pl
 lift $x_right $y_low
-lassign [pin zeroP S] x y
-via 2 $x $y_pl
-jog $x $y_pl $x_right $y_pl
-via 3 $x_right $y_pl
+lift $x_right $y_pl
+
+# Each plate switch's inner finger faces BL inside the shields, at equal
+# distance on either side, and reaches its plate line on Metal3.
+foreach {inst term x_line} [list oneP D2 $x_one zeroP D0 $x_zero] {
+    if {$term eq "D2"} {
+        lassign [pin $inst D0] x0 y0
+        lassign [pin $inst S1] xs
+        set x [expr {2 * $xs - $x0}]
+    } else {
+        set x [lindex [pin $inst D0] 0]
+    }
+    cut 2 $x $y_high
+    set end [expr {$x + ($x > $x_line ? 0.05 : -0.05)}]
+    wire m3 0.2 $end $y_high $x_line $y_high
+}
+riser plate_feed $x_left $y_low $y_pl
+riser plate_feed $x_right $y_low $y_pl
 
 lift {*}[pin wqN D]
 lift {*}[pin wqbN S]
 
 draw_tracks
-strips 20.78
+strips 24.76
 
 # ------------------------------------------------------------------------------
 # Long lines, BL and its shields
 # ------------------------------------------------------------------------------
 
-foreach net {data VDD pl_left pl_right VPL data_bar} {
+foreach net {data VDD VPL data_bar PL} {
     set x [dict get $line $net]
     wire m4 0.2 $x 0 $x $pitch
 }
@@ -384,18 +452,6 @@ via 2 [expr {$bl_x - $shield_off}] 2.0
 rect m3 [expr {$bl_x - $shield_off - 0.19}] 1.81 11.59 2.19
 via 3 11.4 2.0
 
-# The storage node, mostly through the access device's own diffusions,
-# puts more charge on BL in a "1" cell, where it rises to 0.75 VPL, than in
-# a "0" cell (0.25 VPL). A Metal2 finger of plate_zero beside BL gives the
-# "0" cell the same charge back. Its length was set from bg_diff_fc of the
-# bitline bench on the extracted netlist.
-set trim_length 1.05
-set finger_x 13.1
-set finger_y 7.95
-rect m2 [expr {$finger_x - 0.1}] [expr {$finger_y - $trim_length / 2.0}] [expr {$finger_x + 0.1}] [expr {$finger_y + $trim_length / 2.0}]
-cut 2 $finger_x $finger_y
-wire m3 0.2 [expr {$finger_x - 0.1}] $finger_y $x_zero $finger_y
-
 # plate tabs clear of the MIM
 rect m5 [expr {$x_one - 0.19}] 0.06 [expr {$x_one + 0.19}] $cap_y
 via 4 $x_one 0.25
@@ -409,6 +465,7 @@ via 4 $x_zero [expr {$zero_y - 0.35}]
 port_label storage 6 12.0 [lindex [pin accN S] 1] 0.3
 port_label plate_one 4 $x_one 4.0 0.2
 port_label plate_zero 4 $x_zero 4.0 0.2
+port_label plate_feed 4 $x_left 4.0 0.2
 port_label q 3 15.0 [track_y q] 0.2
 port_label q_bar 3 15.0 [track_y q_bar] 0.2
 
@@ -471,13 +528,9 @@ foreach x [list [expr {$bl_x - $shield_off}] [expr {$bl_x + $shield_off}]] {
     rect m2 [expr {$x - 0.1}] $base [expr {$x + 0.1}] 0
 }
 
-# The two PL lines meet under the drivers.
+# PL leaves at the drivers' end of the column.
 set pl_y [expr {$base + 0.8}]
-foreach net {pl_left pl_right} {
-    set x [dict get $line $net]
-    wire m4 0.2 $x $pl_y $x 0
-}
-wire m4 0.4 [dict get $line pl_left] $pl_y [dict get $line pl_right] $pl_y
+wire m4 0.2 [dict get $line PL] $pl_y [dict get $line PL] 0
 
 # ------------------------------------------------------------------------------
 # Ports
@@ -493,7 +546,7 @@ proc edge_label {name n x y} {
 
 set top [expr {8 * $pitch}]
 edge_label BL 2 $bl_x [expr {$top - 0.2}]
-edge_label PL 4 $bl_x $pl_y
+edge_label PL 4 [dict get $line PL] $pl_y
 for {set k 0} {$k < 8} {incr k} {
     edge_label WL$k 3 0.1 [expr {$k * $pitch + [dict get $cell_track WL]}]
     edge_label WE$k 3 0.1 [expr {$k * $pitch + [dict get $cell_track WE]}]

@@ -237,7 +237,8 @@ set y [strip pl $y [list \
     [list pl1N   $hv_n {w 0.6 l 0.45}    {pl_stage1 pl_level VSS}] \
     [list pl2N   $hv_n {w 0.8 l 0.45}    {pl_stage2 pl_stage1 VSS}] \
     [list pl3N   $hv_n {w 2.5 l 0.45}    {pl_stage3 pl_stage2 VSS}] \
-    [list pl4N   $hv_n {w 2 l 0.45}      {PL pl_stage3 VSS}]] [list \
+    [list pl4N   $hv_n {w 2 l 0.45}      {PL pl_stage3 VSS}] \
+    [list plClampN $hv_n {w 1 l 0.45}    {PL vdd_missing VSS}]] [list \
     [list plLdP    $hv_p {w 0.5 l 1}    {pl_level_bar pl_level VPL}] \
     {gap -0.9} \
     [list plLdbP   $hv_p {w 0.5 l 1}    {pl_level pl_level_bar pl_supply}] \
@@ -424,6 +425,34 @@ set y [expr {$good_top + 0.9}]
 via 4 $x $y
 via 5 $x $y
 rect m6 [expr {$good_x + 0.8}] [expr {$good_top - 2.5}] [expr {$x + 0.82}] [expr {$y + 0.82}]
+
+# ------------------------------------------------------------------------------
+# PL hold capacitor
+# ------------------------------------------------------------------------------
+#
+# Over the PL strip, left of PL's riser. The top plate reaches the riser on
+# a TopMetal1 strap above the MIM; the bottom plate (VSS) drops past its
+# lower edge to the strip's substrate tap.
+
+foreach v $vias {
+    if {[lindex $v 0] eq "PL" && [lindex $v 2] eq {}} { set x_pl [lindex $v 1] }
+}
+set hold_side [expr {3.6 + 1.2}]
+set hold_x [expr {$x_pl - $hold_side - 0.6}]
+set hold_y [expr {$top - $hold_side - 2.4}]
+device cplhold cap_cmim {w 3.6 l 3.6} $hold_x $hold_y
+set hold_top [expr {$hold_y + $hold_side}]
+
+set y [expr {$hold_top + 0.9}]
+via 4 $x_pl $y
+via 5 $x_pl $y
+rect m6 [expr {$hold_x + 0.8}] [expr {$hold_top - 2.5}] [expr {$x_pl + 0.82}] [expr {$y + 0.82}]
+
+lassign [dict get $channels pl,0] c0
+set tap_pl [expr {$c0 - 0.45}]
+set x [claim_riser [expr {$hold_x + $hold_side / 2.0}] [expr {$tap_pl - 0.3}] [expr {$tap_pl + 0.3}]]
+rect m5 [expr {$x - 0.3}] [expr {$tap_pl - 0.2}] [expr {$x + 0.3}] [expr {$hold_y + 0.3}]
+stack 1 5 $x $tap_pl
 
 # ==============================================================================
 # Labels, ports and output

@@ -261,9 +261,10 @@ its schematic to 0.7 to 0.9 pJ (pldrv_load bench), about 80 fF of wiring on the 
 
 **The first bitline coupled 0.28 fF from each storage node to BL.** That is about 4 fC of background
 difference at 3.6 V. Most of it was the access device's Metal2 stripe on the storage side, which is now
-one via pair at its foot, leaving 0.198 fF. A 1.05 um Metal2 finger of plate_zero beside BL gives a "0"
-cell the same charge back, and the difference between an all-"0" and an all-"1" background is now at
-most 0.012 fC (bitline bench).
+one via pair at its foot, leaving 0.198 fF. A 1.05 um Metal2 finger of plate_zero beside BL gave a "0"
+cell the same charge back, and the difference between an all-"0" and an all-"1" background was then at
+most 0.012 fC (bitline bench). The finger went with the plate feed (below), which keeps the unselected
+storage nodes still.
 
 **Testbench presets missed the extracted latches.** The column decks preset the cell latches as
 v(xcol.xbl.xcell0.q). signoff renames such a node to the flat extraction's xcell0_q only under an instance
@@ -271,20 +272,52 @@ in the deck itself, so under the column's instance ngspice found no node and sto
 q_bar are now ports, which the bitline names xcell0_q and xcell0_q_bar, and the decks preset those names,
 which both netlists have.
 
-**The drawn leaves take the energy past 16 pJ at fast_hot.** With every leaf extracted a read at fast_hot
+**The drawn leaves took the energy past 16 pJ at fast_hot.** With every leaf extracted a read at fast_hot
 took 17.79 pJ against 15.88 pJ with the core alone extracted, and 13.85 against 12.10 pJ at typ (column
-bench). The driver's wiring gives about 0.8 pJ of it. In the bitline each plate net carries 7 to 12 fF
-of strays to the cell's own devices and lines, and PL 50 fF of its own, against 1 fF a cell in the
-schematic. Every cell's chosen plate follows PL whether or not the cell is selected, so these strays
-switch in every read. The estimated PL wire between blocks went from 25 to 3 fF, because the run along
-the cells is now drawn. With that and the 14 ns strobe the sign-off run reads 17.64 pJ at fast_hot. The
-row stays unmet (signoff/pending).
+bench). The first attempt re-estimated the PL wire between blocks from 25 to 3 fF, because the run along
+the cells is now drawn; with it and the 14 ns strobe the sign-off run read 17.64 pJ at fast_hot, still
+over the row. A split of that read by block and by load (the column bench's extracted netlist at
+fast_hot with a zero-volt source in each block's supply and in PL and VOS, a scratch copy of the deck)
+gave 11.93 pJ from the driver's VPL, of which 6.65 pJ went into PL and 2.15 pJ into VOS, 4.77 pJ for
+the preamplifier's VDD, 0.67 pJ for its VPL and 0.13 pJ for the latch. PL took 1.85 pC, about 513 fF,
+against the 144 fF of the cell read. Every cell's chosen plate followed PL whether or not the cell was
+selected, and in an unselected cell it drove its capacitor into the floating storage node, which the
+other capacitor holds to the grounded plate: 144 fF in series with about 55 fF in a "1" cell, 48 fF
+with about 151 fF in a "0", about 40 fF a cell with the plate's own 7 to 12 fF of strays, seven times
+in every read.
 
-**The drawn driver lets PL follow a VPL ramp further.** With VPL ramped first and VDD absent, PL peaks
+The second attempt feeds each cell's plates from PL only while its wordline is up, as a plate line of one
+row would: a wordline inverter and a transmission gate from PL to the cell's plate_feed, with an NMOS
+holding plate_feed at VSS otherwise, drawn at the cell's far edge from BL, where PL now runs. The plate
+switches beside BL reach only their own cell's plate_feed. On the schematic bitline with the other
+leaves extracted, fast_hot fell from 16.55 to 13.29 pJ with V_SIG within 0.1 mV (the same split deck),
+and with every leaf extracted the column bench read 13.68 pJ there, V_SIG 514.8 mV against 508.0 mV and
+the read time 0.07 ns longer. The unselected storage nodes no longer move, so the plate_zero finger that
+matched their coupling to BL in both states has gone, and the background difference is within 0.0063 fC
+(bitline bench, extracted bitline). The bitline is 25.10 um wide against 20.80 um, still under the core.
+
+**The plate feed in series slowed the read at slow_cold.** With the feed of 3 um in series with plate
+switches of 1.5 um, `make strobe` chose 16 ns: V_SIG at slow_cold was 434.6 mV at 14 ns, as before, but
+446.3 mV at 40 ns, 2.62 % short, because the plate now settles through two switches (the driver had the
+clamp and the 20 fF capacitor). On the extracted netlist at slow_cold and 14 ns (scratch copies of the
+strobe runs), twice the feed gave 437.4 mV, twice the plate switches 438.9 mV and both 440.8 mV, against
+446.3 mV at 40 ns. The plate switches, which no longer load PL in unselected cells, now have two fingers
+each; the inner finger of each faces BL inside the shields, at the same distance on either side.
+The wordline's gate load grows by two hv gates in each cell, and the wordline driver is outside the
+column, so that charge is not in the column's energy; it is about 5 fF, 0.07 pJ at 3.6 V.
+
+**The drawn driver let PL follow a VPL ramp further.** With VPL ramped first and VDD absent, PL peaked
 at 321 mV at slow_cold against 223 mV with the driver as a schematic, above the 300 mV of the start-up
-review (startup bench, every leaf extracted, against the datasheet's run before the leaves were drawn).
-VOS stays within 140 mV, and every read after the ramps is correct. The path has not been traced; the
-row startup_pl_peak is listed in signoff/pending.
+review, and at 332 mV once the plate feed kept the plates off PL (startup bench, every leaf extracted).
+Traced in a scratch copy of the startup deck at slow_cold: PL rose with 0.41 of the ramp through the
+wells and gates of the PMOS devices on it until about 28 ns (VPL 0.85 V), where the pull-down turned on,
+because no NMOS on PL conducts before VPL passes its threshold. The drawn bitline had taken away the
+grounded plates that had divided the coupling before. On the extracted netlist a clamp of 1 um from PL
+to VSS gated by vdd_missing, which follows the ramp from its start, gave 332 mV (384 mV without it), an
+8 um clamp 314 mV, and 30 fF more from PL to VSS 204 mV. The driver now has the 1 um clamp and a 20 fF
+MIM from PL to VSS, drawn over its PL strip, and PL peaks at 225 mV at slow_cold and 224 mV at sf_cold
+(startup bench, every leaf extracted). The capacitor costs 0.26 pJ a read at a 3.6 V plate and slows
+the PL rise into 500 fF to 0.60 to 1.07 ns (pldrv_load bench, extracted driver).
 
 **The drawn leaves moved the strobe from 13 to 14 ns.** With every leaf extracted, V_SIG at slow_cold is
 2.67 % short of its 40 ns value at 13 ns and 2.15 % at 13.5 ns, against 1.94 % at 13 ns with the core
