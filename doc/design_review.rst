@@ -83,7 +83,9 @@ extracted, except where section 4 gives new figures. Single-bench runs are ``sig
      - minor
      - VDD-absent detector holds PL and VOS low
      - startup bench pl_peak_mv, vos_peak_mv, errors
-     - met at the five corners: PL at most 223 mV and VOS at most 103 mV, no read error
+     - met at the five corners: PL at most 223 mV and VOS at most 139 mV, no read error (sign-off run,
+       every leaf extracted; the drawn driver has a PL clamp and a 20 fF hold capacitor, design notes,
+       section 9)
    * - R9
      - the access and switch resistances make the bare loop the worst case for phase margin
      - note
@@ -225,11 +227,12 @@ with every leaf extracted.
    * - R23
      - 3.6 V plate: the drawn bitline's background charge moves the trim midpoint
      - serious
-     - BL shielded by VSS along the array, a cell's two plates at equal distance from BL, a plate_zero
-       finger that matches the storage node's coupling in both states
+     - BL shielded by VSS along the array, a cell's two plates at equal distance from BL; each cell's
+       plates fed from PL only while its wordline is up, so that no unselected storage node moves
+       (design notes, section 9)
      - bitline bench bg_zero_fc, bg_one_fc, bg_diff_fc; background bench mid_err_mv, row
        background_midpoint (30 mV)
-     - met: background difference at most 0.012 fC (bitline bench); background midpoint at most 11.6 mV (fast_hot) at the five corners, against at most 12.1 mV with one background (trim bench)
+     - met: background difference at most 0.011 fC (bitline bench); background midpoint at most 18.8 mV (sf_cold) at the five corners, against at most 18.8 mV with one background (trim bench)
    * - R25
      - drawn bitline: read_memory compared the "0" of different cells
      - minor
@@ -241,8 +244,9 @@ with every leaf extracted.
      - minor
      - no capacitor; the stress is stated
      - dummy bench storage_peak_v; energy_corners
-     - the dummy has no capacitor. energy_corners is not met with every leaf extracted (17.64 pJ at fast_hot, listed in signoff/pending),
-       for reasons of the drawn driver and bitline (design notes, section 9)
+     - the dummy has no capacitor. energy_corners is met with every leaf extracted, at most 14.00 pJ
+       (fast_hot), once each cell's plates follow PL only while its wordline is up (design notes,
+       section 9); it was 17.64 pJ before
    * - dummy row
      - the dummy's row of 1 % is 5.8 mV of midpoint
      - minor
@@ -254,7 +258,7 @@ with every leaf extracted.
      - minor
      - the driver's own run prints the drawn VOS fall; the lowest BL is a row of its own
      - pldrv_load bench vos_fall_ns; column bench bl_min_mv, row bl_lowest (above -250 mV)
-     - met: PL rise 0.58 to 1.03 ns, VOS fall 2.96 to 4.96 ns (extracted driver); lowest BL -92 to -164 mV (sf_cold)
+     - met: PL rise 0.60 to 1.07 ns, VOS fall 2.97 to 4.97 ns (extracted driver); lowest BL -92 to -165 mV (sf_cold)
 
 5 Open findings
 ===============
@@ -309,4 +313,4 @@ The findings below are taken by the later steps named beside them and have not b
      - stacking the leaves sets the column pitch at the core's width
      - serious
      - the macro: the floorplan first, the core refolded to the column's width if needed. The leaves are
-       drawn at most 20.8 um wide (bitline), against 51.4 um for the core
+       drawn at most 25.1 um wide (bitline), against 51.4 um for the core

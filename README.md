@@ -7,7 +7,8 @@ capacitor C_F and the read signal V_SIG does not depend on the bitline capacitan
 sg13_lv inverter is the amplifier. Before the plate edge, a trimmed injection array C_OS puts charge
 opposite to the read onto the bitline, so the output starts near the top of its swing and the whole swing
 serves the read. The kit has no ferroelectric film, so each cell is emulated by two cap_cmim capacitors
-(144 fF for a switching "1", 48 fF for a "0") selected by a written latch.
+(144 fF for a switching "1", 48 fF for a "0") selected by a written latch, whose plates are fed from the
+plate line only while the cell's wordline is up, as a plate line of one row would be.
 
 ## 1 Block Diagram
 
@@ -47,15 +48,16 @@ configuration ends SIGNOFF PASS, each in the run of the table.
 
 | Block | Configuration | Size (um) | Area (um2) | Row on the block alone | Figure, extracted, five corners |
 |---|---|---|---|---|---|
-| kairel_pldrv | pldrv.toml | 19.72 x 56.72 | 1,119 | PL 10 to 90 % rise into 500 fF, at most 1.5 ns | 0.58 to 1.03 ns |
-| kairel_bitline | bitline.toml | 20.80 x 108.10 | 2,248 | write errors, cells preset opposite, WE cut to 1.4 ns | 0 |
+| kairel_pldrv | pldrv.toml | 19.72 x 56.72 | 1,119 | PL 10 to 90 % rise into 500 fF, at most 1.5 ns | 0.60 to 1.07 ns |
+| kairel_bitline | bitline.toml | 25.10 x 108.10 | 2,713 | write errors, cells preset opposite, WE cut to 1.4 ns | 0 |
 | kairel_dummy | dummy.toml | 12.56 x 12.00 | 151 | charge at the PL edge against a kit MIM of 96 fF, within 0.3 % | -0.12 to +0.07 % |
 | kairel_preamp | core.toml | 51.39 x 50.64 | 2,602 | closed-loop step for 96 fF x VPL, at least 400 mV | 415.5 to 481.4 mV |
 | kairel_sa | sa.toml | 13.20 x 15.79 | 208 | systematic offset by bisection, within +-2 mV | +0.64 to +0.73 mV |
 
-The block runs print more. The driver's VOS fall into 150 fF takes 2.96 to 4.96 ns. The drawn bitline
-has 23.8 to 24.0 fF on BL against the 25 fF of the plan, and a PL swing puts 4.7 to 5.7 fC onto a held BL
-from the unselected cells, the same within 0.012 fC whether they hold "0" or "1". The latch decides 20 mV
+The block runs print more. The driver's VOS fall into 150 fF takes 2.97 to 4.97 ns. The drawn bitline
+has 23.7 to 24.0 fF on BL against the 25 fF of the plan. Each cell's plates follow PL only while its
+wordline is up, so a PL swing with no cell selected puts at most 0.02 fC onto a held BL, the same within
+0.011 fC whether the cells hold "0" or "1". The latch decides 20 mV
 in 0.43 to 1.38 ns and 2 mV in 0.53 to 1.99 ns, and the unselected dummy's storage node peaks at 2.91 to
 3.50 V. The latch's planted layout fault, which moves the Metal3 that balances drain_out onto drain_ref,
 is caught by its row at four corners (1.90 to 2.88 mV), and the dummy's planted fault by its row.
@@ -66,12 +68,13 @@ is caught by its row at four corners (1.90 to 2.88 mV), and the dummy's planted 
 ## 2 Results
 
 The table below gives most figures at the five corners. The extracted figures come from the sign-off run
-`signoff run signoff/kairel.toml` on the current sources (14 ns strobe, in `.ci/run` on a clean clone), in which every leaf (the plate-line driver, the
+`signoff run signoff/kairel.toml` in `.ci/run` on a clean clone of commit 6c70c59 (14 ns strobe), in which every leaf (the plate-line driver, the
 bitline, the dummy, the preamplifier core and the latch) is its extracted layout and the wiring between
 them is estimated. The core-only figures come from the same run before the leaves were drawn (commit
 7a2a4d5, 13 ns strobe, the preamplifier extracted and the other blocks schematics). The schematic figures
-come from `signoff sim signoff/kairel.toml BENCH --corner C --schematic` on the leaves' final schematics
-with the 13 ns strobe, before the strobe moved. The limits are
+come from `signoff sim signoff/kairel.toml BENCH --corner C --schematic` with the 13 ns strobe, on the
+leaves' schematics before the plate feed of the bitline and the PL hold of the driver, and were not rerun
+on the current schematics. The limits are
 those of the specification, except the energy at every corner, the read memory, the lowest BL, the
 background midpoint and the start-up peaks, which are rows of the project's own in
 `signoff/kairel.toml`.
@@ -81,38 +84,40 @@ background midpoint and the start-up peaks, which are rows of the project's own 
 | Read errors, pattern 1,0,1,1,0,0 | extracted | 0 | 0 | 0 | 0 | 0 | 0 |
 | | core only | 0 | 0 | 0 | 0 | 0 | |
 | | schematic | 0 | 0 | 0 | 0 | 0 | |
-| V_SIG (mV) | extracted | 481.5 | 434.6 | 508.0 | 526.7 | 429.7 | at least 400 |
+| V_SIG (mV) | extracted | 486.5 | 439.0 | 514.8 | 532.2 | 432.9 | at least 400 |
 | | core only | 484.4 | 435.7 | 513.4 | 529.9 | 431.7 | |
 | | schematic | 488.5 | 442.6 | 518.2 | 534.5 | 437.3 | |
-| Read time, PL edge to latched data (ns) | extracted | 13.29 | 13.88 | 13.07 | 13.69 | 12.95 | at most 25 (stretch 15) |
+| Read time, PL edge to latched data (ns) | extracted | 13.36 | 13.99 | 13.13 | 13.74 | 13.06 | at most 25 (stretch 15) |
 | | core only | 12.50 | 12.90 | 12.33 | 12.77 | 12.27 | |
-| Energy per read (pJ) | extracted | 13.7 | 10.6 | 17.6 | 15.4 | 10.9 | at most 16 (typ: specification; every corner: own row, unmet) |
+| Energy per read (pJ) | extracted | 10.3 | 7.6 | 14.0 | 11.3 | 8.1 | at most 16 (typ: specification; every corner: own row) |
 | | core only | 12.2 | 9.4 | 15.9 | 13.5 | 9.7 | |
 | | schematic | 10.9 | 8.4 | 14.4 | 12.1 | 8.7 | |
-| Read memory, one cell's "0" after "1" (mV) | extracted | 0.01 | 1.64 | 0.01 | 0.10 | 0.11 | at most 2 (own row) |
-| Trim code | extracted | 6 | 5 | 5 | 5 | 7 |  |
+| Read memory, one cell's "0" after "1" (mV) | extracted | 0.01 | 1.67 | 0.17 | 0.10 | 0.51 | at most 2 (own row) |
+| Trim code | extracted | 5 | 5 | 5 | 4 | 6 |  |
 | | schematic | 6 | 6 | 6 | 5 | 7 | |
-| Midpoint error after trim (mV) | extracted | 1.4 | 11.5 | 12.1 | 6.4 | 1.8 | at most 30 |
+| Midpoint error after trim (mV) | extracted | 12.7 | 4.0 | 1.3 | 18.8 | 12.0 | at most 30 |
 | | core only | 6.0 | 3.3 | 6.2 | 10.5 | 4.6 | |
 | | schematic | 9.1 | 3.1 | 0.8 | 8.0 | 5.4 | |
-| Midpoint error, background changed after trim (mV) | extracted | 1.0 | 11.2 | 11.6 | 5.9 | 1.4 | at most 30 (own row) |
-| V_SIG change, 0 to 200 fF added (%) | extracted | 1.29 | 2.87 | 1.49 | 1.36 | 2.25 | at most 8 |
-| Phase margin, 200 fF added (deg) | extracted | 102.2 | 99.6 | 103.8 | 100.5 | 102.5 | at least 55 |
-| Phase margin, nothing added (deg) | extracted | 105.7 | 102.6 | 106.7 | 103.5 | 105.8 |  |
-| Lowest BL after the VOS fall (mV) | extracted | -112 | -148 | -92 | -164 | -101 | above -250 (own row) |
+| Midpoint error, background changed after trim (mV) | extracted | 12.8 | 4.3 | 1.3 | 18.8 | 12.4 | at most 30 (own row) |
+| V_SIG change, 0 to 200 fF added (%) | extracted | 1.28 | 2.84 | 1.49 | 1.36 | 2.23 | at most 8 |
+| Phase margin, 200 fF added (deg) | extracted | 103.5 | 100.8 | 104.6 | 101.7 | 103.8 | at least 55 |
+| Phase margin, nothing added (deg) | extracted | 107.0 | 104.6 | 106.6 | 105.5 | 107.3 |  |
+| Lowest BL after the VOS fall (mV) | extracted | -108 | -148 | -92 | -165 | -98 | above -250 (own row) |
 | | schematic | -154 | -202 | -130 | -221 | -134 | |
 | Start-up read errors | extracted | 0 | 0 | 0 | 0 | 0 | 0 |
-| PL peak, VPL first (mV) | extracted | 240.5 | 321.0 | 135.6 | 286.8 | 154.6 | at most 300 (own row, unmet) |
-| VOS peak, VPL first (mV) | extracted | 129.5 | 140.2 | 111.3 | 136.4 | 114.2 | at most 300 (own row) |
-| Model V_SIG against transistors (%) | extracted | 0.01 | 1.40 | 0.24 | 0.09 | 0.76 | at most 10 |
-| Unselected dummy node peak (V) | extracted | 3.18 | 2.89 | 3.45 | 3.48 | 2.85 |  |
+| PL peak, VPL first (mV) | extracted | 191.8 | 223.0 | 145.6 | 221.4 | 150.4 | at most 300 (own row) |
+| VOS peak, VPL first (mV) | extracted | 128.0 | 138.5 | 111.4 | 134.7 | 113.9 | at most 300 (own row) |
+| Model V_SIG against transistors (%) | extracted | 0.04 | 1.26 | 0.24 | 0.02 | 0.82 | at most 10 |
+| Unselected dummy node peak (V) | extracted | 3.20 | 2.92 | 3.47 | 3.49 | 2.91 |  |
 
-The drawn leaves cost the column 1 to 5 mV of V_SIG and 1.2 to 1.8 pJ a read against the core-only run,
-with the strobe 1 ns later. At fast_hot the energy is 17.5 pJ against the project's row of 16 pJ, and the PL peak during a VPL
-ramp at slow_cold is 321 mV against 300 mV, so the sign-off run ends SIGNOFF OPEN with both rows in
-`signoff/pending` (design notes, section 9). Every row of the specification is met. The read memory now
-compares cell 1's "0" read after a "1" with its "0" read after a "0", where it compared different cells
-before.
+With every leaf extracted the column reads 1 to 3 mV more V_SIG than with the core alone extracted,
+and 1.6 to 2.2 pJ less, since each cell's plates follow PL only while its wordline is up (design notes,
+section 9). Every row of the specification and every row of the project's own is met, and the sign-off
+run ends SIGNOFF PASS. The plate feed moved the trim midpoint towards the reference side: the column
+bench's signed midpoint is -1.2 to -18.8 mV at the five corners, and the worst midpoint error after trim
+is 18.8 mV at sf_cold against 12.1 mV before the plate feed, within the 30 mV of the specification; this
+shift has not been traced (design notes, section 9). The read memory compares cell 1's "0" read after a
+"1" with its "0" read after a "0".
 
 The model rows compare the model's V_SIG after its own trim search with a transistor trim and read at
 the same corner (model bench in the sign-off run, every leaf extracted), and the trim codes agree at
@@ -140,13 +145,12 @@ faults change the schematic and the layout together, so that LVS still matches.
 | missing_cc_tab_via (core.toml) | a missing via on C_C's tab | lvs |
 | sa_pair_balance_on_ref (sa.toml) | the Metal3 that balances drain_out drawn on drain_ref | sa_offset |
 
-The read time meets its stretch row of 15 ns at every corner, at 13.0 to 13.9 ns. The V_SIG stretch row
-is not met, with at least 429.7 mV against 550 mV. Over the sign-off run's 40 mismatch samples at
-slow_cold the read margin after trim has a mean of 209.7 mV and a sigma of 3.30 mV, so the mean less 4.5
-sigma is 194.9 mV against a bound of 50 mV (205.6 mV in the core-only run), and no sample lost a write.
+The read time meets its stretch row of 15 ns at every corner, at 13.1 to 14.0 ns. The V_SIG stretch row
+is not met, with at least 432.9 mV against 550 mV. Over the sign-off run's 40 mismatch samples at
+slow_cold the read margin after trim has a mean of 216.6 mV and a sigma of 2.02 mV, so the mean less 4.5
+sigma is 207.4 mV against a bound of 50 mV (205.6 mV in the core-only run), and no sample lost a write.
 Every part of the specification is built. What is not met is listed in `signoff/pending`, which
-`make test` prints: the V_SIG stretch figure, and the energy at fast_hot and the PL peak at slow_cold on
-rows of the project's own.
+`make test` prints: the V_SIG stretch figure alone.
 
 The drawn core is signed off on its own by `signoff run signoff/core.toml`, which ends SIGNOFF PASS with
 no KLayout DRC error, an LVS match, its planted layout fault caught, and the closed-loop output step for
@@ -181,11 +185,12 @@ with parameters from the extracted core, the dummy's output rising by 18.8 to 23
 samples at slow_cold, takes the sigma of each model parameter over them, and trims and reads 10,000
 seeded model columns (model, with parameter sigmas from the extracted core's samples). No column read wrong, and the worst margin from the latch threshold was 212.8 mV
 (mean 219.2 mV, sigma 2.44 mV). Both are recorded in the datasheet with their runs. `make yield` was
-run on the former 50 ns cycle with its 19 ns strobe and has not been run on the 41.5 ns cycle.
+run on the former 50 ns cycle with its 19 ns strobe and has not been run on the 41.5 or 42.5 ns cycle, nor with
+the leaves drawn.
 
 | Set | Samples | Mean (mV) | Sigma (mV) | Mean - 4.5 sigma (mV) | Lost writes |
 |---|---|---|---|---|---|
-| sign-off run, every leaf extracted | 40 | 209.7 | 3.30 | 194.9 | 0 |
+| sign-off run, every leaf extracted | 40 | 216.6 | 2.02 | 207.4 | 0 |
 | sign-off run, core only | 40 | 216.0 | 2.30 | 205.6 | 0 |
 | `make mc SEED=7`, core only | 40 | 215.2 | 2.01 | 206.2 | 0 |
 
@@ -201,31 +206,31 @@ sweep is 10.5 mV, within half a step plus the offset terms of the midpoint budge
 | Midpoint - VREF (mV) | 1.5 | -2.5 | -6.5 | -10.5 | 10.5 | 6.5 | 2.5 | 0.5 |
 
 Each block's shortest bench and the trim bench were run by `make crossings` at ten crossings of supply,
-temperature and passives (extracted core, other blocks schematic), on the 41.5 ns cycle, before the
-leaves were drawn; they have not been rerun on the extracted leaves. No block failed
-there. The trim results are given below, and every bench's figures are in `doc/crossings.rst`. The
-bitline bench wrote both ways with WE cut to 1.4 ns at every crossing with no write error, the plate line
-rose in 0.62 to 1.13 ns, and the latch decided in 0.34 to 1.06 ns.
+temperature and passives, with every leaf extracted and the 42.5 ns cycle, on the sources of commit
+6c70c59. No block failed there. The trim results are given below, and every bench's figures are in
+`doc/crossings.rst`. The bitline bench wrote both ways with WE cut to 1.4 ns at every crossing with no
+write or hold error, the plate line rose in 0.11 to 0.23 ns into the bitline and the dummy (192 to 221 fF,
+driver bench), and the latch decided 20 mV in 0.42 to 1.38 ns and 2 mV in 0.51 to 1.99 ns.
 
 | Crossing | Core (V) | Plate (V) | Temp. (C) | Code | Midpoint error (mV) | Read margin (mV) |
 |---|---|---|---|---|---|---|
-| ff, bcs passives | 1.08 | 3.0 | 105 | 5 | 2.9 | 212 |
-| ss, bcs passives | 1.08 | 3.0 | -20 | 5 | 6.7 | 213 |
-| ss, bcs passives | 1.08 | 3.0 | 105 | 5 | 4.5 | 210 |
-| ff, wcs passives | 1.32 | 3.6 | -20 | 6 | 4.0 | 260 |
-| ff, wcs passives | 1.32 | 3.6 | 105 | 5 | 1.6 | 257 |
-| sf | 1.32 | 3.0 | -20 | 4 | 0.7 | 221 |
-| sf | 1.32 | 3.0 | 105 | 3 | 3.1 | 215 |
-| fs | 1.08 | 3.6 | -20 | 6 | 6.8 | 258 |
-| fs | 1.08 | 3.6 | 105 | 6 | 3.0 | 255 |
-| ss, wcs passives | 1.32 | 3.6 | -20 | 5 | 2.8 | 264 |
+| ff, bcs passives | 1.08 | 3.0 | 105 | 5 | 3.0 | 213 |
+| ss, bcs passives | 1.08 | 3.0 | -20 | 5 | 1.1 | 220 |
+| ss, bcs passives | 1.08 | 3.0 | 105 | 5 | 5.5 | 211 |
+| ff, wcs passives | 1.32 | 3.6 | -20 | 6 | 3.3 | 262 |
+| ff, wcs passives | 1.32 | 3.6 | 105 | 5 | 4.0 | 255 |
+| sf | 1.32 | 3.0 | -20 | 4 | 7.1 | 215 |
+| sf | 1.32 | 3.0 | 105 | 3 | 7.8 | 211 |
+| fs | 1.08 | 3.6 | -20 | 6 | 14.8 | 251 |
+| fs | 1.08 | 3.6 | 105 | 6 | 10.5 | 249 |
+| ss, wcs passives | 1.32 | 3.6 | -20 | 5 | 9.9 | 258 |
 
 ## 3 Read Cycle
 
 One 42.5 ns cycle serves every corner. RST is high for 21 ns of it, and SAE rises 14 ns after PLE. The
 edges below are those of the testbench sources (`benches/kairel_tb_timing.inc`), as the sign-off run's
 column bench drives them, counted from the start of a cycle. The block pins follow them through kit
-buffers. In that run a read takes 13.0 to 13.9 ns and 10.6 to 17.6 pJ, the most at fast_hot, and each
+buffers. In that run a read takes 13.1 to 14.0 ns and 7.6 to 14.0 pJ, the most at fast_hot, and each
 corner's figures are in the table of section 2 (every leaf extracted).
 
 | Time (ns) | Event |
@@ -246,8 +251,8 @@ corner's figures are in the table of section 2 (every leaf extracted).
 The strobe is the earliest at which V_SIG at every corner lies within 2 % of its value with a strobe 40 ns
 after PLE, with the midpoint within 30 mV, at that strobe and at every later one. `make strobe` reads the
 pattern with the strobe stepped from 10 to 40 ns at the five corners, in a cycle that grows with the
-strobe, and writes `doc/strobe.rst` (extracted core, other blocks schematic, before the leaves were
-drawn). Its shortfall of V_SIG from the 40 ns value, in percent, is given below. The "1" settles last,
+strobe, and writes `doc/strobe.rst`. Before the leaves were drawn (extracted core, other blocks
+schematic) its shortfall of V_SIG from the 40 ns value, in percent, is given below. The "1" settles last,
 with a time constant of about 2.35 ns at slow_cold (read bench at a 40 ns strobe, extracted core), so
 slow_cold set the strobe at 13 ns then.
 
@@ -262,26 +267,29 @@ slow_cold set the strobe at 13 ns then.
 | 16 | 0.01 | 0.53 | -0.01 | 0.01 | 0.24 |
 | 19 | 0.00 | 0.14 | -0.01 | 0.00 | 0.05 |
 
-With every leaf extracted the same sweep was rerun at 12.5, 13, 13.5, 14 and 40 ns only
-(`tclsh scripts/strobe.tcl -strobes "12.5 13 14 40"` and `-strobes 13.5`, the same script as `make
-strobe`), and its shortfall is given below. The drawn driver brings PL up later after PLE (1.73 ns
-against 1.36 ns at typ, pldrv_load bench), and the drawn bitline adds capacitance on BL, so slow_cold is
-2.67 % short at 13 ns and 2.15 % at 13.5 ns. The strobe is therefore 14 ns, the earliest step that meets
-the rule, and the cycle is 42.5 ns. The steps of 16 and 19 ns were not rerun, and `doc/strobe.rst` still
-holds the sweep made before the leaves were drawn.
+With every leaf extracted, on the sources of commit 6c70c59, the same sweep gives the shortfall below.
+It ran in two batches of `tclsh scripts/strobe.tcl` (`-strobes "13 13.5 14 40"`, then `-strobes "10 12
+12.5 16 19"` with 40 again) into one folder, and `-reuse 1` then wrote `doc/strobe.rst` and
+`build/strobe/strobe.tsv` from both, as `make strobe` would in one run. slow_cold is 2.03 % short at
+13.5 ns and 1.64 % at 14 ns, so the strobe stays 14 ns, the earliest step that meets the rule, and the
+cycle 42.5 ns. The plate of the read cell now settles through the feed and a two-finger plate switch
+(design notes, section 9).
 
 | Strobe (ns) | typ | slow_cold | fast_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| 12.5 | 0.21 | 3.30 | 0.02 | 0.25 | 2.18 |
-| 13 | 0.15 | 2.67 | 0.01 | 0.18 | 1.71 |
-| 13.5 | 0.11 | 2.15 | 0.00 | 0.13 | 1.34 |
-| 14 | 0.07 | 1.74 | 0.00 | 0.09 | 1.05 |
+| 10 | 1.02 | 9.02 | 0.21 | 1.11 | 6.33 |
+| 12 | 0.26 | 3.84 | 0.02 | 0.31 | 2.05 |
+| 12.5 | 0.18 | 3.10 | 0.00 | 0.23 | 1.49 |
+| 13 | 0.13 | 2.51 | -0.01 | 0.16 | 1.06 |
+| 13.5 | 0.09 | 2.03 | -0.02 | 0.12 | 0.73 |
+| 14 | 0.07 | 1.64 | -0.03 | 0.08 | 0.47 |
+| 16 | 0.01 | 0.70 | -0.03 | 0.02 | -0.10 |
+| 19 | 0.00 | 0.19 | -0.03 | 0.00 | -0.32 |
 
 The shorter strobe costs V_SIG its last 1 to 2 % at the slow corners. With the core alone extracted, the
 worst V_SIG, at fs_hot, was 431.7 mV at 13 ns against 435.9 mV with the former 19 ns strobe (sign-off
-runs of both cycles), and a 14 ns strobe read 15.99 pJ at fast_hot (`make strobe`). With every leaf
-extracted the strobe is 14 ns, and the energy at fast_hot is over the project's row of 16 pJ at any
-strobe of the sweep (section 2).
+runs of both cycles). With every leaf extracted the 14 ns strobe reads 7.6 to 14.0 pJ, within the
+project's row of 16 pJ at every corner, and fast_hot stays within it up to a 19 ns strobe (14.55 pJ).
 
 ## 4 Use
 
@@ -328,7 +336,6 @@ SIGNOFF PASS kairel: 4 passed; not applicable: logic, liberty, arcs, reference, 
 
 `signoff run` ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands in `signoff/pending`, so it is not signed off. The five block
-configurations end SIGNOFF PASS today. `signoff/kairel.toml` ends SIGNOFF OPEN, because two rows of the
-project's own are unmet with every leaf extracted (energy at fast_hot and the PL peak during a VPL ramp
-at slow_cold); `signoff/pending` lists them beside the V_SIG stretch figure, which is printed and gates
-nothing.
+configurations and `signoff/kairel.toml` end SIGNOFF PASS in `.ci/run` on a clean clone of commit
+6c70c59, every leaf extracted; `signoff/pending` lists only the V_SIG stretch figure, which is printed and
+gates nothing.

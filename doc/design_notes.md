@@ -290,9 +290,10 @@ The second attempt feeds each cell's plates from PL only while its wordline is u
 row would: a wordline inverter and a transmission gate from PL to the cell's plate_feed, with an NMOS
 holding plate_feed at VSS otherwise, drawn at the cell's far edge from BL, where PL now runs. The plate
 switches beside BL reach only their own cell's plate_feed. On the schematic bitline with the other
-leaves extracted, fast_hot fell from 16.55 to 13.29 pJ with V_SIG within 0.1 mV (the same split deck),
-and with every leaf extracted the column bench read 13.68 pJ there, V_SIG 514.8 mV against 508.0 mV and
-the read time 0.07 ns longer. The unselected storage nodes no longer move, so the plate_zero finger that
+leaves extracted, fast_hot fell from 16.55 to 13.29 pJ with V_SIG within 0.1 mV (the same split deck).
+With every leaf extracted, the driver's PL hold below and the two-finger plate switches below, the
+sign-off run reads 14.00 pJ at fast_hot and 7.6 to 11.3 pJ elsewhere, V_SIG 514.8 mV there against
+508.0 mV, and the read time 0.06 ns longer. The unselected storage nodes no longer move, so the plate_zero finger that
 matched their coupling to BL in both states has gone, and the background difference is within 0.0063 fC
 (bitline bench, extracted bitline). The bitline is 25.10 um wide against 20.80 um, still under the core.
 
@@ -302,7 +303,16 @@ switches of 1.5 um, `make strobe` chose 16 ns: V_SIG at slow_cold was 434.6 mV a
 clamp and the 20 fF capacitor). On the extracted netlist at slow_cold and 14 ns (scratch copies of the
 strobe runs), twice the feed gave 437.4 mV, twice the plate switches 438.9 mV and both 440.8 mV, against
 446.3 mV at 40 ns. The plate switches, which no longer load PL in unselected cells, now have two fingers
-each; the inner finger of each faces BL inside the shields, at the same distance on either side.
+each; the inner finger of each faces BL inside the shields, at the same distance on either side. With
+them the strobe script chose 14 ns again, slow_cold being 1.64 % short there and 2.03 % at 13.5 ns.
+
+**The plate feed moved the trim midpoint.** In the sign-off run after the plate feed, the column bench's
+signed midpoint (the mean of a "0" and a "1" less VREF) is -12.7, -3.7, -1.2, -18.8 and -8.9 mV at typ,
+slow_cold, fast_hot, sf_cold and fs_hot, and the trim codes went down by one at three corners. The worst
+midpoint error after trim is 18.8 mV at sf_cold, against 12.1 mV before, within the 30 mV of the
+specification but with less margin. The background charge that the unselected cells put on BL in every
+dummy and cell read is gone, and the two differed by one cell's share of it, about 0.6 fC or 1 mV; the
+rest has not been traced.
 The wordline's gate load grows by two hv gates in each cell, and the wordline driver is outside the
 column, so that charge is not in the column's energy; it is about 5 fF, 0.07 pJ at 3.6 V.
 
