@@ -23,7 +23,7 @@ XCzero    storage  plate_zero                 cap_cmim      w=5.604u  l=5.604u  
 * of the seven, 4.5 pJ a read at a 3.6 V plate.
 XMwl_inv_p  wl_bar   WL      VPL  VPL  sg13_hv_pmos  w=0.5u  l=0.45u  as=0.2p   ad=0.2p   ps=1.8u  pd=1.8u  $ two gates, WL settles 15 ns before PL
 XMwl_inv_n  wl_bar   WL      VSS  VSS  sg13_hv_nmos  w=0.6u  l=0.45u  as=0.24p  ad=0.24p  ps=2u    pd=2u    $ as the p
-XMfeed_p    plate_feed  wl_bar  PL   VPL  sg13_hv_pmos  w=3u    l=0.45u  as=1.2p   ad=1.2p   ps=6.8u  pd=6.8u  $ twice the plate switch it feeds
+XMfeed_p    plate_feed  wl_bar  PL   VPL  sg13_hv_pmos  w=3u    l=0.45u  as=1.2p   ad=1.2p   ps=6.8u  pd=6.8u  $ as wide as the plate switch it feeds, in series with it
 XMfeed_n    plate_feed  WL      PL   VSS  sg13_hv_nmos  w=0.6u  l=0.45u  as=0.24p  ad=0.24p  ps=2u    pd=2u    $ low end of the swing only
 XMfeed_gnd  plate_feed  wl_bar  VSS  VSS  sg13_hv_nmos  w=0.6u  l=0.45u  as=0.24p  ad=0.24p  ps=2u    pd=2u    $ holds both plates low when unselected
 
