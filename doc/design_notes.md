@@ -335,3 +335,15 @@ alone extracted (strobe script at 12.5, 13, 13.5, 14 and 40 ns, five corners). T
 1.73 ns from PLE to the 50 % point of PL at typ against 1.36 ns on its schematic (pldrv_load bench), so
 the loop has less time after the plate edge, and the drawn bitline adds capacitance on BL. The strobe is
 now 14 ns (1.74 % at slow_cold) and the cycle 42.5 ns, which adds about 0.11 pJ a read at fast_hot.
+
+**Every leaf extracted took CI past its CPU budget.** CI on a clean clone of fd2dc45 took 13,699 s of CPU
+against 13,000 s, 12,971 s of it in `signoff run signoff/kairel.toml`. The trim deck, run 45 times there
+and 10 more under the planted faults, was the largest part; ngspice's own statistics for it at typ (a
+copy of the sign-off run's deck with `rusage all`) gave 79 of 94 s in loading the devices, 3,282
+equations and 2,708 of 12,196 time points rejected, and the bitline's eight cells hold 260 of the
+column's 405 transistors. KLU would have saved 11 %, but it breaks the noise bench's .noise (known
+traps). The column configuration now runs at reltol 5e-4, against 1e-4 in the block configurations:
+the trim runs took 3,619 s against 5,482 s in all (wall time of each run folder), and the sign-off run
+of 549009e with it took 8,474 s of CPU against 12,971 s. No figure of its report moved by more than 0.07 mV from the run of fd2dc45 at 1e-4
+(549009e changed a netlist comment only): V_SIG at fs_hot 432.85 against 432.89 mV, the trim midpoint
+at sf_cold 18.72 against 18.78 mV, read_memory at slow_cold 1.670 against 1.671 mV.
