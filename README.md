@@ -68,7 +68,9 @@ is caught by its row at four corners (1.90 to 2.88 mV), and the dummy's planted 
 ## 2 Results
 
 The table below gives most figures at the five corners. The extracted figures come from the sign-off run
-`signoff run signoff/kairel.toml` in `.ci/run` on a clean clone of commit 6c70c59 (14 ns strobe), in which every leaf (the plate-line driver, the
+`signoff run signoff/kairel.toml` in `.ci/run` on a clean clone of commit fd2dc45 (14 ns strobe, reltol 1e-4; the
+configuration now runs at 5e-4, whose run on commit 549009e moved no figure by more than 0.07 mV, design
+notes section 9), in which every leaf (the plate-line driver, the
 bitline, the dummy, the preamplifier core and the latch) is its extracted layout and the wiring between
 them is estimated. The core-only figures come from the same run before the leaves were drawn (commit
 7a2a4d5, 13 ns strobe, the preamplifier extracted and the other blocks schematics). The schematic figures
@@ -183,10 +185,12 @@ Records too long for CI use the model. `make sweep-code` runs the model bench at
 then the model through all 16 codes, with and without the half step (`doc/plots/out_code.png`, model
 with parameters from the extracted core, the dummy's output rising by 18.8 to 23.5 mV a code). `make yield SEED=7` runs the model bench over 40 mismatch
 samples at slow_cold, takes the sigma of each model parameter over them, and trims and reads 10,000
-seeded model columns (model, with parameter sigmas from the extracted core's samples). No column read wrong, and the worst margin from the latch threshold was 212.8 mV
-(mean 219.2 mV, sigma 2.44 mV). Both are recorded in the datasheet with their runs. `make yield` was
-run on the former 50 ns cycle with its 19 ns strobe and has not been run on the 41.5 or 42.5 ns cycle, nor with
-the leaves drawn.
+seeded model columns (model, with parameter sigmas from samples of the column with every leaf extracted,
+run on commit 1bcabf2 with the 14 ns strobe and the 42.5 ns cycle, recorded in `doc/yield.rst`). No
+column read wrong, and the worst margin from the latch threshold was 209.98 mV (mean 216.77 mV, sigma
+3.37 mV). Before the leaves were drawn, on the former 50 ns cycle with its 19 ns strobe, it gave 212.8 mV
+(mean 219.2 mV, sigma 2.44 mV); the datasheet, which `make datasheet` has not rebuilt since, still gives
+that run.
 
 | Set | Samples | Mean (mV) | Sigma (mV) | Mean - 4.5 sigma (mV) | Lost writes |
 |---|---|---|---|---|---|
