@@ -341,5 +341,6 @@ SIGNOFF PASS kairel: 4 passed; not applicable: logic, liberty, arcs, reference, 
 `signoff run` ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands in `signoff/pending`, so it is not signed off. The five block
 configurations and `signoff/kairel.toml` end SIGNOFF PASS in `.ci/run` on a clean clone of commit
-6c70c59, every leaf extracted; `signoff/pending` lists only the V_SIG stretch figure, which is printed and
-gates nothing.
+b1c8fb4 with an empty HOME, every leaf extracted: 23.4 minutes and 8,697 s of CPU (user and system, as
+`time` printed them; `signoff/kairel.toml` 8,061 s, `signoff/bitline.toml` 412 s). `signoff/pending`
+lists only the V_SIG stretch figure, which is printed and gates nothing.

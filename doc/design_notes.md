@@ -346,4 +346,5 @@ traps). The column configuration now runs at reltol 5e-4, against 1e-4 in the bl
 the trim runs took 3,619 s against 5,482 s in all (wall time of each run folder), and the sign-off run
 of 549009e with it took 8,474 s of CPU against 12,971 s. No figure of its report moved by more than 0.07 mV from the run of fd2dc45 at 1e-4
 (549009e changed a netlist comment only): V_SIG at fs_hot 432.85 against 432.89 mV, the trim midpoint
-at sf_cold 18.72 against 18.78 mV, read_memory at slow_cold 1.670 against 1.671 mV.
+at sf_cold 18.72 against 18.78 mV, read_memory at slow_cold 1.670 against 1.671 mV. CI on a clean clone of
+b1c8fb4 then took 8,697 s of CPU and 23.4 minutes.
