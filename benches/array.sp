@@ -42,7 +42,7 @@ Xbusy  busy    busy_s  vddb 0 sg13g2_buf_2
 * ------------------------------------------------------------------------------
 Xcol   ple ose rst sae vref dwl wl wl wl wl wl wl wl wl 0
 +      0 0 0 0 0 0 0 0 code0 code1 code2 code3 busy
-+      dout out bl pl vos vdda vpla 0 kairel_column
++      0 dout out bl pl vos vdda vpla 0 kairel_column
 Xload  dout_n dout vddb 0 sg13g2_inv_1
 
 * Unwritten cells hold "1". The hold latch starts at DOUT = 1, the value of the

@@ -42,7 +42,7 @@ Xlo    lo     0    vddb 0 sg13g2_buf_2
 
 Xcol   ple ose rst sae vref 0 wl0 wl1 0 0 0 0 0 0 d
 +      we0 we1 0 0 0 0 0 0 hi hi hi lo lo
-+      dout out bl pl vos vdda vpla 0 kairel_column
++      0 dout out bl pl vos vdda vpla 0 kairel_column
 Xadd   bl 0 cap_cmim w={wadd} l={wadd}
 
 * ------------------------------------------------------------------------------

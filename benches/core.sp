@@ -46,7 +46,7 @@ Xcout  out    0     cap_cmim w=3.4u   l=3.4u
 * ------------------------------------------------------------------------------
 * Core
 * ------------------------------------------------------------------------------
-Xpre   bl out out rst lo hi hi lo lo vos vdda vplb 0 kairel_preamp
+Xpre   bl out out rst lo hi hi lo lo lo vos vdda vplb 0 kairel_preamp
 
 .control
 save v(out) v(bl) v(vos) v(pl)

@@ -32,7 +32,7 @@ Xhi    hi     VDDB VDDB 0 sg13g2_buf_2
 Xlo    lo     0    VDDB 0 sg13g2_buf_2
 Xwl    VDDB   wl   VDDB VPLB 0 kairel_tb_wldrv
 Rref   VREFS  vref 2k
-Xpre   bl OUT FB lo hi hi hi hi lo vos VDDA VPLB 0 kairel_preamp
+Xpre   bl OUT FB lo hi hi hi hi lo lo vos VDDA VPLB 0 kairel_preamp
 Xnb    bl OUT vos hi lo wl vref VDDB VPLB kairel_tb_neighbours
 Xadd   bl 0 cap_cmim w={wadd} l={wadd}
 Ldc    OUT xpre.g 1g

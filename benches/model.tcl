@@ -210,7 +210,7 @@ if {[catch {
     write_spiceinit
 
     # Block benches
-    set preamp [simulate preamp {v_rst_mv beta} {g_level}]
+    set preamp [simulate preamp {v_rst_mv beta fx_switch_ohm} {g_level}]
     set gains {}
     foreach level {200 300 400 500 600 700 800 900 1000} {
         set found [results::log_values [file join $folder preamp.log] gain_out_${level}mv]
@@ -226,7 +226,8 @@ if {[catch {
 
     # Capacitors
     set text [results::read_log $netlist]
-    set c_f     [expr {[capacitance $text kairel_preamp {bl fb}]}]
+    # In the standard mode C_FX's far plate FX is on FB through its switch.
+    set c_f     [expr {[capacitance $text kairel_preamp {bl fb}] + [capacitance $text kairel_preamp {bl fx}]}]
     set c_one   [cell_capacitance $text plate_one]
     set c_zero  [cell_capacitance $text plate_zero]
     set c_dummy [capacitance $text kairel_dummy {storage pl}]
@@ -282,6 +283,7 @@ puts [format "model_code = %d" [expr {int([dict get $model model_code])}]]
 puts [format "model_mid_err_mv = %.2f" [dict get $model model_mid_err_mv]]
 puts [format "v_rst_mv = %.2f" [dict get $preamp v_rst_mv]]
 puts [format "beta = %.4f" [dict get $preamp beta]]
+puts [format "fx_switch_ohm = %.1f" [dict get $preamp fx_switch_ohm]]
 puts [format "v_off_mv = %.3f" [dict get $latch offset_mv]]
 puts [format "c_f_ff = %.2f" $c_f]
 puts [format "q_unit_fc = %.3f" [dict get $model q_unit_fc]]

@@ -26,7 +26,7 @@ Rref   vref_s vref 2k
 * ------------------------------------------------------------------------------
 * One preamplifier held in reset, one in hold with the loop closed
 * ------------------------------------------------------------------------------
-Xrs    bl1 out1 out1 hi hi hi hi lo lo vos1 vdda vplb 0 kairel_preamp
+Xrs    bl1 out1 out1 hi hi hi hi lo lo lo vos1 vdda vplb 0 kairel_preamp
 Xnb1   bl1 out1 vos1 hi lo wl vref vddb vplb kairel_tb_neighbours
 
 * The hold copy has its own control drivers and reference resistor, so that
@@ -35,7 +35,7 @@ Xhi2   hi2    hi_s  vddb 0 sg13g2_buf_2
 Xlo2   lo2    0     vddb 0 sg13g2_buf_2
 Xwl2   hi_s   wl2   vddb vplb 0 kairel_tb_wldrv
 Rref2  vref_s vref2 2k
-Xhd    bl2 out2 out2 lo2 hi2 hi2 hi2 lo2 lo2 vos2 vdda vplb 0 kairel_preamp
+Xhd    bl2 out2 out2 lo2 hi2 hi2 hi2 lo2 lo2 lo2 vos2 vdda vplb 0 kairel_preamp
 Xnb2   bl2 out2 vos2 hi2 lo2 wl2 vref2 vddb vplb kairel_tb_neighbours
 
 * The hold latches behind the strobe start at DOUT = 0.

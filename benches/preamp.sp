@@ -38,7 +38,7 @@ Xwl    hi_s   wl   vddb vplb 0 kairel_tb_wldrv
 Vinj   inj_s  0 PWL(0 0 20n 0 110n {-3*(1.02 - 0.45*vdd)} 330n {1.2*vdd})
 Rinj   inj_s  inj 1k
 Xcinj  inj    bl  cap_cmim w=11.5u l=11.5u
-Xpre   bl out out rst hi hi hi hi lo vos vdda vplb 0 kairel_preamp
+Xpre   bl out out rst hi hi hi hi lo lo vos vdda vplb 0 kairel_preamp
 Xnb    bl out vos hi lo wl vref vddb vplb kairel_tb_neighbours
 Vref   vref_s 0 {0.45*vdd}
 Rref   vref_s vref 2k
@@ -57,16 +57,19 @@ Xlo2   lo2    0     vddb 0 sg13g2_buf_2
 Xwl2   hi_s   wl2   vddb vplb 0 kairel_tb_wldrv
 Rref2  vref_s vref2 2k
 Vfb    fb2    0 DC 0 AC 1
-Xpre2  bl2 out2 fb2 lo2 hi2 hi2 hi2 hi2 lo2 vos2 vdda vplb 0 kairel_preamp
+Xpre2  bl2 out2 fb2 lo2 hi2 hi2 hi2 hi2 lo2 lo2 vos2 vdda vplb 0 kairel_preamp
 Xnb2   bl2 out2 vos2 hi2 lo2 wl2 vref2 vddb vplb kairel_tb_neighbours
 Rdc2   out2   xpre2.g 100meg
+* Test current into C_FX's far plate for the switch resistance, set after
+* the AC run. C_FX blocks it, so it leaves through the FB switch.
+Ifx    0      xpre2.fx DC 0
 
 * The hold latches behind the strobe start at DOUT = 0.
 .nodeset v(xnb.xsa.hold)=0  v(xnb.xsa.hold_n)={vdd}
 +        v(xnb2.xsa.hold)=0 v(xnb2.xsa.hold_n)={vdd}
 
 .control
-save v(out) v(xpre.g) v(bl) v(vdda) i(vamp) v(xpre2.g) v(bl2) v(out2)
+save v(out) v(xpre.g) v(bl) v(vdda) i(vamp) v(xpre2.g) v(bl2) v(out2) v(xpre2.fx) v(fb2)
 tran 50p 330n
 
 let supply = v(vdda)[0]
@@ -108,6 +111,16 @@ let beta = mag(v(xpre2.g))
 let cin_ff = 800*(mag(v(bl2))/mag(v(xpre2.g)) - 1)
 echo "beta = $&beta"
 echo "cin_ff = $&cin_ff"
+
+* R19: the FB switch of C_FX in the standard mode, FB from 0.1 to 1.1 V,
+* its gate at VPL through its shifter
+alter @ifx[dc] = 1e-6
+dc vfb 0.1 1.1 0.05
+let fx_ohm = (v(xpre2.fx) - v(fb2))/1e-6
+let fx_switch_ohm = vecmax(fx_ohm)
+let fx_switch_min_ohm = vecmin(fx_ohm)
+echo "fx_switch_ohm = $&fx_switch_ohm"
+echo "fx_switch_min_ohm = $&fx_switch_min_ohm"
 .endc
 
 .end

@@ -40,7 +40,7 @@ Xbusy  busy   0     vddb 0 sg13g2_buf_2
 * ------------------------------------------------------------------------------
 Xcol   ple ose rst sae vref off wl0 wl1 off off off off off off 0
 +      0 0 0 0 0 0 0 0 code0 code1 code2 code3 busy
-+      dout out bl pl vos vdda vpla 0 kairel_column
++      0 dout out bl pl vos vdda vpla 0 kairel_column
 Xload  dout_n dout vddb 0 sg13g2_inv_1
 
 * The latches are preset to their data, as no write is shown here. The hold

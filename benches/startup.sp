@@ -60,10 +60,10 @@ Rref   vref_s vref 2k
 * ------------------------------------------------------------------------------
 Xup    ple ose rst sae vref 0 wl0 wl1 0 0 0 0 0 0 d
 +      we0 we1 0 0 0 0 0 0 hi hi hi lo lo
-+      dout_up out_up bl_up pl_up vos_up vdda vpla 0 kairel_column
++      0 dout_up out_up bl_up pl_up vos_up vdda vpla 0 kairel_column
 Xdown  ple ose rst sae vref 0 wl0 wl1 0 0 0 0 0 0 d
 +      we0 we1 0 0 0 0 0 0 hi hi hi lo lo
-+      dout_down out_down bl_down pl_down vos_down vdda vpla 0 kairel_column
++      0 dout_down out_down bl_down pl_down vos_down vdda vpla 0 kairel_column
 
 * Both supplies start at 0 V, so every node starts at 0 V and the ramps decide
 * the bistable nodes. A stated start here is a 0.4 V tilt on one side of each

@@ -50,7 +50,7 @@ Xtrim  clk rstn start dout 0 0 0 0 0 code0 code1 code2 code3 busy done vdda 0
 * ------------------------------------------------------------------------------
 Xcol   ple ose rst sae vref dwl wl0 wl1 0 0 0 0 0 0 d
 +      we0 we1 0 0 0 0 0 0 code0 code1 code2 code3 busy
-+      dout out bl pl vos vdda vpla 0 kairel_column
++      0 dout out bl pl vos vdda vpla 0 kairel_column
 
 * ------------------------------------------------------------------------------
 * Stated start

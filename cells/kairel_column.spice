@@ -4,7 +4,7 @@
 
 .subckt kairel_column PLE OSE RST SAE VREF DWL
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 D WE0 WE1 WE2 WE3 WE4 WE5 WE6 WE7
-+ CODE0 CODE1 CODE2 CODE3 BUSY DOUT OUT BL PL VOS VDD VPL VSS
++ CODE0 CODE1 CODE2 CODE3 BUSY HS DOUT OUT BL PL VOS VDD VPL VSS
 
 * ------------------------------------------------------------------------------
 * Blocks
@@ -13,7 +13,7 @@ Xdrv  PLE OSE PL VOS VDD VPL VSS kairel_pldrv
 Xbl   BL PL WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 D WE0 WE1 WE2 WE3 WE4 WE5 WE6 WE7
 +     VDD VPL VSS kairel_bitline
 Xdum  BL PL DWL VSS kairel_dummy
-Xpre  BL OUT OUT RST CODE0 CODE1 CODE2 CODE3 BUSY VOS VDD VPL VSS kairel_preamp
+Xpre  BL OUT OUT RST CODE0 CODE1 CODE2 CODE3 BUSY HS VOS VDD VPL VSS kairel_preamp
 Xsa   OUT VREF SAE DOUT VDD VSS kairel_sa
 
 * ------------------------------------------------------------------------------

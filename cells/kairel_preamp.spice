@@ -32,7 +32,7 @@ Xoff F   SB  VSS VSS sg13_hv_nmos w=0.6u  l=0.45u as=0.24p   ad=0.24p   ps=2.0u 
 * ------------------------------------------------------------------------------
 * Preamplifier
 * ------------------------------------------------------------------------------
-.subckt kairel_preamp BL OUT FB RST CODE0 CODE1 CODE2 CODE3 BUSY VOS VDD VPL VSS
+.subckt kairel_preamp BL OUT FB RST CODE0 CODE1 CODE2 CODE3 BUSY HS VOS VDD VPL VSS
 
 * reset gate at VPL
 XshR  RST RSTH RSTHB VDD VPL VSS kairel_preamp_shifter
@@ -52,7 +52,17 @@ XblN  BL  RST  VSS VSS sg13_lv_nmos w=2.0u  l=0.13u as=0.68p   ad=0.68p   ps=4.6
 * coupling and feedback capacitors. C_F has its own pin FB, wired to OUT
 * in the column, so the loop testbench can break the loop there.
 XCc   G   BL   cap_cmim w=23.04u l=23.04u  $ 800 fF, 10x C_in
-XCf   BL  FB   cap_cmim w=19.95u l=19.95u  $ 600 fF, V_SIG = 96 fF x VPL / C_F
+
+* C_F = C_F0 + C_FX = 600 fF in the standard mode, V_SIG = 96 fF x VPL / C_F.
+* In the high-signal mode (HS high) C_FX's far plate leaves FB for BL, so
+* that it holds no charge and loads nothing, and C_F is C_F0 alone.
+XCf0  BL  FB   cap_cmim w=17.08u l=17.08u  $ 440 fF, HS V_SIG 569 mV at fs_hot where 460 fF gave 549
+XCfx  BL  FX   cap_cmim w=5.6u   l=18.3u   $ 156 fF: with the extracted 3.7 fF to BL, 600 fF in all
+XshX  HS  SX   SBX VDD VPL VSS kairel_preamp_shifter
+* hv switches with their gates at VPL: an lv gate is in weak inversion at
+* mid-rail at slow_cold, where OUT and VREF lie.
+XfxF  FX  SBX  FB  VSS sg13_hv_nmos w=4.0u  l=0.45u as=1.6p    ad=1.6p    ps=8.8u   pd=8.8u  $ 600 Ohm at FB = 1.1 V, slow_cold: 0.1 ns with C_FX
+XfxB  FX  SX   BL  VSS sg13_hv_nmos w=1.0u  l=0.45u as=0.40p   ad=0.40p   ps=2.8u   pd=2.8u  $ holds FX at BL, both near 0 V
 
 * Fixed BL load. It takes part of the VOS-fall charge, so BL dips less, and it
 * lowers beta and the crossover without slowing the loop's answer, as a load

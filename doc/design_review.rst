@@ -276,11 +276,14 @@ The findings below are taken by the later steps named beside them and have not b
    * - R19
      - slow_cold, standard mode: an lv switch in series with part of C_F is open in mid-rail
      - serious
-     - the high-signal mode: an sg13_hv switch with its gate at VPL
+     - the high-signal mode: an sg13_hv switch with its gate at VPL. Built and drawn, 4 um, at most 567 Ohm
+       over FB from 0.1 to 1.1 V at slow_cold (preamp bench under the model bench, row fx_switch, extracted
+       core); the high-signal read followed by a standard read is not built
    * - R20
      - fs_hot, high-signal mode: V_SIG loses more than the standard mode's 9 %
      - serious
-     - the high-signal mode: C_FX off BL's load, C_F0 sized from the measured loss
+     - the high-signal mode: C_FX off BL's load, C_F0 sized from the measured loss. C_F0 is 440 fF, from
+       scratch high-signal reads (design notes, section 10); the high-signal column bench is not built
    * - R21, high-signal
      - the C_OS charge lands after the PL edge, so the residue at the strobe is not cancelled by the trim
      - serious

@@ -371,6 +371,7 @@ proc riser {x y1 y2 {level 4}} {
 set ax        1.0
 set cf_x      $ax
 set cf_size   [expr {19.95 + 1.2}]
+set cf0_size  [expr {17.08 + 1.2}]
 set cc_x      [expr {$cf_x + $cf_size + 5.0}]
 set cc_size   [expr {23.04 + 1.2}]
 set cap_top   $cc_size
@@ -404,7 +405,7 @@ set amp_upper [list \
 set lower {}
 set upper {}
 set flip 0
-foreach {tag in s sb} {R RST RSTH RSTHB H BUSY SBH SH 0 CODE0 S0 SB0 1 CODE1 S1 SB1 2 CODE2 S2 SB2 3 CODE3 S3 SB3} {
+foreach {tag in s sb} {R RST RSTH RSTHB H BUSY SBH SH 0 CODE0 S0 SB0 1 CODE1 S1 SB1 2 CODE2 S2 SB2 3 CODE3 S3 SB3 X HS SX SBX} {
     lassign [shifter_devices $tag $in $s $sb $flip] l u
     if {$tag eq "1"} {
         set lower [concat $lower $amp_lower]
@@ -417,10 +418,21 @@ foreach {tag in s sb} {R RST RSTH RSTHB H BUSY SBH SH 0 CODE0 S0 SB0 1 CODE1 S1 
     set flip [expr {1 - $flip}]
 }
 
-# exits: G up between the caps, VSS up to the dummy ring, and the plate
-# switch gates and supplies up to the plate strip
+# C_FX's switches close the strip, under C_FX at its right end: the FB
+# switch in two fingers, then the BL switch.
+lappend lower {gap 0.6} \
+    {fxF sg13_hv_nmos {w 2.0 l 0.45 nf 2} {D0 FX G0 SBX S1 FB D2 FX G1 SBX}} \
+    {fxB sg13_hv_nmos {w 1.0 l 0.45} {D FX G SX S BL}}
+set cfx_x [expr {$cc_x + 23.04 + 1.2 + 0.6}]
+
+# exits: G up between the caps, VSS up to the dummy ring, the plate
+# switch gates and supplies up to the plate strip, FB up to C_F0's tab,
+# FX up to C_FX, and BL up under C_C's own plate, which is BL, to the
+# reset device's landing under the bar
 set plate_x0 [expr {$plate_x + 0.2}]
-set exits [list [list G 3 [expr {$cc_x - 0.75}]] [list VSS 1 [expr {$ax + 1.37}]]]
+set exits [list [list G 3 [expr {$cc_x - 0.75}]] [list VSS 1 [expr {$ax + 1.37}]] \
+    [list FB 1 [expr {$cf_x + $cf0_size + 0.9}]] [list FX 1 [expr {$cfx_x + 2.0}]] \
+    [list BL 1 [expr {$cc_x + 23.04 + 1.2 - 0.69}]]]
 set k 0
 foreach {s sb} {SH SBH S0 SB0 S1 SB1 S2 SB2 S3 SB3} {
     lappend exits [list $s 3 [expr {$plate_x0 + 0.4 + 3.4 * $k}]]
@@ -429,7 +441,7 @@ foreach {s sb} {SH SBH S0 SB0 S1 SB1 S2 SB2 S3 SB3} {
 }
 lappend exits [list RST 0 [expr {$plate_x + 18.6}]] [list VSS 1 [expr {$plate_x - 0.9}]] \
     [list VPL 2 [expr {$plate_x - 0.3}]]
-set main [build_strip $strip_x 0 $lower $upper {4 5 7 8} $exits]
+set main [build_strip $strip_x 0 $lower $upper {5 6 7 8} $exits]
 
 array set main_exit {}
 foreach e [dict get $main exits] { lappend main_exit([lindex $e 0],[lindex $e 1]) [lindex $e 2] }
@@ -666,7 +678,10 @@ proc plate_cap {inst w x y} {
     device $inst cap_cmim [list w $w l $w] $x $y
 }
 
-plate_cap cf 19.95 $cf_x 0
+plate_cap cf0 17.08 $cf_x 0
+# C_FX stands 4 um up, so that its tab to FX keeps clear of the MIM below it
+set cfx_y 4.0
+device cfx cap_cmim {w 5.6 l 18.3} $cfx_x $cfx_y
 plate_cap cc 23.04 $cc_x 0
 set cap_y [expr {$bar_hi + 0.2}]
 set cos0_x $plate_x
@@ -689,8 +704,11 @@ set bridge_x [expr {($spine_x1 + $spine_x2) / 2.0}]
 rect m7 [expr {$bridge_x - 1.0}] $bar_lo [expr {$bridge_x + 1.0}] [expr {$bl_via6_y + 1.0}]
 rect via6 $spine_x1 $bar_lo $spine_x2 $bar_hi
 
-# C_F's top plate joins the bar
-rect m6 [expr {$cf_x + 8.0}] [expr {$cf_size - 0.8}] [expr {$cf_x + 12.0}] $bar_lo
+# C_F0's and C_FX's top plates join the bar, which reaches over C_FX
+rect m6 [expr {$cf_x + 8.0}] [expr {$cf0_size - 0.8}] [expr {$cf_x + 12.0}] $bar_lo
+lassign [bbox cfx] fx1 fy1 fx2 fy2
+rect m6 [expr {$fx1 + 1.5}] [expr {$fy2 - 0.8}] [expr {$fx2 - 1.5}] $bar_lo
+rect m6 [expr {$blr_x}] $bar_lo [expr {$fx2}] $bar_hi
 
 # C_OS0 and the compensation cap join it over their whole pad width, so
 # that no notch is left
@@ -722,9 +740,28 @@ rect via5 [expr {$g_x - 0.31}] [expr {$g_y - 0.31}] [expr {$g_x + 0.31}] [expr {
 via 4 $g_x $g_y
 riser $g_x [dict get $main G,3] $g_y
 
-# FB: C_F's bottom plate reaches the left edge
+# FB: C_F0's bottom plate reaches the left edge, and a tab on its right
+# takes it down to the track that runs to the FB switch
 set fb_x [expr {$cf_x - 1.0}]
 rect m5 $fb_x [expr {$cap_top / 2.0 - 1.0}] [expr {$cf_x + 0.5}] [expr {$cap_top / 2.0 + 1.0}]
+set fbr_x [lindex $main_exit(FB,1) 0]
+set fbr_y [expr {$cf0_size / 2.0}]
+rect m5 [expr {$cf_x + $cf0_size - 0.5}] [expr {$fbr_y - 0.41}] [expr {$fbr_x + 0.41}] [expr {$fbr_y + 0.41}]
+via 4 $fbr_x $fbr_y
+riser $fbr_x [dict get $main FB,1] $fbr_y
+
+# FX: C_FX's bottom plate comes down on a tab under it to the switches
+set fxr_x [lindex $main_exit(FX,1) 0]
+set fxr_y [expr {$cfx_y - 0.6}]
+rect m5 [expr {$fxr_x - 0.41}] [expr {$fxr_y - 0.41}] [expr {$fxr_x + 0.41}] [expr {$cfx_y + 0.3}]
+via 4 $fxr_x $fxr_y
+riser $fxr_x [dict get $main FX,1] $fxr_y
+
+# BL to the BL switch, down from the reset device's landing. A riser under
+# C_FX added 3.9 fF from BL to FX, which is C_F in the standard mode.
+set blx_x [lindex $main_exit(BL,1) 0]
+if {abs($blx_x - $blr_x) > 0.001} { error "BL riser of the main strip moved off the landing" }
+riser $blx_x [dict get $main BL,1] $tab_y
 
 # VOS: C_OS0's bottom plate comes down to the plate strip
 set vos_x [lindex $plate_exit(VOS,1) 0]
@@ -758,6 +795,7 @@ port_label FB 5 [expr {$fb_x + 0.5}] [expr {$cap_top / 2.0}] 0.5
 track_label RST $main RST 0
 foreach k {0 1 2 3} { track_label CODE$k $main CODE$k 0 }
 track_label BUSY $main BUSY 0
+track_label HS $main HS 0
 port_label VOS 5 $vos_x [expr {$cap_y - 0.1}] 0.2
 lassign [bbox ampP] x1 y1 x2 y2
 port_label VDD 1 [expr {($x1 + $x2) / 2.0}] [dict get $main ntap_y] 0.2
@@ -772,5 +810,5 @@ port_label HM 4 $hmd_x $hmd_y 0.2
 # Ports and output
 # ------------------------------------------------------------------------------
 
-finish kairel_preamp {BL OUT FB RST CODE0 CODE1 CODE2 CODE3 BUSY VOS VDD VPL VSS} $out_dir
+finish kairel_preamp {BL OUT FB RST CODE0 CODE1 CODE2 CODE3 BUSY HS VOS VDD VPL VSS} $out_dir
 quit -noprompt

@@ -147,17 +147,18 @@ set missed 0
 puts "Couplings of kairel_preamp in $path"
 puts ""
 
-# R13
-set bl_out [expr {[stray $netlist BL OUT] + [stray $netlist BL FB]}]
+# R13. FX, C_FX's far plate, is FB in the standard mode, so its strays
+# count with FB's.
+set bl_out [expr {[stray $netlist BL OUT] + [stray $netlist BL FB] + [stray $netlist BL FX]}]
 set ok [expr {$bl_out <= $budget_bl_out}]
 if {!$ok} { incr missed }
-puts [format "R13  BL to OUT and FB  %7.3f fF   budget %6.2f fF   %s" $bl_out $budget_bl_out [verdict $ok]]
+puts [format "R13  BL to OUT, FB and FX  %7.3f fF   budget %6.2f fF   %s" $bl_out $budget_bl_out [verdict $ok]]
 
 # R16, input to output; FB is OUT in the column
-set g_out [expr {[stray $netlist G OUT] + [stray $netlist G FB]}]
+set g_out [expr {[stray $netlist G OUT] + [stray $netlist G FB] + [stray $netlist G FX]}]
 set ok [expr {$g_out <= $budget_g_out}]
 if {!$ok} { incr missed }
-puts [format "R16  G to OUT and FB   %7.3f fF   budget %6.2f fF   %s" $g_out $budget_g_out [verdict $ok]]
+puts [format "R16  G to OUT, FB and FX   %7.3f fF   budget %6.2f fF   %s" $g_out $budget_g_out [verdict $ok]]
 puts ""
 
 # R16, binary bits

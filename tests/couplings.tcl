@@ -31,13 +31,13 @@ proc figure {output pattern} {
 # Known answers
 # ------------------------------------------------------------------------------
 
-test known-bl-out {BL to OUT and FB adds both strays once, whatever their order} -body {
+test known-bl-out {BL to OUT, FB and FX adds the strays once, whatever their order} -body {
     lassign [couplings known.spice] code output
-    list $code [figure $output {BL to OUT and FB +([0-9.]+) fF}]
+    list $code [figure $output {BL to OUT, FB and FX +([0-9.]+) fF}]
 } -result {0 5.000}
 
-test known-g-out {G to OUT and FB adds both strays} -body {
-    figure [lindex [couplings known.spice] 1] {G to OUT and FB +([0-9.]+) fF}
+test known-g-out {G to OUT, FB and FX adds the strays} -body {
+    figure [lindex [couplings known.spice] 1] {G to OUT, FB and FX +([0-9.]+) fF}
 } -result 2.000
 
 test known-unit {unit is the MIM (3.804 fF) plus the 0.1 fF stray of each unit} -body {

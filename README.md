@@ -27,6 +27,7 @@ The column is shown below. Clocks, wordlines and VREF come from the testbench th
                                | inverter, reset, C_C, C_F, BL reset |
                                | C_OS base, 4 binary bits, half step |<-- CODE[3:0], BUSY -- kairel_trim
                                | hv switches, level shifters         |       (SAR, SystemVerilog)
+                               | C_F = C_F0 + C_FX, C_FX off in HS   |<-- HS (held low: not built on)
                                +-------------------------------------+
    * drawn in Magic Tcl, with its own sign-off configuration and LEF
 ```
@@ -51,8 +52,19 @@ configuration ends SIGNOFF PASS, each in the run of the table.
 | kairel_pldrv | pldrv.toml | 19.72 x 56.72 | 1,119 | PL 10 to 90 % rise into 500 fF, at most 1.5 ns | 0.60 to 1.07 ns |
 | kairel_bitline | bitline.toml | 25.10 x 108.10 | 2,713 | write errors, cells preset opposite, WE cut to 1.4 ns | 0 |
 | kairel_dummy | dummy.toml | 12.56 x 12.00 | 151 | charge at the PL edge against a kit MIM of 96 fF, within 0.3 % | -0.12 to +0.07 % |
-| kairel_preamp | core.toml | 51.39 x 50.64 | 2,602 | closed-loop step for 96 fF x VPL, at least 400 mV | 415.5 to 481.4 mV |
+| kairel_preamp | core.toml | 58.79 x 50.64 | 2,977 | closed-loop step for 96 fF x VPL, at least 400 mV | 411.1 to 480.0 mV |
 | kairel_sa | sa.toml | 13.20 x 15.79 | 208 | systematic offset by bisection, within +-2 mV | +0.64 to +0.73 mV |
+
+The high-signal mode of architecture section 7.3 is being built. The preamplifier has its mode pin HS,
+and C_F is C_F0 (440 fF) and C_FX (156 fF, with 3.7 fF of extracted edge to BL), whose far plate an hv
+switch with its gate at VPL joins to FB while HS is low and another to BL while it is high; the core is
+drawn with them (58.79 x 50.64 um). Every bench holds HS low, so the figures of this README are those of
+the standard mode; the trim logic's second code, the high-signal benches and their rows are not built and
+stand in `signoff/pending`. The switch to FB is at most 567 Ohm over FB from 0.1 to 1.1 V at slow_cold
+(row fx_switch, model bench, extracted core). With them the column bench read V_SIG 0.9, 1.8 and 1.6 mV
+lower at typ, slow_cold and fs_hot than the sign-off run of the table (`signoff sim signoff/kairel.toml
+column --corner C`, every leaf extracted), and the core's own step 5.3 mV lower at slow_cold, because
+the switches' junctions and the FB track load OUT (design notes, section 10).
 
 The block runs print more. The driver's VOS fall into 150 fF takes 2.97 to 4.97 ns. The drawn bitline
 has 23.7 to 24.0 fF on BL against the 25 fF of the plan. Each cell's plates follow PL only while its

@@ -348,3 +348,39 @@ of 549009e with it took 8,474 s of CPU against 12,971 s. No figure of its report
 (549009e changed a netlist comment only): V_SIG at fs_hot 432.85 against 432.89 mV, the trim midpoint
 at sf_cold 18.72 against 18.78 mV, read_memory at slow_cold 1.670 against 1.671 mV. CI on a clean clone of
 b1c8fb4 then took 8,697 s of CPU and 23.4 minutes.
+
+## 10 High-signal mode
+
+The figures of this section come from scratch copies of the sign-off run's trim deck (every leaf
+extracted, the core's C_F split by hand in its extracted netlist, the OSE fall moved to the PLE rise,
+VREF at 0.45 VDD, 14 ns strobe), unless they name another run.
+
+**C_F0 of 460 fF left V_SIG in the high-signal mode short at fs_hot.** With C_F0 = 460 fF and C_FX =
+140 fF, the high-signal read gave 548.7 mV at fs_hot against the 550 mV of the stretch figure, as R20
+estimated, while the standard read with the same netlist and HS low gave 432.8 mV, within 0.05 mV of the
+sign-off run. C_F0 is now 440 fF: 569.1 mV at fs_hot, 590.6 mV at slow_cold and 703.8 mV at sf_cold,
+where the "1" reaches 132 mV, and the 40 ns strobe gives 576.0, 600.3 and 704.7 mV, so the 14 ns strobe
+is 1.2, 1.6 and 0.1 % short. The trim codes came from the one-code search with HS high.
+
+**A BL riser under C_FX added 3.9 fF to C_F in the standard mode.** In the first drawn core, BL came
+down to the BL switch under C_FX's bottom plate, which is FX and so part of C_F in the standard mode:
+5.39 fF from BL to FX against the 1.96 fF from BL to FB of the former C_F (extracted core,
+`signoff extract signoff/core.toml kairel_preamp`). BL now comes down under C_C's bottom plate, which
+is BL itself, and from the reset device's landing: 3.68 fF, most of it C_FX's own edge. C_FX is drawn
+0.3 um shorter than its first 5.6 x 18.6 um, so that C_F0, C_FX and their strays to BL add up to 601.8
+fF against the former 602.2 fF. The R13 and R16 budgets now count FX with FB: 5.91 fF against 10 fF and
+1.65 fF against 3 fF.
+
+**The core grew to 58.79 um.** C_F0 stays where C_F was, C_FX stands to the right of C_C as a 5.6 x
+18.3 um plate, and its shifter and two switches close the device strip under it. The core is 58.79 x
+50.64 um, 2,977 um2 against the 3,000 um2 of its budget.
+
+**The switches slowed the standard loop at the top of the swing.** In the core's own bench at
+slow_cold the start level, 0.91 V and still rising at 19.9 ns, came 6.0 mV lower than with the former
+core, and the step 5.3 mV lower (411.1 against 416.4 mV; core bench, extracted core). Removing from the
+extracted netlist the couplings from BL to the HS shifter's nets took back 1.1 mV of it, and a switch
+ten times as wide lost 24 mV more, so it is the load that the switch junctions, FX and the FB track put
+on OUT where the inverter's gain is low. In the column, where the strobe comes 14 ns after the plate
+edge, V_SIG fell by 0.9, 1.8 and 1.6 mV at typ, slow_cold and fs_hot, and the read memory at slow_cold
+rose from 1.67 to 1.81 mV against its 2 mV (column bench, every leaf extracted), within the 2 mV by which
+the standard mode may move.
