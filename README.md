@@ -61,10 +61,13 @@ switch with its gate at VPL joins to FB while HS is low and another to BL while 
 drawn with them (58.79 x 50.64 um). Every bench holds HS low, so the figures of this README are those of
 the standard mode; the trim logic's second code, the high-signal benches and their rows are not built and
 stand in `signoff/pending`. The switch to FB is at most 567 Ohm over FB from 0.1 to 1.1 V at slow_cold
-(row fx_switch, model bench, extracted core). With them the column bench read V_SIG 0.9, 1.8 and 1.6 mV
-lower at typ, slow_cold and fs_hot than the sign-off run of the table (`signoff sim signoff/kairel.toml
-column --corner C`, every leaf extracted), and the core's own step 5.3 mV lower at slow_cold, because
-the switches' junctions and the FB track load OUT (design notes, section 10).
+(row fx_switch, model bench, extracted core; 834 Ohm at fs_hot). In the sign-off run of CI on commit
+39d6b06, against the run of the table: V_SIG 431.2 mV at fs_hot (432.9), read memory 1.81 mV at slow_cold
+(1.67), worst trim midpoint 13.4 mV at typ (18.8 at sf_cold, where the code went from 4 to 5), bitline
+sensitivity 3.07 % at slow_cold (2.84), model agreement 1.49 % (1.26), and a read margin of 216.0 mV mean
+with a sigma of 2.69 mV over the 40 samples (216.6 and 2.02), 203.9 mV at 4.5 sigma (207.4). The core's
+own step is 5.3 mV lower at slow_cold, because the switches' junctions and the FB track load OUT
+(design notes, section 10).
 
 The block runs print more. The driver's VOS fall into 150 fF takes 2.97 to 4.97 ns. The drawn bitline
 has 23.7 to 24.0 fF on BL against the 25 fF of the plan. Each cell's plates follow PL only while its
@@ -353,6 +356,8 @@ SIGNOFF PASS kairel: 4 passed; not applicable: logic, liberty, arcs, reference, 
 `signoff run` ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands in `signoff/pending`, so it is not signed off. The five block
 configurations and `signoff/kairel.toml` end SIGNOFF PASS in `.ci/run` on a clean clone of commit
-b1c8fb4 with an empty HOME, every leaf extracted: 23.4 minutes and 8,697 s of CPU (user and system, as
-`time` printed them; `signoff/kairel.toml` 8,061 s, `signoff/bitline.toml` 412 s). `signoff/pending`
-lists only the V_SIG stretch figure, which is printed and gates nothing.
+39d6b06 with an empty HOME, every leaf extracted and the preamplifier's HS pin held low: 25.7 minutes
+and 9,536 s of CPU (user and system, as `time` printed them; `signoff/kairel.toml` 8,900 s), with a
+single-core bench of a branch running beside it for part of the time. Before the HS pin, on commit
+b1c8fb4, it took 23.4 minutes and 8,697 s. `signoff/pending` lists the V_SIG stretch figure, which is
+printed and gates nothing, and the parts of the high-signal mode not built yet.
