@@ -171,18 +171,22 @@ Every part of the specification is built. What is not met is listed in `signoff/
 
 The drawn core is signed off on its own by `signoff run signoff/core.toml`, which ends SIGNOFF PASS with
 no KLayout DRC error, an LVS match, its planted layout fault caught, and the closed-loop output step for
-a 96 fF x VPL charge given below (extracted core alone, its own row of at least 400 mV).
+a 96 fF x VPL charge given below (extracted core alone, its own row of at least 400 mV; `signoff run
+signoff/core.toml` in CI on a clean clone of commit 39d6b06, with C_F0, C_FX and their switches; the core before
+them gave 466.3, 416.4, 476.0, 481.4 and 415.5 mV).
 
 | Corner | typ | slow_cold | fast_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| Output step (mV) | 466.3 | 416.4 | 476.0 | 481.4 | 415.5 |
+| Output step (mV) | 465.2 | 411.1 | 475.2 | 480.0 | 412.6 |
 
-`make core` prints the couplings of the extracted core against the budgets of the design review.
+`make core` prints the couplings of the extracted core against the budgets of the design review (the
+core of commit 84083dd, `signoff extract` and `layout/couplings.tcl`; FX, C_FX's far plate, counts with
+FB, since it is FB in the standard mode; before C_FX the first two were 2.05 and 1.22 fF).
 
 | Coupling | Extracted | Budget |
 |---|---|---|
-| BL to OUT and FB | 2.05 fF | 10 fF |
-| Inverter input to OUT and FB | 1.22 fF | 3 fF |
+| BL to OUT, FB and FX | 5.91 fF | 10 fF |
+| Inverter input to OUT, FB and FX | 1.65 fF | 3 fF |
 | Worst bit against binary weight | -0.11 fF (bit 2) | 0.3 fF |
 | Half step against half a unit | -0.08 fF | 0.3 fF |
 
@@ -304,6 +308,11 @@ cycle 42.5 ns. The plate of the read cell now settles through the feed and a two
 | 14 | 0.07 | 1.64 | -0.03 | 0.08 | 0.47 |
 | 16 | 0.01 | 0.70 | -0.03 | 0.02 | -0.10 |
 | 19 | 0.00 | 0.19 | -0.03 | 0.00 | -0.32 |
+
+With C_F0, C_FX and their switches in the core (commit 44c1e7a, HS low), slow_cold alone was run again
+(`tclsh scripts/strobe.tcl -corners slow_cold -strobes "13.5 14 40"` into a scratch folder, every leaf
+extracted; `doc/strobe.rst` still gives the run above): 2.39 % short at 13.5 ns and 1.95 % at 14 ns, so
+the strobe stays 14 ns with 0.05 points of the 2 % rule left. The other corners were not run again.
 
 The shorter strobe costs V_SIG its last 1 to 2 % at the slow corners. With the core alone extracted, the
 worst V_SIG, at fs_hot, was 431.7 mV at 13 ns against 435.9 mV with the former 19 ns strobe (sign-off

@@ -382,8 +382,12 @@ extracted netlist the couplings from BL to the HS shifter's nets took back 1.1 m
 ten times as wide lost 24 mV more, so it is the load that the switch junctions, FX and the FB track put
 on OUT where the inverter's gain is low. In the column, where the strobe comes 14 ns after the plate
 edge, V_SIG fell by 0.9, 1.8 and 1.6 mV at typ, slow_cold and fs_hot, and the read memory at slow_cold
-rose from 1.67 to 1.81 mV against its 2 mV (column bench, every leaf extracted), within the 2 mV by which
-the standard mode may move.
+rose from 1.67 to 1.81 mV against its 2 mV (`signoff sim signoff/kairel.toml column --corner C` on the
+working tree that became 84083dd, every leaf extracted), within the 2 mV by which
+the standard mode may move. The same load takes the strobe rule near its edge: at slow_cold V_SIG at
+14 ns is 1.95 % short of its 40 ns value (437.2 against 445.9 mV) against 1.64 % before, and 2.39 % at
+13.5 ns (`tclsh scripts/strobe.tcl -corners slow_cold -strobes "13.5 14 40"` on commit 44c1e7a, every
+leaf extracted). 14 ns still meets the rule, with 0.05 points left; anything more on OUT moves it.
 
 **The FB switch was over 700 Ohm at fs_hot.** The first CI run with the row at every corner (commit
 84083dd) read 403.7 to 834.1 Ohm, 834.1 Ohm at fs_hot against 566.7 Ohm at slow_cold, where the
@@ -393,5 +397,5 @@ fs_hot the switch adds 0.13 ns with C_FX's 156 fF. A wider switch would load OUT
 **The read margin's sigma grew from 2.02 to 2.69 mV.** Over the 40 samples at slow_cold the mean fell
 from 216.6 to 216.0 mV and the sigma rose from 2.02 to 2.69 mV (sign-off runs of fd2dc45 and of CI on
 39d6b06), so the margin at 4.5 sigma fell from 207.4 to 203.9 mV against its 50 mV. The core now draws
-C_F as two MIMs and has four more MOS devices, so every sample draws a different set of mismatches; a
+C_F as two MIMs and has eight more MOS devices (the HS shifter's six and the two switches), so every sample draws a different set of mismatches; a
 sigma from 40 samples has a spread of about 11 %, and the cause was not traced further.
