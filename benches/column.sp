@@ -69,7 +69,7 @@ Xwe7   we7    we7_s  vddb 0 sg13g2_buf_2
 * ------------------------------------------------------------------------------
 Vstart start_s 0 PWL(0 0 20n 0 20.1n {vdd} 45n {vdd} 45.1n 0)
 Xstart start   start_s vddb 0 sg13g2_buf_2
-Xtrim  clk rstn start dout 0 0 0 0 0 code0 code1 code2 code3 busy done vdda 0
+Xtrim  clk rstn start dout 0 0 0 0 0 0 code0 code1 code2 code3 busy done vdda 0
 +      kairel_trim_io
 
 * ------------------------------------------------------------------------------

@@ -42,7 +42,7 @@ Xwl1   wl1_s  wl1  vddb vplb 0 kairel_tb_wldrv
 * ------------------------------------------------------------------------------
 Vstart start_s 0 PWL(0 0 20n 0 20.1n {vdd} 45n {vdd} 45.1n 0)
 Xstart start   start_s vddb 0 sg13g2_buf_2
-Xtrim  clk rstn start dout 0 0 0 0 0 code0 code1 code2 code3 busy done vdda 0
+Xtrim  clk rstn start dout 0 0 0 0 0 0 code0 code1 code2 code3 busy done vdda 0
 +      kairel_trim_io
 
 * ------------------------------------------------------------------------------

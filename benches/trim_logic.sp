@@ -40,7 +40,7 @@ Xlatch   dout      sae   below rstn vdd 0 sg13g2_dfrbpq_1
 * Trim logic
 * ------------------------------------------------------------------------------
 
-Xtrim    clk rstn start dout load in0 in1 in2 in3 code0 code1 code2 code3 busy done vdd 0
+Xtrim    clk rstn start dout load in0 in1 in2 in3 0 code0 code1 code2 code3 busy done vdd 0
 + kairel_trim_io
 
 .control

@@ -2,7 +2,7 @@
 * kairel_trim_io.spice  trim logic co-simulated through d_cosim
 * ==============================================================================
 
-.subckt kairel_trim_io CLK RSTN START DOUT CODE_LD CODE_IN0 CODE_IN1 CODE_IN2 CODE_IN3
+.subckt kairel_trim_io CLK RSTN START DOUT CODE_LD CODE_IN0 CODE_IN1 CODE_IN2 CODE_IN3 HS
 + CODE0 CODE1 CODE2 CODE3 BUSY DONE VDD VSS
 
 * ------------------------------------------------------------------------------

@@ -11,6 +11,7 @@ module kairel_column (
     input  logic       SAE,
     input  logic [3:0] CODE,
     input  logic       BUSY,
+    input  logic       HS,
     input  real        VREF,
     input  real        Q_FE,
     output real        OUT,
@@ -24,7 +25,9 @@ module kairel_column (
     real v_rst  = 0.54;       // inverter trip point after reset
     real beta   = 0.38;       // feedback factor
     real v_off  = 0.0;        // latch offset, OUT - VREF at which DOUT sets
-    real c_f    = 600.0;      // feedback capacitor
+    real c_f    = 600.0;      // feedback capacitor, standard mode
+    real beta_hs = 0.31;      // feedback factor in the high-signal mode
+    real c_f_hs  = 440.0;     // feedback capacitor in the high-signal mode, C_F0
     real q_os0  = 220.0;      // injected charge at code 0, constant charges included
     real q_unit = 12.5;       // charge of one C_OS code step
     real q_half = 6.3;        // half-step element, in circuit while BUSY is low
@@ -65,19 +68,24 @@ module kairel_column (
         return q_os0 + code * q_unit + (busy ? 0.0 : q_half);
     endfunction
 
-    // Charge that brings OUT to a level, and its inverse
+    // Charge that brings OUT to a level in the standard mode, and its inverse
     function automatic real charge_at(input real level);
         return (level - v_rst) * c_f * (1.0 + 1.0 / (chord_gain(level) * beta));
     endfunction
 
     // OUT = V_RST + Q / (C_F (1 + 1/(A_s beta))), with A_s taken at OUT itself,
-    // so a few passes of the fixed point are needed.
-    function automatic real settle(input real charge);
+    // so a few passes of the fixed point are needed. The high-signal mode has
+    // C_F0 alone and its own beta.
+    function automatic real settle(input real charge, input logic high = 1'b0);
         real level;
+        real cap;
+        real factor;
         int  pass;
-        level = v_rst + charge / c_f;
+        cap    = high ? c_f_hs : c_f;
+        factor = high ? beta_hs : beta;
+        level  = v_rst + charge / cap;
         for (pass = 0; pass < 8; pass++)
-            level = v_rst + charge / (c_f * (1.0 + 1.0 / (chord_gain(clip(level)) * beta)));
+            level = v_rst + charge / (cap * (1.0 + 1.0 / (chord_gain(clip(level)) * factor)));
         return clip(level);
     endfunction
 
@@ -92,14 +100,15 @@ module kairel_column (
     always @(posedge RST)
         OUT = v_rst;
 
-    // VOS falls with OSE and puts the C_OS charge onto BL
+    // VOS falls with OSE and puts the C_OS charge onto BL. In the high-signal
+    // mode OSE falls with the plate edge, so both charges land together.
     always @(negedge OSE)
-        if (!RST)
-            OUT = settle(injected(CODE, BUSY));
+        if (!RST && !HS)
+            OUT = settle(injected(CODE, BUSY), 1'b0);
 
     always @(posedge PLE)
         if (!RST)
-            OUT = settle(injected(CODE, BUSY) - Q_FE);
+            OUT = settle(injected(CODE, BUSY) - Q_FE, HS);
 
     always @(posedge SAE)
         DOUT = (OUT < VREF + v_off);
@@ -157,6 +166,8 @@ module kairel_column (
             else if (name == "q_os0")  q_os0  = value;
             else if (name == "q_unit") q_unit = value;
             else if (name == "q_half") q_half = value;
+            else if (name == "c_f_hs")  c_f_hs  = value;
+            else if (name == "beta_hs") beta_hs = value;
         end
         $fclose(file);
         if (found[0] != 1 || found[1] != 1 || found[2] != 1 || found[3] != 1 || gain_count < 2)

@@ -37,6 +37,7 @@ module kairel_model_read;
         .SAE  (sae),
         .CODE (code),
         .BUSY (busy),
+        .HS   (1'b0),
         .VREF (vref),
         .Q_FE (q_fe),
         .OUT  (out),

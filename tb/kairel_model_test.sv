@@ -25,6 +25,7 @@ module kairel_model_test;
         .SAE  (sae),
         .CODE (code),
         .BUSY (busy),
+        .HS   (1'b0),
         .VREF (vref),
         .Q_FE (q_fe),
         .OUT  (out),

@@ -44,6 +44,7 @@ module kairel_trim_bench;
         .SAE  (sae),
         .CODE (code),
         .BUSY (busy),
+        .HS   (1'b0),
         .VREF (vref),
         .Q_FE (q_fe),
         .OUT  (out),
