@@ -6,6 +6,7 @@ Kairel bitline-capacitance sensitivity: V_SIG with 0 to 200 fF added on BL
 .include ../cells/kairel_column.spice
 .include kairel_tb_drivers.inc
 .include kairel_tb_timing.inc
+.param hs = 0
 .include kairel_tb_cycle.inc
 
 * side of the added cap_cmim; 0 means nothing added

@@ -18,6 +18,7 @@ Vpla   vpla  0 {vpl}
 Vddb   vddb  0 {vdd}
 Vplb   vplb  0 {vpl}
 
+.param hs = 0
 .include kairel_tb_cycle.inc
 
 * ------------------------------------------------------------------------------

@@ -7,9 +7,14 @@
 * ------------------------------------------------------------------------------
 * Cycle 0 (0 to 50 ns) is left for writes with RST high. The edges, set in
 * kairel_tb_timing.inc, are those of the sources. The block pins follow
-* through the kit buffers.
+* through the kit buffers. The deck's hs sets the mode for every cycle. In
+* the high-signal mode OSE falls as PLE rises, so that the C_OS charge lands
+* with the cell's.
+.param t_ose_fall = {hs > 0.5 ? t_ple - 100p : t_ose_end}
+Vhs    hs_s    0 {hs*vdd}
+Xhs    hs      hs_s    vddb 0 sg13g2_buf_2
 Vrst   rst_s   0 PULSE({vdd} 0 {50n + t_rst} 100p 100p {t_rst_end - t_rst} {cycle})
-Vose   ose_s   0 PULSE(0 {vdd} {50n + t_ose} 100p 100p {t_ose_end - t_ose} {cycle})
+Vose   ose_s   0 PULSE(0 {vdd} {50n + t_ose} 100p 100p {t_ose_fall - t_ose} {cycle})
 Vple   ple_s   0 PULSE(0 {vdd} {50n + t_ple} 100p 100p {t_ple_end - t_ple} {cycle})
 Vsae   sae_s   0 PULSE(0 {vdd} {50n + t_sae} 100p 100p {t_sae_end - t_sae} {cycle})
 Xrst   rst     rst_s   vddb 0 sg13g2_buf_2

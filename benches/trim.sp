@@ -7,6 +7,7 @@ Kairel trim: SAR search on the dummy, then reads of "0" and "1"
 .include ../cells/kairel_trim_io.spice
 .include kairel_tb_drivers.inc
 .include kairel_tb_timing.inc
+.param hs = 0
 .include kairel_tb_cycle.inc
 
 * ------------------------------------------------------------------------------
@@ -42,7 +43,7 @@ Xwl1   wl1_s  wl1  vddb vplb 0 kairel_tb_wldrv
 * ------------------------------------------------------------------------------
 Vstart start_s 0 PWL(0 0 20n 0 20.1n {vdd} 45n {vdd} 45.1n 0)
 Xstart start   start_s vddb 0 sg13g2_buf_2
-Xtrim  clk rstn start dout 0 0 0 0 0 0 code0 code1 code2 code3 busy done vdda 0
+Xtrim  clk rstn start dout 0 0 0 0 0 hs code0 code1 code2 code3 busy done vdda 0
 +      kairel_trim_io
 
 * ------------------------------------------------------------------------------
@@ -50,7 +51,7 @@ Xtrim  clk rstn start dout 0 0 0 0 0 0 code0 code1 code2 code3 busy done vdda 0
 * ------------------------------------------------------------------------------
 Xcol   ple ose rst sae vref dwl wl0 wl1 0 0 0 0 0 0 d
 +      we0 we1 0 0 0 0 0 0 code0 code1 code2 code3 busy
-+      0 dout out bl pl vos vdda vpla 0 kairel_column
++      hs dout out bl pl vos vdda vpla 0 kairel_column
 
 * ------------------------------------------------------------------------------
 * Stated start
