@@ -18,15 +18,16 @@ Xin0     in0_b     CODE_IN0 VDD VSS sg13g2_buf_1   $ one gate load, as a synthes
 Xin1     in1_b     CODE_IN1 VDD VSS sg13g2_buf_1   $ one gate load, as a synthesised input
 Xin2     in2_b     CODE_IN2 VDD VSS sg13g2_buf_1   $ one gate load, as a synthesised input
 Xin3     in3_b     CODE_IN3 VDD VSS sg13g2_buf_1   $ one gate load, as a synthesised input
+Xhs      hs_b      HS       VDD VSS sg13g2_buf_1   $ one gate load, as a synthesised input
 
 * ------------------------------------------------------------------------------
 * Logic
 * ------------------------------------------------------------------------------
 
 * Bit order follows the packed vectors of kairel_trim_cosim, MSB first.
-Asense [in3_b in2_b in1_b in0_b load_b dout_b start_b rstn_b clk_b]
-+ [in3_d in2_d in1_d in0_d load_d dout_d start_d rstn_d clk_d] kairel_trim_adc
-Alogic [in3_d in2_d in1_d in0_d load_d dout_d start_d rstn_d clk_d]
+Asense [hs_b in3_b in2_b in1_b in0_b load_b dout_b start_b rstn_b clk_b]
++ [hs_d in3_d in2_d in1_d in0_d load_d dout_d start_d rstn_d clk_d] kairel_trim_adc
+Alogic [hs_d in3_d in2_d in1_d in0_d load_d dout_d start_d rstn_d clk_d]
 + [done_d busy_d code3_d code2_d code1_d code0_d] kairel_trim_vvp
 Adrive [done_d busy_d code3_d code2_d code1_d code0_d]
 + [done_a busy_a code3_a code2_a code1_a code0_a] kairel_trim_dac

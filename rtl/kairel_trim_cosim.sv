@@ -5,9 +5,9 @@
 `timescale 1ns / 1ps
 
 // The ports are packed into one vector each because the co-simulation bridge
-// maps vector bits by position. Bit 8 of ins is the first d_cosim input.
+// maps vector bits by position. Bit 9 of ins is the first d_cosim input.
 module kairel_trim_cosim (
-    input  logic [8:0] ins,
+    input  logic [9:0] ins,
     output logic [5:0] outs
 );
 
@@ -18,6 +18,7 @@ module kairel_trim_cosim (
         .DOUT    (ins[3]),
         .CODE_LD (ins[4]),
         .CODE_IN (ins[8:5]),
+        .HS      (ins[9]),
         .CODE    (outs[3:0]),
         .BUSY    (outs[4]),
         .DONE    (outs[5])

@@ -36,4 +36,4 @@ rtl-test:
 rtl-size:
 	@mkdir -p build/rtl
 	yosys -q -p "read_slang rtl/kairel_trim.sv; synth -top kairel_trim; tee -q -o build/rtl/kairel_trim.stat stat"
-	@awk '/ cells$$/ { print "trim_cells = " $$1; exit ($$1 > 80) }' build/rtl/kairel_trim.stat
+	@awk '/ cells$$/ { print "trim_cells = " $$1; exit ($$1 > 120) }' build/rtl/kairel_trim.stat

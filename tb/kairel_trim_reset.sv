@@ -12,6 +12,7 @@ module kairel_trim_reset;
     logic       dout;
     logic       code_ld;
     logic [3:0] code_in;
+    logic       hs;
     logic [3:0] code;
     logic       busy;
     logic       done;
@@ -26,27 +27,38 @@ module kairel_trim_reset;
         .DOUT    (dout),
         .CODE_LD (code_ld),
         .CODE_IN (code_in),
+        .HS      (hs),
         .CODE    (code),
         .BUSY    (busy),
         .DONE    (done)
     );
 
     // Bit by bit, because Icarus 13 gets $isunknown wrong on a concatenation
-    task automatic check(input string step);
+    task automatic check_mode(input string step);
         logic [5:0] outputs;
         logic [5:0] found;
         outputs = {code, busy, done};
         for (int bit_index = 0; bit_index < 6; bit_index++)
             found[bit_index] = (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1);
         if (found != 6'b000000)
-            $display("UNKNOWN %s: CODE %b BUSY %b DONE %b", step, code, busy, done);
+            $display("UNKNOWN %s, HS %b: CODE %b BUSY %b DONE %b", step, hs, code, busy, done);
         unknown |= found;
+    endtask
+
+    // Each mode's register and flag in turn, HS left low
+    task automatic check(input string step);
+        hs = 1'b1;
+        #1 check_mode(step);
+        hs = 1'b0;
+        #1 check_mode(step);
     endtask
 
     int count;
 
     initial begin
-        // Reset with CLK and every other input unknown
+        // Reset with CLK and every other input unknown. HS is driven from the
+        // start, because CODE and DONE follow it without a clock.
+        hs = 1'b0;
         #5 rstn = 1'b0;
         #5 check("reset, clock unknown");
 
