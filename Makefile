@@ -90,6 +90,7 @@ trim: rtl $(LAYOUTS)
 # and fails where a run failed or signoff sim did.
 JOBS    ?= 4
 SEED    ?= 7
+MODE    ?= standard
 TCLSH   ?= tclsh
 RUNNING  = -signoff "$(SIGNOFF)" -jobs $(JOBS)
 
@@ -97,7 +98,7 @@ corners: rtl $(LAYOUTS)
 	@$(TCLSH) scripts/corners.tcl -config $(CONFIG) $(RUNNING) -out build/corners
 
 mc: rtl $(LAYOUTS)
-	@$(TCLSH) scripts/mc.tcl -config $(CONFIG) $(RUNNING) -seed $(SEED) -out build/mc
+	@$(TCLSH) scripts/mc.tcl -config $(CONFIG) $(RUNNING) -seed $(SEED) -mode $(MODE) -out $(if $(filter hs,$(MODE)),build/mc-hs,build/mc)
 
 sweep-cbl: rtl $(LAYOUTS)
 	@command -v gnuplot >/dev/null || { apt-get update && apt-get install -y --no-install-recommends gnuplot-nox; }
@@ -118,8 +119,9 @@ vref-step: rtl $(LAYOUTS)
 	@$(TCLSH) scripts/vref_step.tcl -config $(CONFIG) $(RUNNING) -out build/vref-step
 
 # Column read with the strobe stepped out to 40 ns at every corner, into doc/strobe.rst
+STROBE_OUT = $(if $(filter hs,$(MODE)),build/strobe-hs,build/strobe)
 strobe: rtl $(LAYOUTS)
-	@$(TCLSH) scripts/strobe.tcl -config $(CONFIG) $(RUNNING) -out build/strobe -doc doc/strobe.rst
+	@$(TCLSH) scripts/strobe.tcl -config $(CONFIG) $(RUNNING) -mode $(MODE) -out $(STROBE_OUT) -doc doc/strobe.rst
 
 # Outside CI: block benches at the supply and passive crossings, into doc/crossings.rst
 crossings: rtl $(LAYOUTS)
@@ -182,15 +184,15 @@ script-test:
 # ------------------------------------------------------------------------------
 # Sign-off, every configuration, then the open items
 # ------------------------------------------------------------------------------
-# The column's configuration runs on seven cores while the drawn blocks' own
-# configurations run on one beside it, so that CI's wall time stays near the
-# CPU time over eight cores. Each configuration's CPU time (user and system,
+# The column's configuration runs on eight cores, and the drawn blocks' own
+# configurations run on one beside it while they last, so that CI's wall
+# time stays near the CPU time over eight cores. Each configuration's CPU time (user and system,
 # its simulations included) is printed after its verdict.
 TIMED = /usr/bin/time -f "$$config: CPU %U s user, %S s system, %e s elapsed"
 
 test: rtl rtl-test script-test $(LAYOUTS)
 	@status=0; config=$(CONFIG); \
-	$(TIMED) $(SIGNOFF) run $$config -j 7 > build/kairel.log 2>&1 & column=$$!; \
+	$(TIMED) $(SIGNOFF) run $$config -j 8 > build/kairel.log 2>&1 & column=$$!; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml|$(CONFIG)) continue;; esac; \
 	  $(TIMED) $(SIGNOFF) run $$config -j 1 || status=1; \

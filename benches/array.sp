@@ -80,11 +80,24 @@ let out_code15_mv = 1000*out_code15
 let out_code8_mv  = 1000*out_code8
 let out_half_mv   = 1000*out_half
 let vref_mv       = 1000*reference
+
+* Codes to spare at each end of the C_OS range, from the code at which the
+* dummy would cross VREF with the steps taken as equal
+let step = (out_code15 - out_code0)/15
+let crossing = (reference - out_code0)/step
+let code_room = crossing
+if 15 - crossing lt code_room
+  let code_room = 15 - crossing
+end
+let code_step_mv = 1000*step
 echo "out_code0_mv = $&out_code0_mv"
 echo "out_code15_mv = $&out_code15_mv"
 echo "out_code8_mv = $&out_code8_mv"
 echo "out_half_mv = $&out_half_mv"
 echo "vref_mv = $&vref_mv"
+echo "code_step_mv = $&code_step_mv"
+echo "crossing_code = $&crossing"
+echo "code_room = $&code_room"
 .endc
 
 .end

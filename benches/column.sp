@@ -70,7 +70,7 @@ Xwe7   we7    we7_s  vddb 0 sg13g2_buf_2
 * ------------------------------------------------------------------------------
 Vstart start_s 0 PWL(0 0 20n 0 20.1n {vdd} 45n {vdd} 45.1n 0)
 Xstart start   start_s vddb 0 sg13g2_buf_2
-Xtrim  clk rstn start dout 0 0 0 0 0 0 code0 code1 code2 code3 busy done vdda 0
+Xtrim  clk rstn start dout 0 0 0 0 0 hs code0 code1 code2 code3 busy done vdda 0
 +      kairel_trim_io
 
 * ------------------------------------------------------------------------------
@@ -78,7 +78,7 @@ Xtrim  clk rstn start dout 0 0 0 0 0 0 code0 code1 code2 code3 busy done vdda 0
 * ------------------------------------------------------------------------------
 Xcol   ple ose rst sae vref dwl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 d
 +      we0 we1 we2 we3 we4 we5 we6 we7 code0 code1 code2 code3 busy
-+      0 dout out bl pl vos vdda vpla 0 kairel_column
++      hs dout out bl pl vos vdda vpla 0 kairel_column
 
 * ------------------------------------------------------------------------------
 * Stated start

@@ -8,9 +8,9 @@
 * Cycle 0 (0 to 50 ns) is left for writes with RST high. The edges, set in
 * kairel_tb_timing.inc, are those of the sources. The block pins follow
 * through the kit buffers. The deck's hs sets the mode for every cycle. In
-* the high-signal mode OSE falls as PLE rises, so that the C_OS charge lands
-* with the cell's.
-.param t_ose_fall = {hs > 0.5 ? t_ple - 100p : t_ose_end}
+* the high-signal mode OSE falls with the plate edge, so that the C_OS charge
+* lands with the cell's.
+.param t_ose_fall = {hs > 0.5 ? t_ose_hs - 100p : t_ose_end}
 Vhs    hs_s    0 {hs*vdd}
 Xhs    hs      hs_s    vddb 0 sg13g2_buf_2
 Vrst   rst_s   0 PULSE({vdd} 0 {50n + t_rst} 100p 100p {t_rst_end - t_rst} {cycle})

@@ -18,14 +18,19 @@ set options [runs::options $argv {
     samples  40
     required margin_mv
     optional write_errors*
+    mode     standard
 }]
 dict with options {}
+if {$mode ni {standard hs}} {
+    error "mode is standard or hs, not '$mode'"
+}
+set settings [expr {$mode eq "hs" ? {--at hs=1} : {}}]
 
 # ------------------------------------------------------------------------------
 # Run
 # ------------------------------------------------------------------------------
 
-set run [runs::mismatch_set $signoff $config $bench $corner $seed $samples $jobs $out]
+set run [runs::mismatch_set $signoff $config $bench $corner $seed $samples $jobs $out $settings]
 set output   [results::parse_output [dict get $run output] [list $bench]]
 set found    [results::mismatch_folders $run $bench $corner $samples $out]
 set summary  [dict get $found summary]
@@ -100,7 +105,7 @@ foreach name $names {
 # Report
 # ------------------------------------------------------------------------------
 
-runs::say "Mismatch set: signoff sim $config $bench --corner $corner --seed $seed --samples $samples"
+runs::say "Mismatch set: [join [list signoff sim $config $bench --corner $corner {*}$settings --seed $seed --samples $samples]]"
 runs::say "Netlists: [results::sources_text [dict create $bench [results::run_netlists $out]]]"
 runs::say "Sigma is the sample standard deviation (n - 1)."
 runs::say

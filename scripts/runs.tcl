@@ -173,10 +173,10 @@ proc runs::keep {path} {
 # One seeded mismatch set of a bench into a fresh folder, with the output and
 # exit code of signoff sim kept beside it. A run that never starts must not
 # leave an older set to be read.
-proc runs::mismatch_set {signoff config bench corner seed samples jobs out} {
+proc runs::mismatch_set {signoff config bench corner seed samples jobs out {settings {}}} {
     file delete -force $out
     set key "$bench $corner mismatch"
-    set command [list {*}$signoff sim $config $bench --corner $corner --seed $seed \
+    set command [list {*}$signoff sim $config $bench --corner $corner {*}$settings --seed $seed \
         --samples $samples -j $jobs --out $out]
     set run [dict get [pool [list [dict create key $key command $command]] 1] $key]
     save [file join $out signoff.out] [dict get $run output]

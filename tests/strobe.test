@@ -145,4 +145,19 @@ test strobe-table-empty {a table with no rows fails} -body {
     strobe::read_table [table_file empty.tsv [join [lrange $lines 0 1] \n]]
 } -returnCodes error -match glob -result {*has no rows}
 
+# ------------------------------------------------------------------------------
+# Document parts
+# ------------------------------------------------------------------------------
+
+test strobe-doc-parts {each mode's part is kept from its marker line on} -body {
+    set path [table_file parts.rst "title\n.. mode standard\nfirst\n.. mode hs\nsecond\n"]
+    set parts [strobe::doc_parts $path]
+    list [dict keys $parts] [dict get $parts standard] [dict get $parts hs]
+} -result [list {standard hs} ".. mode standard\nfirst\n" ".. mode hs\nsecond\n\n"]
+
+test strobe-doc-parts-none {a document without markers or a missing one has no parts} -body {
+    list [strobe::doc_parts [table_file plain.rst "title\ntext\n"]] \
+        [strobe::doc_parts [file join $folder missing.rst]]
+} -result {{} {}}
+
 removeDirectory strobe_tables
