@@ -26,14 +26,21 @@ proc local_copy {path} {
 # ------------------------------------------------------------------------------
 # The title line stays first. The sign-off header and netlist replace the
 # deck's cell includes, and the kit cells follow, because ngspice keeps the
-# first of two definitions.
-proc write_deck {bench} {
+# first of two definitions. A high-signal copy (hs 1) sets the deck's hs to 1
+# and is written as BENCH_hs.sp beside the standard one.
+proc write_deck {bench {hs 0}} {
     global root folder header netlist cells stdcells
     set source [file join $root benches $bench.sp]
     set lines [split [results::read_log $source] \n]
+    set name [expr {$hs ? "${bench}_hs" : $bench}]
 
     set deck [list [lindex $lines 0] ".include $header" ".include $netlist" ".include $stdcells"]
+    set switched 0
     foreach line [lrange $lines 1 end] {
+        if {$hs && [regexp {^\s*\.param\s+hs\s*=\s*0\s*$} $line]} {
+            set line ".param hs = 1"
+            incr switched
+        }
         if {[regexp {^\s*\.include\s+(\S+)} $line -> path]} {
             set path [file normalize [file join $root benches $path]]
             if {[file rootname [file tail $path]] in $cells} {
@@ -46,7 +53,11 @@ proc write_deck {bench} {
         }
         lappend deck $line
     }
-    runs::save [file join $folder $bench.sp] [join $deck \n]
+    if {$hs && $switched != 1} {
+        error "$bench.sp sets .param hs = 0 $switched times, once expected"
+    }
+    runs::save [file join $folder $name.sp] [join $deck \n]
+    return $name
 }
 
 # ngspice reads .spiceinit from its working folder
@@ -65,30 +76,49 @@ proc write_spiceinit {} {
 
 # A run fails on a non-zero exit, an error line or a figure left unprinted.
 # may_fail names the measures that a search expects to miss.
-proc simulate {bench figures {may_fail {}}} {
+proc simulate {bench figures {may_fail {}} {hs 0}} {
     global folder
-    write_deck $bench
-    set log [file join $folder $bench.log]
-    if {[catch {exec sh -c "cd '$folder' && ngspice -b $bench.sp > $bench.log 2>&1"} message]} {
-        error "ngspice failed on $bench.sp, see $log"
+    set name [write_deck $bench $hs]
+    set log [file join $folder $name.log]
+    if {[catch {exec sh -c "cd '$folder' && ngspice -b $name.sp > $name.log 2>&1"} message]} {
+        error "ngspice failed on $name.sp, see $log"
     }
     foreach line [split [results::read_log $log] \n] {
         if {[regexp {^\s*Error: measure\s+(\w+)} $line -> measure] && $measure in $may_fail} {
             continue
         }
         if {[regexp -nocase {^\s*error\y|timestep too small|simulation\(s\) aborted} $line]} {
-            error "$bench.sp: $line"
+            error "$name.sp: $line"
         }
     }
     set values {}
-    foreach name $figures {
-        set found [results::log_values $log $name]
+    foreach figure $figures {
+        set found [results::log_values $log $figure]
         if {[llength $found] != 1} {
-            error "$bench.sp printed $name [llength $found] times"
+            error "$name.sp printed $figure [llength $found] times"
         }
-        dict set values $name [lindex $found 0]
+        dict set values $figure [lindex $found 0]
     }
     return $values
+}
+
+# Chord gains of the preamp log, level in mV to gain. A level outside the
+# swing of a corner is not printed and is left out.
+proc gain_table {log levels} {
+    set gains {}
+    foreach level $levels {
+        set found [results::log_values $log gain_out_${level}mv]
+        if {[llength $found] > 1} {
+            error "[file tail $log] gives gain_out_${level}mv [llength $found] times"
+        }
+        if {[llength $found] == 1} {
+            dict set gains $level [lindex $found 0]
+        }
+    }
+    if {[dict size $gains] < 2} {
+        error "[file tail $log] gives [dict size $gains] chord gains"
+    }
+    return $gains
 }
 
 # ------------------------------------------------------------------------------
@@ -168,7 +198,9 @@ proc cell_capacitance {text plate} {
 # ------------------------------------------------------------------------------
 # Model run
 # ------------------------------------------------------------------------------
-proc run_model {parameters} {
+# Both modes take one parameter file. The high-signal run (hs 1) trims and
+# reads with HS high and keeps its own log.
+proc run_model {parameters {hs 0}} {
     global root folder
     set lines {}
     dict for {name value} $parameters {
@@ -179,10 +211,32 @@ proc run_model {parameters} {
     set sources [lmap path {model/kairel_column.sv rtl/kairel_trim.sv tb/kairel_model_read.sv} {
         file join $root $path
     }]
+    set log [file join $folder [expr {$hs ? "model_hs.log" : "model.log"}]]
+    set mode [expr {$hs ? "+hs" : ""}]
     exec iverilog -g2012 -grelative-include -o [file join $folder model.vvp] {*}$sources
-    set output [exec vvp -n [file join $folder model.vvp] +params=[file join $folder model.params]]
-    runs::save [file join $folder model.log] $output\n
-    return [file join $folder model.log]
+    set output [exec vvp -n [file join $folder model.vvp] +params=[file join $folder model.params] {*}$mode]
+    runs::save $log $output\n
+    return $log
+}
+
+proc model_figures {log names} {
+    set values {}
+    foreach name $names {
+        set found [results::log_values $log $name]
+        if {[llength $found] != 1} {
+            error "the model printed $name [llength $found] times in [file tail $log]"
+        }
+        dict set values $name [lindex $found 0]
+    }
+    return $values
+}
+
+# Model V_SIG against the transistors', in percent
+proc vsig_error {model transistor {mode standard}} {
+    if {![string is double -strict $transistor] || $transistor <= 0} {
+        error "transistor V_SIG in the $mode mode is $transistor mV"
+    }
+    return [expr {100.0 * abs($model - $transistor) / $transistor}]
 }
 
 # ------------------------------------------------------------------------------
@@ -210,37 +264,35 @@ if {[catch {
     write_spiceinit
 
     # Block benches
-    set preamp [simulate preamp {v_rst_mv beta fx_switch_ohm} {g_level}]
-    set gains {}
-    foreach level {200 300 400 500 600 700 800 900 1000} {
-        set found [results::log_values [file join $folder preamp.log] gain_out_${level}mv]
-        if {[llength $found] == 1} {
-            dict set gains $level [lindex $found 0]
-        }
-    }
-    if {[dict size $gains] < 2} {
-        error "preamp.sp printed [dict size $gains] chord gains"
-    }
-    set latch [simulate sa {offset_mv}]
-    set array [simulate array {out_code0_mv out_code15_mv out_code8_mv out_half_mv vref_mv}]
+    set preamp [simulate preamp {v_rst_mv beta beta_hs fx_switch_ohm} {g_level}]
+    set gains  [gain_table [file join $folder preamp.log] \
+        {100 150 200 300 400 500 600 700 800 900 1000 1100}]
+    set latch  [simulate sa {offset_mv}]
+    set array  [simulate array {out_code0_mv out_code15_mv out_code8_mv out_half_mv vref_mv}]
 
     # Capacitors
     set text [results::read_log $netlist]
     # In the standard mode C_FX's far plate FX is on FB through its switch.
-    set c_f     [expr {[capacitance $text kairel_preamp {bl fb}] + [capacitance $text kairel_preamp {bl fx}]}]
+    # In HS it is on BL, and C_F0 is left alone.
+    set c_f0    [capacitance $text kairel_preamp {bl fb}]
+    set c_f     [expr {$c_f0 + [capacitance $text kairel_preamp {bl fx}]}]
     set c_one   [cell_capacitance $text plate_one]
     set c_zero  [cell_capacitance $text plate_zero]
     set c_dummy [capacitance $text kairel_dummy {storage pl}]
 
-    # Transistor read after trim
-    set read [simulate trim {code zero_out_mv one_out_mv vsig_mv}]
+    # Transistor reads after trim
+    set read    [simulate trim {code zero_out_mv one_out_mv vsig_mv}]
+    set read_hs [simulate trim {code zero_out_mv one_out_mv vsig_mv} {} 1]
 
-    # Model, with the same corner's figures
+    # Model, with the same corner's figures. The sa deck takes V_OFF at
+    # VREF = 0.45 VDD, which is the VREF of both modes.
     set parameters [dict create \
         v_rst        [expr {[dict get $preamp v_rst_mv] / 1000.0}] \
         beta         [dict get $preamp beta] \
         v_off        [expr {[dict get $latch offset_mv] / 1000.0}] \
         c_f          $c_f \
+        beta_hs      [dict get $preamp beta_hs] \
+        c_f_hs       $c_f0 \
         q_one        [expr {$c_one * $vpl}] \
         q_zero       [expr {$c_zero * $vpl}] \
         q_dummy      [expr {$c_dummy * $vpl}] \
@@ -252,21 +304,14 @@ if {[catch {
     dict for {level gain} $gains {
         dict set parameters gain_$level $gain
     }
-    set log [run_model $parameters]
-    set model {}
-    foreach name {model_code model_vsig_mv model_mid_err_mv q_unit_fc q_half_fc array_code8_err_mv} {
-        set found [results::log_values $log $name]
-        if {[llength $found] != 1} {
-            error "the model printed $name [llength $found] times"
-        }
-        dict set model $name [lindex $found 0]
-    }
+    set model    [model_figures [run_model $parameters] \
+        {model_code model_vsig_mv model_mid_err_mv q_unit_fc q_half_fc array_code8_err_mv}]
+    set model_hs [model_figures [run_model $parameters 1] {model_code model_vsig_mv}]
 
-    set vsig [dict get $read vsig_mv]
-    if {$vsig <= 0} {
-        error "transistor V_SIG is $vsig mV"
-    }
-    set error_pct [expr {100.0 * abs([dict get $model model_vsig_mv] - $vsig) / $vsig}]
+    set vsig         [dict get $read vsig_mv]
+    set vsig_hs      [dict get $read_hs vsig_mv]
+    set error_pct    [vsig_error [dict get $model model_vsig_mv] $vsig]
+    set error_hs_pct [vsig_error [dict get $model_hs model_vsig_mv] $vsig_hs high-signal]
 } message]} {
     puts stderr "model: $message"
     exit 1
@@ -289,6 +334,13 @@ puts [format "c_f_ff = %.2f" $c_f]
 puts [format "q_unit_fc = %.3f" [dict get $model q_unit_fc]]
 puts [format "q_half_fc = %.3f" [dict get $model q_half_fc]]
 puts [format "array_code8_err_mv = %.2f" [dict get $model array_code8_err_mv]]
+puts [format "vsig_hs_mv = %.2f" $vsig_hs]
+puts [format "model_vsig_hs_mv = %.2f" [dict get $model_hs model_vsig_mv]]
+puts [format "vsig_err_hs_pct = %.3f" $error_hs_pct]
+puts [format "code_hs = %d" [expr {int([dict get $read_hs code])}]]
+puts [format "model_code_hs = %d" [expr {int([dict get $model_hs model_code])}]]
+puts [format "c_f0_ff = %.2f" $c_f0]
+puts [format "beta_hs = %.4f" [dict get $preamp beta_hs]]
 dict for {level gain} $gains {
     puts [format "gain_out_%dmv = %.2f" $level $gain]
 }

@@ -57,12 +57,21 @@ Xlo2   lo2    0     vddb 0 sg13g2_buf_2
 Xwl2   hi_s   wl2   vddb vplb 0 kairel_tb_wldrv
 Rref2  vref_s vref2 2k
 Vfb    fb2    0 DC 0 AC 1
-Xpre2  bl2 out2 fb2 lo2 hi2 hi2 hi2 hi2 lo2 lo2 vos2 vdda vplb 0 kairel_preamp
+Xpre2  bl2 out2 fb2 lo2 hi2 hi2 hi2 hi2 lo2 hs2 vos2 vdda vplb 0 kairel_preamp
 Xnb2   bl2 out2 vos2 hi2 lo2 wl2 vref2 vddb vplb kairel_tb_neighbours
 Rdc2   out2   xpre2.g 100meg
 * Test current into C_FX's far plate for the switch resistance, set after
 * the AC run. C_FX blocks it, so it leaves through the FB switch.
 Ifx    0      xpre2.fx DC 0
+
+* HS low through every analysis, raised at the end for the high-signal beta
+Vhs2   hs2_s  0 0
+Xhs2   hs2    hs2_s vddb 0 sg13g2_buf_2
+.csparam hs_high = {vdd}
+
+* Test current into the inverter input for its DC curve. With G = OUT + I x
+* 100 MOhm the sweep carries OUT from rail to rail.
+Igate  0      xpre2.g DC 0
 
 * The hold latches behind the strobe start at DOUT = 0.
 .nodeset v(xnb.xsa.hold)=0  v(xnb.xsa.hold_n)={vdd}
@@ -121,6 +130,30 @@ let fx_switch_ohm = vecmax(fx_ohm)
 let fx_switch_min_ohm = vecmin(fx_ohm)
 echo "fx_switch_ohm = $&fx_switch_ohm"
 echo "fx_switch_min_ohm = $&fx_switch_min_ohm"
+
+* Ends of the gain table, for the high-signal levels. The ramp stops near
+* 1.02 V to keep BL's junctions off and misses the bottom at most corners,
+* so these chord gains come from the open-loop DC curve, taken from the same
+* start point out0. From 200 to 900 mV they were within 1.1 % of the ramp's
+* at typ and sf_cold.
+alter @ifx[dc] = 0
+dc igate -20n 8n 0.05n
+meas dc g_dc_ref find v(xpre2.g) when v(out2)=$&tran1.out0
+foreach level 100 150 1000 1100
+  let g_level = -1
+  let out_level = $level/1000
+  meas dc g_level find v(xpre2.g) when v(out2)=$&out_level
+  if g_level > -1
+    let gain = (tran1.out0 - out_level)/(g_level - g_dc_ref)
+    echo "gain_out_{$level}mv = $&gain"
+  end
+end
+
+* feedback factor in the high-signal mode, C_FX's far plate on BL
+alter @vhs2[dc] = $&hs_high
+ac dec 5 1meg 1meg
+let beta_hs = mag(v(xpre2.g))
+echo "beta_hs = $&beta_hs"
 .endc
 
 .end

@@ -8,6 +8,8 @@ module kairel_model_read;
 
     logic       rst = 1'b1;
     logic       ose = 1'b0;
+    logic       ose_pin;
+    logic       hs = 1'b0;
     logic       ple = 1'b0;
     logic       sae = 1'b0;
     logic       clk = 1'b0;
@@ -30,14 +32,23 @@ module kairel_model_read;
     real array_code8  = -1.0;
     real array_half   = -1.0;
 
+    // The read cycle lowers OSE before PLE. In the high-signal mode OSE is
+    // held until PLE rises, where the transistor decks lower it within 0.5 ns.
+    logic ose_held = 1'b0;
+
+    always @(posedge ose) ose_held = 1'b1;
+    always @(posedge ple) ose_held = 1'b0;
+
+    assign ose_pin = hs ? ose_held : ose;
+
     kairel_column column (
         .RST  (rst),
-        .OSE  (ose),
+        .OSE  (ose_pin),
         .PLE  (ple),
         .SAE  (sae),
         .CODE (code),
         .BUSY (busy),
-        .HS   (1'b0),
+        .HS   (hs),
         .VREF (vref),
         .Q_FE (q_fe),
         .OUT  (out),
@@ -51,6 +62,7 @@ module kairel_model_read;
         .DOUT    (dout),
         .CODE_LD (1'b0),
         .CODE_IN (4'b0000),
+        .HS      (hs),
         .CODE    (code),
         .BUSY    (busy),
         .DONE    (done)
@@ -133,6 +145,7 @@ module kairel_model_read;
     initial begin
         if (!$value$plusargs("params=%s", params))
             $fatal(1, "model read: no +params=FILE");
+        hs = $test$plusargs("hs");
         column.load(params);
         load_bench(params);
 
@@ -152,13 +165,14 @@ module kairel_model_read;
         #1 rstn = 1'b0;
         #1 rstn = 1'b1;
 
-        // Code sweep: dummy, "0" and "1" levels at every code, half step out and in
+        // Code sweep in the selected mode: dummy, "0" and "1" levels at every
+        // code, half step out and in
         if ($test$plusargs("sweep")) begin
             for (int half = 0; half < 2; half++)
                 for (int step = 0; step < 16; step++) begin
-                    dummy_out  = column.settle(column.injected(4'(step), half == 0) - q_dummy);
-                    zero_out   = column.settle(column.injected(4'(step), half == 0) - q_zero);
-                    one_out    = column.settle(column.injected(4'(step), half == 0) - q_one);
+                    dummy_out  = column.settle(column.injected(4'(step), half == 0) - q_dummy, hs);
+                    zero_out   = column.settle(column.injected(4'(step), half == 0) - q_zero, hs);
+                    one_out    = column.settle(column.injected(4'(step), half == 0) - q_one, hs);
                     $display("sweep %0d %0d %.2f %.2f %.2f %.2f", step, half, 1000.0 * dummy_out,
                              1000.0 * zero_out, 1000.0 * one_out, 1000.0 * (zero_out - one_out));
                 end

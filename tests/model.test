@@ -142,6 +142,25 @@ test deck-include-missing {a missing include is an error} -body {
     write_deck missing
 } -returnCodes error -match glob -result {missing.sp includes */absent.inc, which is missing}
 
+test deck-hs {the high-signal copy sets hs to 1 in its own file} -body {
+    set name [write_deck modes 1]
+    set lines [split [results::read_log [file join $folder modes_hs.sp]] \n]
+    list $name [lrange $lines 0 3] [lsearch -all -inline $lines .param*]
+} -result {modes_hs {{Kairel model test deck in two modes} {.include /kit/header.spice} {.include /run/cells.spice} {.include /kit/sg13g2_stdcell.spice}} {{.param hs_delay = 0} {.param hs = 1} {.param vdd=1.2}}}
+
+test deck-hs-standard {the standard copy keeps hs at 0} -body {
+    set name [write_deck modes]
+    list $name [lsearch -all -inline [split [results::read_log [file join $folder modes.sp]] \n] {.param hs*}]
+} -result {modes {{.param hs_delay = 0} {.param hs = 0}}}
+
+test deck-hs-absent {a high-signal copy of a deck without hs is an error} -body {
+    list [catch {write_deck deck 1} message] $message [file exists [file join $folder deck_hs.sp]]
+} -result {1 {deck.sp sets .param hs = 0 0 times, once expected} 0}
+
+test deck-hs-twice {a deck that sets hs twice is an error} -body {
+    write_deck modes_twice 1
+} -returnCodes error -result {modes_twice.sp sets .param hs = 0 2 times, once expected}
+
 # ------------------------------------------------------------------------------
 # Simulation runs
 # ------------------------------------------------------------------------------
@@ -201,8 +220,48 @@ test simulate-may-fail {a failed measure passes only where it may fail} -body {
         [catch {fake_run measure 0 {v_rst_mv beta} {beta g_ref}}]
 } -result {{v_rst_mv 535.964 beta 0.37785} 1 {deck.sp: Error: measure  g_level  find(AT) : out of interval} 1}
 
+test simulate-hs {a high-signal run keeps its own deck and log} -body {
+    set ::env(KAIREL_FAKE_LOG) [file join $cases logs clean.log]
+    set ::env(KAIREL_FAKE_EXIT) 0
+    list [simulate modes {beta} {} 1] [file exists [file join $folder modes_hs.sp]] \
+        [file exists [file join $folder modes_hs.log]] [file exists [file join $folder modes.log]]
+} -result {{beta 0.37785} 1 1 0}
+
+test simulate-hs-error {an error line names the high-signal deck} -body {
+    set ::env(KAIREL_FAKE_LOG) [file join $cases logs error.log]
+    set ::env(KAIREL_FAKE_EXIT) 0
+    simulate modes {beta} {} 1
+} -returnCodes error -result {modes_hs.sp: Error: no such vector out}
+
 set env(PATH) $saved_path
 unset env(KAIREL_FAKE_LOG) env(KAIREL_FAKE_EXIT)
+
+# ------------------------------------------------------------------------------
+# Gain table
+# ------------------------------------------------------------------------------
+
+set levels {200 300 400 500 600 700 800 900 1000 1100}
+
+# 1500 mV is outside the levels asked for, and 200 and 1100 are not printed.
+test gain-table-known {the printed levels in order, from the ramp and the DC curve} -body {
+    gain_table [file join $cases logs gains.log] $levels
+} -result {300 29.6766 700 33.7843 1000 20.7403}
+
+test gain-table-short {a single chord gain is an error} -body {
+    gain_table [file join $cases logs clean.log] $levels
+} -returnCodes error -result {clean.log gives 1 chord gains}
+
+test gain-table-twice {a level printed twice is an error} -body {
+    gain_table [file join $cases logs gains_twice.log] $levels
+} -returnCodes error -result {gains_twice.log gives gain_out_700mv 2 times}
+
+test gain-table-garbled {a gain that is not a number is an error} -body {
+    gain_table [file join $cases logs gains_garbled.log] $levels
+} -returnCodes error -match glob -result {gain_out_700mv in *gains_garbled.log is '33.78.43', not a number}
+
+test gain-table-missing {a missing log is an error} -body {
+    catch {gain_table [file join $cases logs absent.log] $levels}
+} -result 1
 
 # ------------------------------------------------------------------------------
 # Parameter file of the model
@@ -252,5 +311,56 @@ test load-repeated {a repeated name does not stand in for a missing one} -body {
     lassign [load_params repeated] code output
     list $code [regexp {loaded} $output]
 } -result {1 0}
+
+# ------------------------------------------------------------------------------
+# Model runs in both modes
+# ------------------------------------------------------------------------------
+
+set root   $project
+set folder [file join $scratch model]
+file mkdir $folder
+set mode_params [dict create]
+foreach line [split [results::read_log [file join $cases params modes.params]] \n] {
+    if {[regexp {^(\w+)\s+(\S+)$} $line -> name value]} {
+        dict set mode_params $name $value
+    }
+}
+
+# Q_mid of 96 fC on 600 fF and on 400 fF, the loss under 1 uV
+test run-model-modes {V_SIG on C_F in the standard mode and on C_F0 in HS} -body {
+    set standard [model_figures [run_model $mode_params] {model_code model_vsig_mv}]
+    set high [model_figures [run_model $mode_params 1] {model_code model_vsig_mv}]
+    list $standard $high
+} -result {{model_code 8.0 model_vsig_mv 160.0} {model_code 8.0 model_vsig_mv 240.0}}
+
+test run-model-logs {each mode keeps its own log} -body {
+    run_model $mode_params
+    list [file tail [run_model $mode_params 1]] \
+        [expr {[results::log_values [file join $folder model.log] model_vsig_mv] eq {160.0}}] \
+        [expr {[results::log_values [file join $folder model_hs.log] model_vsig_mv] eq {240.0}}]
+} -result {model_hs.log 1 1}
+
+test model-figures-known {figures of a model log} -body {
+    model_figures [file join $cases logs model.log] {model_code model_vsig_mv q_half_fc}
+} -result {model_code 5.0 model_vsig_mv 645.76 q_half_fc 7.0324}
+
+test model-figures-missing {a figure the model did not print is an error} -body {
+    model_figures [file join $cases logs model.log] {model_code model_vsig_hs_mv}
+} -returnCodes error -result {the model printed model_vsig_hs_mv 0 times in model.log}
+
+test model-figures-twice {a figure printed twice is an error} -body {
+    model_figures [file join $cases logs gains_twice.log] {gain_out_700mv}
+} -returnCodes error -result {the model printed gain_out_700mv 2 times in gains_twice.log}
+
+# |645 - 600| / 600 and |570 - 600| / 600
+test vsig-error-known {error in percent of the transistor V_SIG, either sign} -body {
+    list [within [vsig_error 645.0 600.0] 7.5 1e-12] [within [vsig_error 570.0 600.0 high-signal] 5.0 1e-12]
+} -result {1 1}
+
+test vsig-error-bad {a transistor V_SIG that is not positive is an error} -body {
+    list [catch {vsig_error 600.0 0.0} message] $message \
+        [catch {vsig_error 600.0 -12.5 high-signal} message] $message \
+        [catch {vsig_error 600.0 {}}]
+} -result {1 {transistor V_SIG in the standard mode is 0.0 mV} 1 {transistor V_SIG in the high-signal mode is -12.5 mV} 1}
 
 file delete -force $scratch
