@@ -304,7 +304,7 @@ proc strobe::main {argv} {
 
 proc strobe::write_doc {doc options command source sweep failures header} {
     dict with options {}
-    set called "tclsh scripts/strobe.tcl -config $config -jobs $jobs -out $out -doc $doc -mode $mode"
+    set called "tclsh scripts/strobe.tcl -config $config -jobs $jobs -out $out -doc $doc -mode $mode -strobes \"$strobes\""
     if {$reuse} {
         append called " -reuse 1, from the saved output of the sweep"
     }
