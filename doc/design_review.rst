@@ -8,9 +8,10 @@ Kairel Design Review Findings
 The architecture was reviewed before any circuit was designed, and the landed column was reviewed again
 by running it with cases of its own at the corners and crossings (R10 to R13) and by a review of those
 changes (R14 to R16). The signed-off column and the plan beyond the specification were reviewed next
-(R17 to R23), and the shorter read cycle last (R24 to R31). The shorter read cycle has taken R21 in its
-standard-mode part and the reviewer's minor finding on the reset time, and the drawn leaves have taken the
-findings of section 4; the rest are listed in section 5 with the step that takes them. Each finding is listed below with the failing case, the fix taken and the run that
+(R17 to R23), the shorter read cycle (R24 to R31), and the high-signal mode's trim and budget last (R32
+to R34). The shorter read cycle has taken R21 in its standard-mode part and the reviewer's minor finding
+on the reset time, the drawn leaves the findings of section 4 and the high-signal mode those of section
+5; the rest are listed in section 6 with the step that takes them. Each finding is listed below with the failing case, the fix taken and the run that
 covers it. The statuses of section 1 come from the sign-off run ``signoff run signoff/kairel.toml`` on
 the 41.5 ns cycle before the leaves were drawn, in which the preamplifier is the extracted core and the
 other blocks are schematics, unless a status says otherwise. They have not been rerun with every leaf
@@ -189,8 +190,10 @@ The review noted that the unselected dummy's storage node couples up to about 3.
 above the 3.3 V for which the kit gives its sg13_hv devices. The column bench now prints the peak, which
 is 3.54 V at sf_cold and 3.52 V at fast_hot (sign-off run, extracted core), and the datasheet states the stress in its
 section on the dummy storage node. No reliability analysis of it was run. The review also asked that
-planted faults aim at short rows. The two circuit faults are caught by trim_midpoint, the logic fault by
-logic_bench and the layout fault by the core's LVS, and none of them reruns the mismatch set.
+planted faults aim at short rows. The two circuit faults of the column's configuration are caught by
+the latch offset (sa bench) and the C_OS range (array bench), the logic fault by logic_bench and the
+layout faults by the block configurations' own rows, and none of them reruns a trim or the mismatch set
+(R34).
 
 4 Findings on the drawn leaves
 ==============================
@@ -260,10 +263,82 @@ with every leaf extracted.
      - pldrv_load bench vos_fall_ns; column bench bl_min_mv, row bl_lowest (above -250 mV)
      - met: PL rise 0.60 to 1.07 ns, VOS fall 2.97 to 4.97 ns (extracted driver); lowest BL -92 to -165 mV (sf_cold)
 
-5 Open findings
+5 Findings on the high-signal mode
+==================================
+
+The high-signal mode takes R19 to R22 and the review of its trim and budget, R32 to R34. Its figures come
+from single-bench runs with every leaf extracted (``signoff sim signoff/kairel.toml BENCH --corner C`` on
+the sources of commits 46ca956 to 6b1b3a1), from ``make strobe MODE=hs`` and from the logic bench, unless a
+status names the sign-off run of CI. The specification's rows stay judged in the standard mode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 20 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R19
+     - slow_cold, standard mode: an lv switch in series with part of C_F is open in mid-rail
+     - serious
+     - C_FX reaches FB through a 4 um sg13_hv NMOS with its gate at VPL through its own shifter, and BL
+       through a 1 um one in HS
+     - model bench fx_switch_ohm (row fx_switch at slow_cold); mode_change bench, row mode_memory at
+       slow_cold, sf_cold and fs_hot
+     - met: 566.7 Ohm at slow_cold; a standard read after an HS read within 0.73 mV (slow_cold), 0.06 mV
+       (sf_cold) and 0.42 mV (fs_hot) of one after a standard read
+   * - R20
+     - fs_hot, high-signal mode: V_SIG loses more than the standard mode's 9 %
+     - serious
+     - C_FX's far plate on BL in HS, C_F0 of 440 fF (442.5 fF extracted) sized from the measured loss
+     - column_hs vsig_mv, zero_out_mv, one_out_mv, gain_zero, gain_one (row hs_vsig); model bench beta_hs
+     - met: V_SIG 565.3 mV (fs_hot) to 701.3 mV (sf_cold) against 550 mV; chord gains 28 to 114 to the
+       "0" and 11.2 to 17.3 to the "1"; beta in HS 0.300 to 0.314
+   * - R21, high-signal
+     - the C_OS charge lands after the PL edge, so the residue at the strobe is not cancelled by the trim
+     - serious
+     - each mode has its own strobe by the rule of architecture section 7.1, against a 40 ns strobe
+     - ``make strobe MODE=hs`` and ``make strobe``, both into the strobe document
+     - met: 14 ns in both modes; at slow_cold V_SIG is 1.66 % short in HS (2.60 % at 13 ns) and 1.95 % in
+       the standard mode (2.39 % at 13.5 ns)
+   * - R22
+     - slow_cold, high-signal trim: a higher VREF starves the p-input latch
+     - serious
+     - VREF stays 0.45 VDD in HS, so the latch works at its standard common mode
+     - sa bench at every corner (row latch_offset, decision_ns, decision_2mv_ns); codeld_hs at slow_cold
+       (rows hs_search_crossing, hs_sweep_decisions)
+     - met: the HS search at slow_cold ends on code 5, the last code of the CODE_LD sweep below VREF, with
+       no DOUT against OUT and the slowest decision 2.12 ns after the strobe; the half step is short
+       there, so code 6 lies nearer VREF (design notes, section 11)
+   * - R32
+     - sf_cold, HS raised during a standard search: one mode's register fills from reads of the other
+     - serious
+     - a change of HS while BUSY ends the search, and that mode's done flag stays low
+     - logic bench: HS toggled at each of the four decisions in each mode, before the read and after its
+       strobe, both registers and flags checked
+     - met: 222 cases, no failure (logic bench in Icarus)
+   * - R33
+     - reset, START with HS low, then HS high: DONE high over an untrimmed register
+     - serious
+     - a code register and a done flag for each mode; CODE and DONE follow HS outside a search
+     - logic bench: reset, START, HS high gives DONE low and CODE 1000; a START one cycle early; CODE_LD
+       in each mode; reset test over both registers
+     - met: no failure, no unknown output; 77 cells against 120
+   * - R34
+     - the HS rows pass CI's 30 minutes before its 13,000 s of CPU
+     - serious
+     - column_hs is the background deck in HS; kairel.toml at -j 8; the circuit faults aim at the latch
+       offset and the C_OS range, none at the trim or model bench
+     - ``.ci/run`` with each configuration's CPU time printed
+     - CI_STATUS
+
+6 Open findings
 ===============
 
-The findings below are taken by the later steps named beside them and have not been built or run yet.
+The findings below are taken by the column drawn as one macro and have not been built or run yet.
 
 .. list-table::
    :header-rows: 1
@@ -273,25 +348,6 @@ The findings below are taken by the later steps named beside them and have not b
      - Failing case
      - Severity
      - Taken with
-   * - R19
-     - slow_cold, standard mode: an lv switch in series with part of C_F is open in mid-rail
-     - serious
-     - the high-signal mode: an sg13_hv switch with its gate at VPL. Built and drawn, 4 um, at most 567 Ohm
-       over FB from 0.1 to 1.1 V at slow_cold (preamp bench under the model bench, row fx_switch, extracted
-       core); the high-signal read followed by a standard read is not built
-   * - R20
-     - fs_hot, high-signal mode: V_SIG loses more than the standard mode's 9 %
-     - serious
-     - the high-signal mode: C_FX off BL's load, C_F0 sized from the measured loss. C_F0 is 440 fF, from
-       scratch high-signal reads (design notes, section 10); the high-signal column bench is not built
-   * - R21, high-signal
-     - the C_OS charge lands after the PL edge, so the residue at the strobe is not cancelled by the trim
-     - serious
-     - the high-signal mode: its own strobe by the rule that the standard mode uses
-   * - R22
-     - slow_cold, high-signal trim: a higher VREF starves the p-input latch
-     - serious
-     - the high-signal mode: VREF no higher than the latch allows, or a complementary pair
    * - R24
      - slow_cold, 1 pF added on BL: the 13 ns strobe loses up to a fifth of V_SIG
      - serious

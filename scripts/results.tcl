@@ -274,8 +274,9 @@ proc results::mismatch_folders {run bench corner samples out} {
     if {[dict get $run code] != 0} {
         lappend failures "signoff sim exited [dict get $run code]"
     }
+    # A run with --at settings names its folders CORNER_NAME_VALUE_sample_N.
     set folders [lsort -dictionary [glob -nocomplain -type d \
-        [file join $out spec $bench ${corner}_sample_*]]]
+        [file join $out spec $bench ${corner}_sample_*] [file join $out spec $bench ${corner}_*_sample_*]]]
     if {[llength $folders] != $samples} {
         lappend failures "[llength $folders] sample folders under $out/spec/$bench, $samples expected"
     }

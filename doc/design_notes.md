@@ -399,3 +399,49 @@ from 216.6 to 216.0 mV and the sigma rose from 2.02 to 2.69 mV (sign-off runs of
 39d6b06), so the margin at 4.5 sigma fell from 207.4 to 203.9 mV against its 50 mV. The core now draws
 C_F as two MIMs and has eight more MOS devices (the HS shifter's six and the two switches), so every sample draws a different set of mismatches; a
 sigma from 40 samples has a spread of about 11 %, and the cause was not traced further.
+
+## 11 High-signal mode on its benches
+
+The figures of this section come from single runs of `signoff sim signoff/kairel.toml BENCH --corner C`
+with every leaf extracted, on the working tree of commits 46ca956 to the step that followed it, unless
+they name another run.
+
+**VOS fell before PL with both edges together.** With OSE falling as PLE rises, VOS started to fall
+0.33 ns before PL started to rise at typ (column_hs, 90 % of VPL on VOS against 10 % on PL), because
+OSE's path through the driver is the faster. The C_OS charge would then land first and take BL down.
+OSE now starts to fall 0.5 ns after PLE (`t_ose_hs`), and VOS starts to fall from 0.01 ns before PL
+(fs_hot) to 0.47 ns after it (sf_cold).
+
+**The background deck's worst cycle was not a read.** The first column_hs runs took the energy per
+read as the worst of the four read cycles and gave 16.25 pJ at fast_hot against 16 pJ, and the same
+deck in the standard mode gave 16.37 pJ. The worst cycle was the "1" read in which the logic takes
+START for the next search and switches the code and half-step shifters (0.6 pC more from VPL), and two
+other read cycles end with a write. The energy per read is now the last read's, which holds nothing
+else: 13.91 pJ at fast_hot in HS, against 13.88 pJ from the column bench with HS high. Each cycle's
+worst is still printed as cycle_energy_pj. A read cycle that also starts a search or writes costs up
+to 16.4 pJ at fast_hot.
+
+**The half step is short in the high-signal mode at slow_cold.** The CODE_LD sweep of codeld_hs loads
+each code with the half step in: the HS search at slow_cold ends on code 5, the last code whose dummy
+reads below VREF, as R22 asks, but code 6 lies nearer VREF (10.9 mV above it, code 5 13.6 mV below).
+The half step reads 9.8 to 11.7 mV there against a 24.4 mV code, 0.40 to 0.48 of a step, and 0.49 to
+0.50 at typ. The spread follows the level of the read before, so read memory takes part of it, which
+was not separated. It leaves the HS midpoint at -19.4 to -19.9 mV at slow_cold, fs_hot and typ, within
+its 30 mV, and -2.0 to -2.8 mV at the 3.6 V plate. The nearest-code figure is printed (code_error) and
+gates nothing.
+
+**The model clipped the "1" in HS.** The model's gain table started at 200 mV, while the HS "1" reaches
+132 mV at sf_cold, so the model clipped it and missed V_SIG by 8.8 %. The preamplifier deck now traces
+the inverter's DC curve for the ends of the table, 100 to 1,100 mV, within 1.1 % of the ramp's gains
+from 200 to 900 mV at typ and sf_cold. The model then agrees with the transistors in HS within 0.03 to
+1.41 % (model bench, five corners).
+
+**The HS levels leave the latch's planned input range.** The HS "0" reaches 923 mV at fast_hot and the
+"1" 132 mV at sf_cold, against the 0.15 to 0.85 V for which the latch was planned. Every read and every
+search decision was right there, and the latch decides within 2.12 ns at slow_cold at VREF (codeld_hs).
+
+**A change of HS cuts a search short.** The trim logic ends a search when HS changes while BUSY, and
+keeps the searched mode's register as it stands, the bits decided so far and the next trial bit, with
+its flag low. Restoring the register would cost four more flip-flops, and the flag already shows that
+the mode is untrimmed. While BUSY the pins show the register under search, so a change of HS shows on
+CODE and DONE only after the next clock.
