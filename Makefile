@@ -14,7 +14,7 @@ BLOCKS     := core sa pldrv dummy bitline
 
 include rtl/rtl.mk
 
-.PHONY: all layout blocks typ trim core core-picture corners mc sweep-cbl sweep-code yield vref-step strobe crossings flow
+.PHONY: all layout blocks typ trim hs-codeld core core-picture corners mc sweep-cbl sweep-code yield vref-step strobe crossings flow
 .PHONY: datasheet script-test test clean
 
 all: rtl $(LAYOUTS)
@@ -75,6 +75,14 @@ typ: rtl $(LAYOUTS)
 	@$(SIGNOFF) sim $(CONFIG) column --corner typ --out build/typ > build/typ.log 2>&1; \
 	status=$$?; log=build/typ/spec/column/typ/run.log; \
 	grep -E '^(bits read:|(errors|vsig_mv|t_read_ns|code) = )' $$log 2>/dev/null || { cat build/typ.log; exit 1; }; \
+	exit $$status
+
+# Outside CI: the HS search at slow_cold against a CODE_LD sweep of the dummy
+hs-codeld: rtl $(LAYOUTS)
+	@$(SIGNOFF) sim $(CONFIG) codeld_hs --corner slow_cold --samples 0 --out build/hs-codeld > build/hs-codeld.log 2>&1; \
+	status=$$?; log=build/hs-codeld/spec/codeld_hs/slow_cold/run.log; \
+	grep -E '^(code|crossing_code|nearest_code|crossing_error|code_error|dout_errors|load_errors|dout_ns) = ' $$log 2>/dev/null \
+	  || { cat build/hs-codeld.log; exit 1; }; \
 	exit $$status
 
 trim: rtl $(LAYOUTS)

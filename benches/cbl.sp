@@ -9,8 +9,12 @@ Kairel bitline-capacitance sensitivity: V_SIG with 0 to 200 fF added on BL
 .param hs = 0
 .include kairel_tb_cycle.inc
 
-* side of the added cap_cmim; 0 means nothing added
-.param wadd = 0
+* side of the added cap_cmim; 0 means nothing added. The sign-off row needs
+* 0 and 200 fF alone, since V_SIG falls steadily with the load; make sweep-cbl
+* sets sweep for the points between.
+.param wadd  = 0
+.param sweep = 0
+.csparam sweep = {sweep}
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -77,6 +81,10 @@ let signal = vector(5)
 let stop = 50n + 2*cycle
 let zero_at = 50n + t_sae
 let one_at = 50n + cycle + t_sae
+let stride = 4
+if sweep gt 0.5
+  let stride = 1
+end
 let k = 0
 while k lt 5
   let side = sides[k]
@@ -86,17 +94,17 @@ while k lt 5
   meas tran zero_out find v(out) at=$&zero_at
   meas tran one_out find v(out) at=$&one_at
   let signal[k] = 1000*(zero_out - one_out)
-  let k = k + 1
+  let k = k + stride
 end
 
 let change = 0
-let k = 1
+let k = stride
 while k lt 5
   let step = 100*abs(signal[k] - signal[0])/signal[0]
   if step gt change
     let change = step
   end
-  let k = k + 1
+  let k = k + stride
 end
 
 let vsig_0ff_mv = signal[0]
@@ -105,9 +113,11 @@ let vsig_100ff_mv = signal[2]
 let vsig_150ff_mv = signal[3]
 let vsig_200ff_mv = signal[4]
 echo "vsig_0ff_mv = $&vsig_0ff_mv"
-echo "vsig_50ff_mv = $&vsig_50ff_mv"
-echo "vsig_100ff_mv = $&vsig_100ff_mv"
-echo "vsig_150ff_mv = $&vsig_150ff_mv"
+if stride eq 1
+  echo "vsig_50ff_mv = $&vsig_50ff_mv"
+  echo "vsig_100ff_mv = $&vsig_100ff_mv"
+  echo "vsig_150ff_mv = $&vsig_150ff_mv"
+end
 echo "vsig_200ff_mv = $&vsig_200ff_mv"
 echo "vsig_change_pct = $&change"
 .endc

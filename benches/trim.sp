@@ -74,7 +74,7 @@ Xcol   ple ose rst sae vref dwl wl0 wl1 0 0 0 0 0 0 d
 .control
 save v(out) v(vref) v(code0) v(code1) v(code2) v(code3) v(busy) v(vdda) v(vpla)
 +    v(xcol.xbl.xcell0_q) v(xcol.xbl.xcell0_q_bar) v(xcol.xbl.xcell1_q) v(xcol.xbl.xcell1_q_bar)
-let stop = 50n + 6*cycle
+let stop = 50n + 5*cycle + t_sae + 1n
 tran 100p $&stop
 
 let half = v(vdda)[0]/2

@@ -30,7 +30,7 @@ if {$corners eq {}} {
 set work {}
 foreach corner $corners {
     lappend work [runs::sim_job "$bench $corner" $signoff $config $bench $corner \
-        [file join $out $bench-$corner]]
+        [file join $out $bench-$corner] {--at sweep=1}]
 }
 set finished [runs::pool $work $jobs]
 
@@ -106,7 +106,7 @@ foreach corner $corners {
 
 set source [results::sources_text $netlists]
 set caption "make sweep-cbl, $source"
-runs::say "V_SIG (mV) against added bitline capacitance: signoff sim $config $bench --corner C --samples 0"
+runs::say "V_SIG (mV) against added bitline capacitance: signoff sim $config $bench --corner C --at sweep=1 --samples 0"
 runs::say "Netlists: $source"
 runs::say
 runs::say [results::format_table [list Corner {*}[lmap load $loads {format "%d fF" $load}] {Change %}] $rows]
@@ -141,7 +141,7 @@ if {$plot eq ""} {
 }
 set script [file join $out vsig_cbl.gp]
 runs::save $script [join [list \
-    "# Made from: signoff sim $config $bench --corner C --samples 0 at [join $corners {, }], netlists: $source, by scripts/sweep_cbl.tcl" \
+    "# Made from: signoff sim $config $bench --corner C --at sweep=1 --samples 0 at [join $corners {, }], netlists: $source, by scripts/sweep_cbl.tcl" \
     "set terminal png size 640,400 noenhanced" \
     "set output '$plot'" \
     "set title \"V_SIG against added bitline capacitance\\n$caption\"" \

@@ -27,7 +27,7 @@ The column is shown below. Clocks, wordlines and VREF come from the testbench th
                                | inverter, reset, C_C, C_F, BL reset |
                                | C_OS base, 4 binary bits, half step |<-- CODE[3:0], BUSY -- kairel_trim
                                | hv switches, level shifters         |       (SAR, SystemVerilog)
-                               | C_F = C_F0 + C_FX, C_FX off in HS   |<-- HS (held low: not built on)
+                               | C_F = C_F0 + C_FX, C_FX off in HS   |<-- HS (mode, from the bench)
                                +-------------------------------------+
    * drawn in Magic Tcl, with its own sign-off configuration and LEF
 ```
@@ -55,19 +55,18 @@ configuration ends SIGNOFF PASS, each in the run of the table.
 | kairel_preamp | core.toml | 58.79 x 50.64 | 2,977 | closed-loop step for 96 fF x VPL, at least 400 mV | 411.1 to 480.0 mV |
 | kairel_sa | sa.toml | 13.20 x 15.79 | 208 | systematic offset by bisection, within +-2 mV | +0.64 to +0.73 mV |
 
-The high-signal mode of architecture section 7.3 is being built. The preamplifier has its mode pin HS,
-and C_F is C_F0 (440 fF) and C_FX (156 fF, with 3.7 fF of extracted edge to BL), whose far plate an hv
-switch with its gate at VPL joins to FB while HS is low and another to BL while it is high; the core is
-drawn with them (58.79 x 50.64 um). Every bench holds HS low, so the figures of this README are those of
-the standard mode; the trim logic's second code, the high-signal benches and their rows are not built and
-stand in `signoff/pending`. The switch to FB is at most 567 Ohm over FB from 0.1 to 1.1 V at slow_cold
-(row fx_switch, model bench, extracted core; 834 Ohm at fs_hot). In the sign-off run of CI on commit
-39d6b06, against the run of the table: V_SIG 431.2 mV at fs_hot (432.9), read memory 1.81 mV at slow_cold
-(1.67), worst trim midpoint 13.4 mV at typ (18.8 at sf_cold, where the code went from 4 to 5), bitline
-sensitivity 3.07 % at slow_cold (2.84), model agreement 1.49 % (1.26), and a read margin of 216.0 mV mean
-with a sigma of 2.69 mV over the 40 samples (216.6 and 2.02), 203.9 mV at 4.5 sigma (207.4). The core's
-own step is 5.3 mV lower at slow_cold, because the switches' junctions and the FB track load OUT
-(design notes, section 10).
+The column has a high-signal mode (architecture section 7.3), selected by the HS pin, in which the
+C_OS charge is injected at the plate edge instead of before it. C_F is C_F0 (440 fF, 442.5 fF extracted)
+and C_FX (156 fF, with 3.7 fF of extracted edge to BL). An hv switch with its gate at VPL joins C_FX's
+far plate to FB while HS is low, so C_F is 600 fF, and another joins it to BL while HS is high, so C_F is
+C_F0 alone and C_FX loads nothing. In HS the testbench lets OSE fall 0.5 ns after PLE rises, so VOS
+starts to fall with the PL edge, and the net charge on BL is (C_OS - C_cell) x VPL. OUT then moves by
+about half V_SIG either way from VREF, which is 0.45 VDD in both modes. The trim logic keeps a code
+register and a done flag for each mode: START searches the mode that HS selects, a change of HS while
+BUSY ends the search with that mode's flag low, and outside a search CODE and DONE follow HS. Production
+trim is START with HS low, then START with HS high. The specification's rows are judged in the standard
+mode, and the figures of section 2 are those of the standard mode unless they say otherwise.
+
 
 The block runs print more. The driver's VOS fall into 150 fF takes 2.97 to 4.97 ns. The drawn bitline
 has 23.7 to 24.0 fF on BL against the 25 fF of the plan. Each cell's plates follow PL only while its
@@ -136,6 +135,49 @@ is 18.8 mV at sf_cold against 12.1 mV before the plate feed, within the 30 mV of
 shift has not been traced (design notes, section 9). The read memory compares cell 1's "0" read after a
 "1" with its "0" read after a "0".
 
+The sign-off run of CI on a clean clone of commit fb1811d, with the high-signal mode's benches in the
+configuration, gave the standard mode's figures within 0.6 mV of those of CI on commit 39d6b06: V_SIG
+431.2 mV at fs_hot, read memory 1.81 mV at slow_cold, worst trim midpoint 13.4 mV at typ, bitline
+sensitivity 3.07 %, model agreement 1.49 %, energy 7.6 to 14.0 pJ, and a read margin of 215.6 mV mean
+with a sigma of 2.36 mV over the 40 samples, 205.0 mV at 4.5 sigma.
+
+The high-signal mode is judged on rows of the project's own, with the specification's limits where it
+has them and 550 mV for V_SIG. Its figures come from the same sign-off run (every leaf extracted, 14 ns
+strobe). The levels, read time, energy, lowest BL and midpoint come from column_hs, the background deck
+run in HS: it trims in HS with every other cell "0" and reads cell 0 as "0" and "1" with them all "1",
+then the reverse, and gives the worse order. Its energy is that of its last read cycle, the one that
+holds no write and no start of a search (design notes, section 11). The chord gains are taken from the
+reset point to each level.
+
+| Figure (high-signal mode) | typ | slow_cold | fast_hot | sf_cold | fs_hot | Limit |
+|---|---|---|---|---|---|---|
+| Read errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| V_SIG (mV) | 641.3 | 588.2 | 662.2 | 701.3 | 565.3 | at least 550 |
+| "0" level (mV) | 842.2 | 760.2 | 923.1 | 833.8 | 749.1 | |
+| "1" level (mV) | 200.9 | 172.0 | 260.9 | 132.5 | 183.8 | |
+| Chord gain to the "0" | 63.4 | 114.2 | 27.9 | 87.4 | 58.1 | |
+| Chord gain to the "1" | 17.3 | 17.0 | 12.4 | 17.0 | 11.2 | |
+| Trim code | 5 | 5 | 5 | 5 | 6 | |
+| Midpoint error, background changed (mV) | 18.5 | 19.9 | 2.0 | 2.8 | 19.6 | at most 30 |
+| Read time (ns) | 13.36 | 14.00 | 13.13 | 13.74 | 12.86 | at most 25 |
+| Energy per read (pJ) | 10.3 | 7.7 | 13.9 | 11.4 | 8.2 | at most 16 |
+| Lowest BL (mV) | -77 | -92 | -62 | -119 | -57 | above -250 |
+| VOS fall after PL rise (ns) | 0.20 | 0.19 | 0.19 | 0.47 | -0.01 | |
+| V_SIG change, 0 to 200 fF added (%) | 1.69 | 3.39 | 2.04 | 1.70 | 2.69 | at most 8 |
+| Phase margin, worse of 0 and 200 fF (deg) | 104.4 | 101.5 | 105.8 | 102.5 | 104.8 | at least 55 |
+| Model V_SIG against transistors (%) | 0.03 | 1.41 | 0.12 | 0.13 | 1.11 | at most 10 |
+| Feedback factor beta | 0.304 | 0.312 | 0.301 | 0.300 | 0.314 | |
+
+The bitline sensitivity comes from cbl_hs, which finds each corner's HS code by a four-step search on
+the dummy in its own control section before the reads, and the phase margin from loop_hs. A standard
+read after an HS read lies within 0.73 mV (slow_cold), 0.06 mV (sf_cold) and 0.42 mV (fs_hot) of one
+after a standard read (mode_change, row mode_memory of at most 2 mV, R19). At slow_cold the HS search
+ends on the last code whose dummy, loaded by CODE_LD with the half step in, reads below VREF, with no
+decision of the sweep against its level (codeld_hs, R22). The half step is short there, so the code
+above lies nearer VREF, and the HS midpoint stays near -19 mV at the 3.0 and 3.3 V plates (design
+notes, section 11). The "0" reaches 923 mV at fast_hot and the "1" 132 mV at sf_cold, outside the 0.15
+to 0.85 V for which the latch was planned, and both read correctly.
+
 The model rows compare the model's V_SIG after its own trim search with a transistor trim and read at
 the same corner (model bench in the sign-off run, every leaf extracted), and the trim codes agree at
 every corner. The model takes the outputs as settled, while at the 14 ns strobe the transistors' "1" at
@@ -143,31 +185,37 @@ slow_cold still stands above its settled level (section 3). The unselected dummy
 the plate, and at a 3.6 V plate it reaches 3.48 V, above the 3.3 V for which the kit gives its
 thick-oxide devices. The datasheet states this stress.
 
-The trim logic has its own rows, which run once with no corner. In the sign-off run its testbench around
-the model runs 115
-cases (the search against dummy levels across the whole code range and past both ends, loads, a START
-during a search and a reset in the middle of one) with no failure, and the reset test in Icarus leaves no
-output unknown. The kit's stock OpenROAD flow places and routes it at a 10 ns clock (the sign-off run's
-flow bench, which `make flow` also runs: 76 cells and the flow's fill in a 100 by 102 um core) with a setup slack of 6.63 ns and a hold slack of 0.116 ns,
-the worst of the slow and fast corners with a 5 % derate, and no routing violation.
+The trim logic has its own rows, which run once with no corner. In the sign-off run of CI on commit
+fb1811d its testbench around the model runs 222 cases with no failure: the search in each mode against
+dummy levels across the whole code range and past both ends, loads in each mode, a START during a
+search, a reset in the middle of one, HS toggled at each of the four decisions in each mode, a mode
+change between reads, and an untrimmed mode after reset, which shows DONE low and CODE 1000. The reset
+test in Icarus leaves no output unknown in either mode. Yosys maps the logic to 77 cells against a bar
+of 120 (`make rtl-size`). The kit's stock OpenROAD flow places and routes it at a 10 ns clock (the
+sign-off run's flow bench, which `make flow` also runs) with a setup slack of 4.28 ns and a hold slack
+of 0.138 ns, the worst of the slow and fast corners with a 5 % derate, and no routing violation.
 
 Five planted faults, each a patch in `tests/faults/`, are caught in the sign-off runs. The two circuit
-faults change the schematic and the layout together, so that LVS still matches.
+faults change the schematic and the layout together, so that LVS still matches. In the column's
+configuration they aim at short block decks, so that no fault reruns a trim search at five corners. The
+figures beside the two new aims come from `signoff sim` at slow_cold on a copy with the patch applied.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| dummy_cap_size (kairel.toml, dummy.toml) | the dummy capacitor given the 150 fF side | trim_midpoint; dummy_charge |
-| sa_reference_width | the latch's reference input device at half width, which moves the model's V_OFF | trim_midpoint |
+| dummy_cap_size (kairel.toml, dummy.toml) | the dummy capacitor given the 150 fF side | trim_range (-3.7 codes); dummy_charge |
+| sa_reference_width | the latch's reference input device at half width, which moves the model's V_OFF | latch_offset (30.6 mV) |
 | trim_next_bit | the search never sets the next trial bit | logic_bench |
 | missing_cc_tab_via (core.toml) | a missing via on C_C's tab | lvs |
 | sa_pair_balance_on_ref (sa.toml) | the Metal3 that balances drain_out drawn on drain_ref | sa_offset |
 
-The read time meets its stretch row of 15 ns at every corner, at 13.1 to 14.0 ns. The V_SIG stretch row
-is not met, with at least 432.9 mV against 550 mV. Over the sign-off run's 40 mismatch samples at
-slow_cold the read margin after trim has a mean of 216.6 mV and a sigma of 2.02 mV, so the mean less 4.5
-sigma is 207.4 mV against a bound of 50 mV (205.6 mV in the core-only run), and no sample lost a write.
-Every part of the specification is built. What is not met is listed in `signoff/pending`, which
-`make test` prints: the V_SIG stretch figure alone.
+The read time meets its stretch row of 15 ns at every corner, at 13.1 to 14.0 ns. The V_SIG stretch row,
+judged in the standard mode, is not met, with at least 431.2 mV against 550 mV, while the high-signal
+mode reads at least 565.3 mV on its own row. Over the sign-off run's 40 mismatch samples at slow_cold the
+read margin after trim has a mean of 216.6 mV and a sigma of 2.02 mV in the run of the table, so the
+mean less 4.5 sigma is 207.4 mV against a bound of 50 mV (205.0 mV in CI on commit fb1811d), and no
+sample lost a write. Every part of the specification is built. What is not met or not built is listed in
+`signoff/pending`, which `make test` prints: the V_SIG stretch figure, the datasheet's table of the two
+modes, and the column drawn as one macro.
 
 The drawn core is signed off on its own by `signoff run signoff/core.toml`, which ends SIGNOFF PASS with
 no KLayout DRC error, an LVS match, its planted layout fault caught, and the closed-loop output step for
@@ -261,8 +309,9 @@ corner's figures are in the table of section 2 (every leaf extracted).
 | 0 | RST high, inverter at its trip point, BL at VSS; WL or DWL rises to VPL |
 | 2 | OSE rises; VOS rises to VPL and charges the enabled C_OS elements |
 | 10 | RST falls and the loop closes |
-| 12 | OSE falls; VOS falls and puts the C_OS charge onto BL |
+| 12 | OSE falls; VOS falls and puts the C_OS charge onto BL (standard mode) |
 | 15 | PLE rises; PL rises and the read time counts from its 50 % point |
+| 15.5 | OSE falls in the high-signal mode; VOS starts to fall with the PL edge |
 | 29 | SAE rises and DOUT is latched |
 | 31.5 | RST rises and grounds BL again |
 | 33 | CLK rises; the trim logic takes its decision |
@@ -314,6 +363,14 @@ With C_F0, C_FX and their switches in the core (commit 44c1e7a, HS low), slow_co
 extracted; `doc/strobe.rst` still gives the run above): 2.39 % short at 13.5 ns and 1.95 % at 14 ns, so
 the strobe stays 14 ns with 0.05 points of the 2 % rule left. The other corners were not run again.
 
+`make strobe` and `make strobe MODE=hs` were run again at all five corners on the sources of commit
+46ca956 (every leaf extracted, with C_F0, C_FX and their switches), with the strobe stepped over 13.5,
+14, 16 and 40 ns in the standard mode and 12, 13, 14, 16 and 40 ns in HS, and `doc/strobe.rst` now gives
+both runs. The earliest strobe that meets the rule is 14 ns in each mode. slow_cold binds both: 1.95 %
+short at 14 ns and 2.39 % at 13.5 ns in the standard mode, and 1.66 % at 14 ns and 2.60 % at 13 ns in
+HS, whose midpoint there stays within 23 mV at every strobe. The high-signal mode therefore keeps the
+standard cycle. The tables above are those of the earlier runs.
+
 The shorter strobe costs V_SIG its last 1 to 2 % at the slow corners. With the core alone extracted, the
 worst V_SIG, at fs_hot, was 431.7 mV at 13 ns against 435.9 mV with the former 19 ns strobe (sign-off
 runs of both cycles). With every leaf extracted the 14 ns strobe reads 7.6 to 14.0 pJ, within the
@@ -331,10 +388,10 @@ The commands below cover daily work. Each runs from a clean clone.
 | `make blocks` | runs each drawn block's own sign-off configuration and prints its verdict, one line a block |
 | `make core` | signs off the core (KLayout DRC, netgen LVS, extraction), prints its couplings, then reads the pattern |
 | `make corners` | every bench at the five corners, one table |
-| `make mc SEED=7` | the trim bench's 40 mismatch samples at slow_cold with that seed: mean, sigma, mean less 4.5 sigma |
+| `make mc SEED=7` | the trim bench's 40 mismatch samples at slow_cold with that seed: mean, sigma, mean less 4.5 sigma; `MODE=hs` runs them in the high-signal mode |
 | `make sweep-cbl` | V_SIG against added bitline capacitance at the five corners, and `doc/plots/vsig_cbl.png` |
 | `make vref-step` | the trim midpoint at sf_cold with VREF stepped by 2 mV across one code |
-| `make strobe` | the column bench at the five corners with the strobe stepped from 10 to 40 ns after PLE, into `doc/strobe.rst` |
+| `make strobe` | the column bench at the five corners with the strobe stepped from 10 to 40 ns after PLE, into `doc/strobe.rst`; `MODE=hs` runs it in the high-signal mode and writes that mode's part |
 | `make sweep-code` | the model bench at the five corners, then the model's output against all 16 codes, and `doc/plots/out_code.png` |
 | `make yield SEED=7` | the model bench's 40 mismatch samples at slow_cold, then 10,000 seeded model columns, recorded in `doc/yield.rst` |
 | `make flow` | the kit's stock OpenROAD flow on the trim logic, with its slacks and routing violations |
