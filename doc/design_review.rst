@@ -268,7 +268,7 @@ with every leaf extracted.
 
 The high-signal mode takes R19 to R22 and the review of its trim and budget, R32 to R34. Its figures come
 from single-bench runs with every leaf extracted (``signoff sim signoff/kairel.toml BENCH --corner C`` on
-the sources of commits 46ca956 to 6b1b3a1), from ``make strobe MODE=hs`` and from the logic bench, unless a
+the sources of commits 46ca956 to fb1811d) and the sign-off run of CI on commit fb1811d, from ``make strobe MODE=hs`` and from the logic bench, unless a
 status names the sign-off run of CI. The specification's rows stay judged in the standard mode.
 
 .. list-table::
@@ -308,8 +308,8 @@ status names the sign-off run of CI. The specification's rows stay judged in the
      - slow_cold, high-signal trim: a higher VREF starves the p-input latch
      - serious
      - VREF stays 0.45 VDD in HS, so the latch works at its standard common mode
-     - sa bench at every corner (row latch_offset, decision_ns, decision_2mv_ns); codeld_hs at slow_cold
-       (rows hs_search_crossing, hs_sweep_decisions)
+     - sa bench at every corner (row latch_offset, decision_ns, decision_2mv_ns); ``make hs-codeld`` at
+       slow_cold, outside CI since the CPU budget (R34), a row in CI on commit fb1811d
      - met: the HS search at slow_cold ends on code 5, the last code of the CODE_LD sweep below VREF, with
        no DOUT against OUT and the slowest decision 2.12 ns after the strobe; the half step is short
        there, so code 6 lies nearer VREF (design notes, section 11)

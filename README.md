@@ -172,8 +172,10 @@ The bitline sensitivity comes from cbl_hs, which finds each corner's HS code by 
 the dummy in its own control section before the reads, and the phase margin from loop_hs. A standard
 read after an HS read lies within 0.73 mV (slow_cold), 0.06 mV (sf_cold) and 0.42 mV (fs_hot) of one
 after a standard read (mode_change, row mode_memory of at most 2 mV, R19). At slow_cold the HS search
-ends on the last code whose dummy, loaded by CODE_LD with the half step in, reads below VREF, with no
-decision of the sweep against its level (codeld_hs, R22). The half step is short there, so the code
+ends on code 5, the last code whose dummy, loaded by CODE_LD with the half step in, reads below VREF,
+with no decision of the sweep against its level and the slowest DOUT 2.12 ns after the strobe (R22;
+`make hs-codeld`, which runs outside CI, in the sign-off run of CI on commit fb1811d, where it last ran
+as a row). The half step is short there, so the code
 above lies nearer VREF, and the HS midpoint stays near -19 mV at the 3.0 and 3.3 V plates (design
 notes, section 11). The "0" reaches 923 mV at fast_hot and the "1" 132 mV at sf_cold, outside the 0.15
 to 0.85 V for which the latch was planned, and both read correctly.
@@ -243,6 +245,12 @@ schematic, run before the leaves were drawn and not rerun since).
 
 ![V_SIG against added bitline capacitance](doc/plots/vsig_cbl.png)
 
+`make mc SEED=7 MODE=hs` draws 40 samples at slow_cold in the high-signal mode, with its own search on
+each (outside CI, on the sources of commit 5955517, every leaf extracted). Its read margin has a mean of
+278.1 mV and a sigma of 7.20 mV, 245.7 mV at 4.5 sigma, and no sample lost a write. The sigma is three
+times the standard mode's, because the HS code is 5 or 6 by the sample, a step of about 24 mV that the
+short half step rounds less well (design notes, section 11).
+
 `make mc SEED=7` draws a second set of 40 mismatch samples at slow_cold with seed 7 and reruns the trim
 search and both reads for each (extracted core, other blocks schematic, before the leaves were drawn). The read margin has a mean of
 215.2 mV and a sample sigma of 2.01 mV, so the mean less 4.5 sigma is 206.2 mV, and no sample lost a
@@ -264,6 +272,7 @@ that run.
 | sign-off run, every leaf extracted | 40 | 216.6 | 2.02 | 207.4 | 0 |
 | sign-off run, core only | 40 | 216.0 | 2.30 | 205.6 | 0 |
 | `make mc SEED=7`, core only | 40 | 215.2 | 2.01 | 206.2 | 0 |
+| `make mc SEED=7 MODE=hs`, every leaf extracted | 40 | 278.1 | 7.20 | 245.7 | 0 |
 
 The trim rounds to within half a code because of the half step. `make vref-step` moves VREF by 2 mV
 from -12 to +12 mV at sf_cold (3.6 V plate, the largest code step) and reruns the trim bench each time
@@ -384,6 +393,7 @@ The commands below cover daily work. Each runs from a clean clone.
 |---|---|
 | `make typ` | builds the core, writes 1,0,1,1,0,0, runs the trim search, reads back; prints the bits, V_SIG, read time |
 | `make trim` | runs the trim search at typical and prints the code |
+| `make hs-codeld` | the HS trim search at slow_cold against the dummy at every code loaded by CODE_LD (outside CI) |
 | `make layout` | draws every block in Magic into `build/BLOCK/` (GDS and LEF) and prints Magic's DRC count, size and area of each |
 | `make blocks` | runs each drawn block's own sign-off configuration and prints its verdict, one line a block |
 | `make core` | signs off the core (KLayout DRC, netgen LVS, extraction), prints its couplings, then reads the pattern |

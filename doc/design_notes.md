@@ -445,3 +445,16 @@ keeps the searched mode's register as it stands, the bits decided so far and the
 its flag low. Restoring the register would cost four more flip-flops, and the flag already shows that
 the mode is untrimmed. While BUSY the pins show the register under search, so a change of HS shows on
 CODE and DONE only after the next clock.
+
+**The high-signal rows took CI past its budget.** `.ci/run` on a clean clone of commit fb1811d, with
+every HS row in kairel.toml, ended with every configuration SIGNOFF PASS but took 33.3 minutes and
+13,525 s of CPU (kairel.toml 12,836 s), against 30 minutes and 13,000 s. The trim bench's 45 runs took
+about 4,600 s of it, startup 1,550, model 1,230, column and background 1,100 each, column_hs 890. A
+maximum step of 200 ps in place of 100 ps cut the trim deck by 20 %, but at sf_cold one decision of the
+search flipped, the code went from 5 to 4 and the midpoint from 3.9 to 18.8 mV, so it was not taken. The
+cuts taken change no figure: the cbl deck reads 0 and 200 fF alone for its row, since V_SIG fell
+steadily over 0, 50, 100, 150 and 200 fF at every corner in that run (the row's figure and both end
+points are the same to the last digit at slow_cold, 57 s against 118 s), the trim deck stops 1 ns after
+its last strobe (the same figures at slow_cold, 6 % shorter), the CODE_LD sweep runs outside CI as `make
+hs-codeld`, and the rows are ordered so that the longest runs start first, since signoff starts them in
+the order of the rows and the CODE_LD sweep, started last, ran alone for its last 200 s.
