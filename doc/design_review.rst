@@ -310,7 +310,9 @@ status names the sign-off run of CI. The specification's rows stay judged in the
      - VREF stays 0.45 VDD in HS, so the latch works at its standard common mode
      - sa bench at every corner (row latch_offset, decision_ns, decision_2mv_ns); ``make hs-codeld`` at
        slow_cold, outside CI since the CPU budget (R34), a row in CI on commit fb1811d
-     - met: the HS search at slow_cold ends on code 5, the last code of the CODE_LD sweep below VREF, with
+     - met: at 0.45 VDD the latch decides 20 mV in 1.38 ns and 2 mV in 1.99 ns at slow_cold (0.88 and
+       1.18 ns at sf_cold, 0.91 and 1.16 ns at fs_hot) with an offset of 0.63 to 0.73 mV; the HS
+       search at slow_cold ends on code 5, the last code of the CODE_LD sweep below VREF, with
        no DOUT against OUT and the slowest decision 2.12 ns after the strobe; the half step is short
        there, so code 6 lies nearer VREF (design notes, section 11)
    * - R32
@@ -333,7 +335,9 @@ status names the sign-off run of CI. The specification's rows stay judged in the
      - column_hs is the background deck in HS; kairel.toml at -j 8; the circuit faults aim at the latch
        offset and the C_OS range, none at the trim or model bench
      - ``.ci/run`` with each configuration's CPU time printed
-     - CI_STATUS
+     - not met: every configuration SIGNOFF PASS in 28.8 minutes and 13,086 s of CPU on a clean clone
+       of commit 2db086f, 0.7 % over the 13,000 s; 33.3 minutes and 13,525 s before the cuts of design
+       notes section 11 (commit fb1811d)
 
 6 Open findings
 ===============

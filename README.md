@@ -173,7 +173,9 @@ the dummy in its own control section before the reads, and the phase margin from
 read after an HS read lies within 0.73 mV (slow_cold), 0.06 mV (sf_cold) and 0.42 mV (fs_hot) of one
 after a standard read (mode_change, row mode_memory of at most 2 mV, R19). At slow_cold the HS search
 ends on code 5, the last code whose dummy, loaded by CODE_LD with the half step in, reads below VREF,
-with no decision of the sweep against its level and the slowest DOUT 2.12 ns after the strobe (R22;
+with no decision of the sweep against its level and the slowest DOUT 2.12 ns after the strobe. At
+0.45 VDD, the VREF of both modes, the latch decides 20 mV in 1.38 ns and 2 mV in 1.99 ns at slow_cold
+(sa bench, row latch_offset, in the same run) (R22;
 `make hs-codeld`, which runs outside CI, in the sign-off run of CI on commit fb1811d, where it last ran
 as a row). The half step is short there, so the code
 above lies nearer VREF, and the HS midpoint stays near -19 mV at the 3.0 and 3.3 V plates (design
@@ -200,12 +202,12 @@ of 0.138 ns, the worst of the slow and fast corners with a 5 % derate, and no ro
 Five planted faults, each a patch in `tests/faults/`, are caught in the sign-off runs. The two circuit
 faults change the schematic and the layout together, so that LVS still matches. In the column's
 configuration they aim at short block decks, so that no fault reruns a trim search at five corners. The
-figures beside the two new aims come from `signoff sim` at slow_cold on a copy with the patch applied.
+figures beside the two new aims are those of the five corners under the fault in CI on commit 2db086f.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| dummy_cap_size (kairel.toml, dummy.toml) | the dummy capacitor given the 150 fF side | trim_range (-3.7 codes); dummy_charge |
-| sa_reference_width | the latch's reference input device at half width, which moves the model's V_OFF | latch_offset (30.6 mV) |
+| dummy_cap_size (kairel.toml, dummy.toml) | the dummy capacitor given the 150 fF side | trim_range (-3.1 to -5.9 codes); dummy_charge |
+| sa_reference_width | the latch's reference input device at half width, which moves the model's V_OFF | latch_offset (30.6 to 50.0 mV) |
 | trim_next_bit | the search never sets the next trial bit | logic_bench |
 | missing_cc_tab_via (core.toml) | a missing via on C_C's tab | lvs |
 | sa_pair_balance_on_ref (sa.toml) | the Metal3 that balances drain_out drawn on drain_ref | sa_offset |
@@ -432,8 +434,11 @@ SIGNOFF PASS kairel: 4 passed; not applicable: logic, liberty, arcs, reference, 
 `signoff run` ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands in `signoff/pending`, so it is not signed off. The five block
 configurations and `signoff/kairel.toml` end SIGNOFF PASS in `.ci/run` on a clean clone of commit
-39d6b06 with an empty HOME, every leaf extracted and the preamplifier's HS pin held low: 25.7 minutes
-and 9,536 s of CPU (user and system, as `time` printed them; `signoff/kairel.toml` 8,900 s), with a
-single-core bench of a branch running beside it for part of the time. Before the HS pin, on commit
-b1c8fb4, it took 23.4 minutes and 8,697 s. `signoff/pending` lists the V_SIG stretch figure, which is
-printed and gates nothing, and the parts of the high-signal mode not built yet.
+2db086f with an empty HOME, every leaf extracted and the high-signal mode's rows in the column's
+configuration: 28.8 minutes and 13,086 s of CPU (user and system, as `time` printed them;
+`signoff/kairel.toml` 12,312 s), with nothing else running. That is within the 30 minutes and 86 s
+(0.7 %) over the 13,000 s that CI may use, so the CPU budget stands in `signoff/pending`. The same run on
+commit fb1811d, before the cuts of design notes section 11, took 33.3 minutes and 13,525 s, and every
+row gave the same figure in both. Before the high-signal rows, on commit 39d6b06, it took 25.7 minutes
+and 9,536 s. `signoff/pending` lists the V_SIG stretch figure, which is printed and gates nothing, the
+CPU budget, the datasheet's table of the two modes and the column drawn as one macro.

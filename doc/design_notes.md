@@ -458,3 +458,7 @@ points are the same to the last digit at slow_cold, 57 s against 118 s), the tri
 its last strobe (the same figures at slow_cold, 6 % shorter), the CODE_LD sweep runs outside CI as `make
 hs-codeld`, and the rows are ordered so that the longest runs start first, since signoff starts them in
 the order of the rows and the CODE_LD sweep, started last, ran alone for its last 200 s.
+With these cuts `.ci/run` on a clean clone of commit 2db086f took 28.8 minutes and 13,086 s of CPU
+(kairel.toml 12,312 s), every row with the same figure as on fb1811d. The block configurations took
+770 s beside it against 680 s in the run before, so the same sources vary by a few percent of CPU from
+run to run, and the 13,000 s bound is still missed by 86 s.
