@@ -403,7 +403,8 @@ sigma from 40 samples has a spread of about 11 %, and the cause was not traced f
 ## 11 High-signal mode on its benches
 
 The figures of this section come from single runs of `signoff sim signoff/kairel.toml BENCH --corner C`
-with every leaf extracted, on the working tree of commits 46ca956 to the step that followed it, unless
+with every leaf extracted and the kit's standard cells as schematics, on the sources of commits 46ca956
+to fb1811d, unless
 they name another run.
 
 **VOS fell before PL with both edges together.** With OSE falling as PLE rises, VOS started to fall
