@@ -404,8 +404,7 @@ sigma from 40 samples has a spread of about 11 %, and the cause was not traced f
 
 The figures of this section come from single runs of `signoff sim signoff/kairel.toml BENCH --corner C`
 with every leaf extracted and the kit's standard cells as schematics, on the sources of commits 46ca956
-to fb1811d, unless
-they name another run.
+to fb1811d, unless they name another run.
 
 **VOS fell before PL with both edges together.** With OSE falling as PLE rises, VOS started to fall
 0.33 ns before PL started to rise at typ (column_hs, 90 % of VPL on VOS against 10 % on PL), because
