@@ -330,7 +330,7 @@ proc part_corners {} {
     set rows [corner_rows $items]
     lappend rows {*}[corner_rows {
         {{Latch offset (mV)}                    sa offset_mv}
-        {{Latch decision time (ns)}             sa decision_ns}
+        {{Latch decision, 20 mV, DOUT rising (ns)} sa decision_ns}
         {{PL rise, 10 to 90 % (ns)}             pldrv pl_rise_ns}
         {{VOS fall, 10 to 90 % (ns)}            pldrv vos_fall_ns}
         {{Write errors, bitline bench}          bitline write_errors}

@@ -32,6 +32,16 @@ The column is shown below. Clocks, wordlines and VREF come from the testbench th
    * drawn in Magic Tcl, with its own sign-off configuration and LEF
 ```
 
+VREF is driven from 0.45 VDD through 2 kOhm, with a 330 fF cap_cmim (14.8 um square) from the pin to
+VSS, as in the column and trim testbenches, and the trim midpoint row is specified for that source. When
+SAE rises, the p-input latch kicks back onto both of its inputs, so its threshold, and with it the
+midpoint that the trim search settles on, moves with the impedance behind VREF. A 5 kOhm source with no
+capacitor fails the trim midpoint row: in a column run with every leaf extracted and the shipped trim
+logic, a run outside the project's benches, the search ended on code 10 at fast_hot with the midpoint
+106.4 mV from VREF, against the specification's 30 mV. A stiffer source is not simply better: through
+10 Ohm the midpoint at fast_hot lay 23.8 mV on the other side in the same kind of run. VREF is
+therefore specified as the testbenches drive it, not by a bound on its impedance.
+
 Each block is one SPICE subcircuit in `cells/`, and `cells/kairel_column.spice` wires them with the
 estimated wire loads between them, which stay until the column is drawn whole. The trim logic is
 `rtl/kairel_trim.sv`, co-simulated in ngspice through d_cosim on Icarus. Every analog leaf is drawn by a
@@ -72,8 +82,12 @@ The block runs print more. The driver's VOS fall into 150 fF takes 2.97 to 4.97 
 has 23.7 to 24.0 fF on BL against the 25 fF of the plan. Each cell's plates follow PL only while its
 wordline is up, so a PL swing with no cell selected puts at most 0.02 fC onto a held BL, the same within
 0.011 fC whether the cells hold "0" or "1". The latch decides 20 mV
-in 0.43 to 1.38 ns and 2 mV in 0.53 to 1.99 ns, and the unselected dummy's storage node peaks at 2.91 to
-3.50 V. The latch's planted layout fault, which moves the Metal3 that balances drain_out onto drain_ref,
+in 0.43 to 1.38 ns and 2 mV in 0.53 to 1.99 ns for a rising DOUT, the only edge that the sa bench
+measures (OUT below the threshold, from a cleared DOUT). A falling DOUT is slower: at slow_cold, with
+the sa bench's sources and load and OUT above the threshold, a run outside the project's benches took
+1.75 ns for 20 mV and 2.20 ns for 2 mV, against 1.39 and 2.02 ns rising in the same run. The read time
+row is not affected, since the column's reads take both edges. The unselected dummy's storage node
+peaks at 2.91 to 3.50 V. The latch's planted layout fault, which moves the Metal3 that balances drain_out onto drain_ref,
 is caught by its row at four corners (1.90 to 2.88 mV), and the dummy's planted fault by its row.
 
 ![Drawn blocks, from the left: driver, bitline, dummy, core, latch](doc/plots/blocks_layout.png)
@@ -175,7 +189,7 @@ after a standard read (mode_change, row mode_memory of at most 2 mV, R19). At sl
 ends on code 5, the last code whose dummy, loaded by CODE_LD with the half step in, reads below VREF,
 with no decision of the sweep against its level and the slowest DOUT 2.12 ns after the strobe. At
 0.45 VDD, the VREF of both modes, the latch decides 20 mV in 1.38 ns and 2 mV in 1.99 ns at slow_cold
-(sa bench, row latch_offset, in the same run) (R22;
+for a rising DOUT (sa bench, row latch_offset, in the same run; a falling DOUT is slower, section 1) (R22;
 `make hs-codeld`, which runs outside CI, in the sign-off run of CI on commit fb1811d, where it last ran
 as a row). The half step is short there, so the code
 above lies nearer VREF, and the HS midpoint stays near -19 mV at the 3.0 and 3.3 V plates (design
@@ -292,7 +306,8 @@ temperature and passives, with every leaf extracted and the 42.5 ns cycle, on th
 6c70c59. No block failed there. The trim results are given below, and every bench's figures are in
 `doc/crossings.rst`. The bitline bench wrote both ways with WE cut to 1.4 ns at every crossing with no
 write or hold error, the plate line rose in 0.11 to 0.23 ns into the bitline and the dummy (192 to 221 fF,
-driver bench), and the latch decided 20 mV in 0.42 to 1.38 ns and 2 mV in 0.51 to 1.99 ns.
+driver bench), and the latch decided 20 mV in 0.42 to 1.38 ns and 2 mV in 0.51 to 1.99 ns for a
+rising DOUT; a falling DOUT is slower (section 1).
 
 | Crossing | Core (V) | Plate (V) | Temp. (C) | Code | Midpoint error (mV) | Read margin (mV) |
 |---|---|---|---|---|---|---|
