@@ -36,11 +36,10 @@ VREF is driven from 0.45 VDD through 2 kOhm, with a 330 fF cap_cmim (14.8 um squ
 VSS, as in the column and trim testbenches, and the trim midpoint row is specified for that source. When
 SAE rises, the p-input latch kicks back onto both of its inputs, so its threshold, and with it the
 midpoint that the trim search settles on, moves with the impedance behind VREF. A 5 kOhm source with no
-capacitor fails the trim midpoint row: in a column run with every leaf extracted and the shipped trim
-logic, a run outside the project's benches, the search ended on code 10 at fast_hot with the midpoint
-106.4 mV from VREF, against the specification's 30 mV. A stiffer source is not simply better: through
-10 Ohm the midpoint at fast_hot lay 23.8 mV on the other side in the same kind of run. VREF is
-therefore specified as the testbenches drive it, not by a bound on its impedance.
+capacitor fails the trim midpoint row at fast_hot, and 10 Ohm puts the midpoint on the other side of
+VREF there, still within the row, so VREF is specified as the testbenches drive it, not by a bound on
+its impedance. Both sources were seen in column runs with every leaf extracted that are not among the
+project's benches.
 
 Each block is one SPICE subcircuit in `cells/`, and `cells/kairel_column.spice` wires them with the
 estimated wire loads between them, which stay until the column is drawn whole. The trim logic is
@@ -83,12 +82,11 @@ has 23.7 to 24.0 fF on BL against the 25 fF of the plan. Each cell's plates foll
 wordline is up, so a PL swing with no cell selected puts at most 0.02 fC onto a held BL, the same within
 0.011 fC whether the cells hold "0" or "1". The latch decides 20 mV
 in 0.43 to 1.38 ns and 2 mV in 0.53 to 1.99 ns for a rising DOUT, the only edge that the sa bench
-measures (OUT below the threshold, from a cleared DOUT). A falling DOUT is slower: at slow_cold, with
-the sa bench's sources and load and OUT above the threshold, a run outside the project's benches took
-1.75 ns for 20 mV and 2.20 ns for 2 mV, against 1.39 and 2.02 ns rising in the same run. The read time
-row is not affected, since the column's reads take both edges. The unselected dummy's storage node
-peaks at 2.91 to 3.50 V. The latch's planted layout fault, which moves the Metal3 that balances drain_out onto drain_ref,
-is caught by its row at four corners (1.90 to 2.88 mV), and the dummy's planted fault by its row.
+measures (OUT below the threshold, from a cleared DOUT). A falling DOUT is slower, and no bench of the
+project measures it; the read time row is not affected, since the column's reads take both edges. The
+unselected dummy's storage node peaks at 2.91 to 3.50 V. The latch's planted layout fault, which moves
+the Metal3 that balances drain_out onto drain_ref, is caught by its row at four corners (1.90 to
+2.88 mV), and the dummy's planted fault by its row.
 
 ![Drawn blocks, from the left: driver, bitline, dummy, core, latch](doc/plots/blocks_layout.png)
 
