@@ -336,8 +336,9 @@ status names the sign-off run of CI. The specification's rows stay judged in the
        offset and the C_OS range, none at the trim or model bench
      - ``.ci/run`` with each configuration's CPU time printed
      - not met: every configuration SIGNOFF PASS in 28.8 minutes and 13,086 s of CPU on a clean clone
-       of commit 2db086f, 0.7 % over the 13,000 s; 33.3 minutes and 13,525 s before the cuts of design
-       notes section 11 (commit fb1811d)
+       of commit 2db086f, 0.7 % over the 13,000 s; 27.8 minutes and 12,591 s on commit 441608e, whose
+       benches and circuits are those of 2db086f, so the two runs differ by more than the room left;
+       33.3 minutes and 13,525 s before the cuts of design notes section 11 (commit fb1811d)
 
 6 Open findings
 ===============
